@@ -39,42 +39,47 @@ C {lab_pin.sym} 20 330 0 1 {name=l22 lab=source}
 C {lab_pin.sym} -20 300 0 0 {name=l23 lab=nbias}
 C {lab_pin.sym} 20 300 0 1 {name=l24 lab=vss}
 T {four units, so gm = 1/R1} 60 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 20 460 0 0 {name=R1 W=1 L=60 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 20 460 0 0 {name=R1 W=1 L=44 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 20 430 0 1 {name=l25 lab=source}
 C {lab_pin.sym} 20 490 0 1 {name=l26 lab=vss}
 C {lab_pin.sym} 0 460 0 0 {name=l27 lab=vss}
 T {about 20k sets 5 uA in each core branch} 80 450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 300 0 0 {name=M7 L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 270 0 1 {name=l28 lab=vdd}
-C {lab_pin.sym} 820 330 0 1 {name=l29 lab=kick}
-C {lab_pin.sym} 780 300 0 0 {name=l30 lab=vss}
-C {lab_pin.sym} 820 300 0 1 {name=l31 lab=vdd}
-T {weak pull-up, well under 1 uA once running} 860 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 500 0 0 {name=M8 L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 470 0 1 {name=l32 lab=kick}
-C {lab_pin.sym} 820 530 0 1 {name=l33 lab=vss}
-C {lab_pin.sym} 780 500 0 0 {name=l34 lab=nbias}
-C {lab_pin.sym} 820 500 0 1 {name=l35 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 800 250 0 0 {name=M7 L=20 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 220 0 1 {name=l28 lab=vdd}
+C {lab_pin.sym} 820 280 0 1 {name=l29 lab=pullup}
+C {lab_pin.sym} 780 250 0 0 {name=l30 lab=vss}
+C {lab_pin.sym} 820 250 0 1 {name=l31 lab=vdd}
+T {two long devices in series keep the pull-up near 0.3 uA} 860 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 400 0 0 {name=M10 L=20 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 370 0 1 {name=l32 lab=pullup}
+C {lab_pin.sym} 820 430 0 1 {name=l33 lab=kick}
+C {lab_pin.sym} 780 400 0 0 {name=l34 lab=vss}
+C {lab_pin.sym} 820 400 0 1 {name=l35 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 800 550 0 0 {name=M8 L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 520 0 1 {name=l36 lab=kick}
+C {lab_pin.sym} 820 580 0 1 {name=l37 lab=vss}
+C {lab_pin.sym} 780 550 0 0 {name=l38 lab=nbias}
+C {lab_pin.sym} 820 550 0 1 {name=l39 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 400 0 0 {name=M9 L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 370 0 1 {name=l36 lab=pbias}
-C {lab_pin.sym} 1220 430 0 1 {name=l37 lab=vss}
-C {lab_pin.sym} 1180 400 0 0 {name=l38 lab=kick}
-C {lab_pin.sym} 1220 400 0 1 {name=l39 lab=vss}
+C {lab_pin.sym} 1220 370 0 1 {name=l40 lab=pbias}
+C {lab_pin.sym} 1220 430 0 1 {name=l41 lab=vss}
+C {lab_pin.sym} 1180 400 0 0 {name=l42 lab=kick}
+C {lab_pin.sym} 1220 400 0 1 {name=l43 lab=vss}
 T {M9 pulls pbias down while nbias is low, and M8 turns it off once the core runs} 1100 520 0 0 0.2 0.2 {}
 C {capa.sym} 1600 0 0 0 {name=Cw1 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1600 -30 0 0 {name=l40 lab=pbias}
-C {lab_pin.sym} 1600 30 0 0 {name=l41 lab=vss}
+C {lab_pin.sym} 1600 -30 0 0 {name=l44 lab=pbias}
+C {lab_pin.sym} 1600 30 0 0 {name=l45 lab=vss}
 C {capa.sym} 1720 0 0 0 {name=Cw2 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1720 -30 0 0 {name=l42 lab=nbias}
-C {lab_pin.sym} 1720 30 0 0 {name=l43 lab=vss}
+C {lab_pin.sym} 1720 -30 0 0 {name=l46 lab=nbias}
+C {lab_pin.sym} 1720 30 0 0 {name=l47 lab=vss}
 C {capa.sym} 1840 0 0 0 {name=Cw3 m=1 value=30f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1840 -30 0 0 {name=l44 lab=ib1}
-C {lab_pin.sym} 1840 30 0 0 {name=l45 lab=vss}
+C {lab_pin.sym} 1840 -30 0 0 {name=l48 lab=ib1}
+C {lab_pin.sym} 1840 30 0 0 {name=l49 lab=vss}
 C {capa.sym} 1960 0 0 0 {name=Cw4 m=1 value=30f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1960 -30 0 0 {name=l46 lab=ib2}
-C {lab_pin.sym} 1960 30 0 0 {name=l47 lab=vss}
+C {lab_pin.sym} 1960 -30 0 0 {name=l50 lab=ib2}
+C {lab_pin.sym} 1960 30 0 0 {name=l51 lab=vss}
 T {wire load estimate, removed once drawn} 1580 60 0 0 0.2 0.2 {}
-C {iopin.sym} -400 200 0 0 {name=p48 lab=ib1}
-C {iopin.sym} -400 240 0 0 {name=p49 lab=ib2}
-C {iopin.sym} -400 280 0 0 {name=p50 lab=vdd}
-C {iopin.sym} -400 320 0 0 {name=p51 lab=vss}
+C {iopin.sym} -400 200 0 0 {name=p52 lab=ib1}
+C {iopin.sym} -400 240 0 0 {name=p53 lab=ib2}
+C {iopin.sym} -400 280 0 0 {name=p54 lab=vdd}
+C {iopin.sym} -400 320 0 0 {name=p55 lab=vss}

@@ -1,0 +1,31 @@
+CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
+BENCH ?= bias_start
+CORNER ?= tt
+
+.PHONY: all netlists test signoff sim clean
+
+all: netlists signoff
+
+netlists: $(NETLISTS)
+
+build/netlist/%.spice: xschem/%.sch
+	@mkdir -p $(HOME)/.xschem build/netlist
+	$(XSCHEM) -o build/netlist $<
+	@test -s $@
+
+test: netlists
+	tclsh tests/all.tcl
+	signoff run signoff/modulator.toml
+	@echo "open items (signoff/pending):"
+	@cat signoff/pending
+
+signoff: netlists
+	signoff run signoff/modulator.toml
+
+sim: netlists
+	signoff sim signoff/modulator.toml $(BENCH) --corner $(CORNER)
+
+clean:
+	rm -rf build
