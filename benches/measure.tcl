@@ -1,0 +1,80 @@
+namespace eval measure {}
+
+proc measure::numbers {values} {
+    if {[llength $values] == 0} {
+        error "no samples"
+    }
+    foreach value $values {
+        if {![string is double -strict $value]} {
+            error "not a number: $value"
+        }
+    }
+    return $values
+}
+
+# decisions are logic levels in volts, thresholded at half the supply
+proc measure::decisions {levels vdd} {
+    set bits {}
+    foreach level [measure::numbers $levels] {
+        lappend bits [expr {$level > $vdd / 2.0 ? 1 : -1}]
+    }
+    return $bits
+}
+
+proc measure::weighted_mean {bits warmup count} {
+    if {[llength $bits] < $warmup + $count} {
+        error "only [llength $bits] decisions, need [expr {$warmup + $count}]"
+    }
+    set window [lrange $bits $warmup [expr {$warmup + $count - 1}]]
+    set sum 0.0
+    set weights 0.0
+    set index 0
+    foreach bit $window {
+        if {$bit != 1 && $bit != -1} {
+            error "not a decision: $bit"
+        }
+        set weight [expr {min($index + 1, $count - $index)}]
+        set sum [expr {$sum + $weight * $bit}]
+        set weights [expr {$weights + $weight}]
+        incr index
+    }
+    return [expr {$sum / $weights}]
+}
+
+proc measure::error_pct {mean xin} {
+    return [expr {100.0 * abs($mean - $xin)}]
+}
+
+# last entry into the band around the value just before the end of the search
+proc measure::settle_time {times values start end band_fraction step} {
+    measure::numbers $times
+    measure::numbers $values
+    if {[llength $times] != [llength $values]} {
+        error "times and values differ in length"
+    }
+    set final {}
+    foreach time $times value $values {
+        if {$time <= $end} {
+            set final $value
+        }
+    }
+    if {$final eq {} || [lindex $times 0] > $start} {
+        error "no samples between $start and $end"
+    }
+    set band [expr {abs($band_fraction * $step)}]
+    set entry $start
+    set previous_time {}
+    set previous_out 0
+    foreach time $times value $values {
+        if {$time < $start || $time > $end} {
+            continue
+        }
+        set out [expr {abs($value - $final) > $band}]
+        if {$previous_time ne {} && $previous_out && !$out} {
+            set entry $time
+        }
+        set previous_time $time
+        set previous_out $out
+    }
+    return [expr {$entry - $start}]
+}
