@@ -78,3 +78,46 @@ proc measure::settle_time {times values start end band_fraction step} {
     }
     return [expr {$entry - $start}]
 }
+
+proc measure::power_mw {vdd idd_ua vrefp irefp_ua vrefn irefn_ua} {
+    measure::numbers [list $vdd $idd_ua $vrefp $irefp_ua $vrefn $irefn_ua]
+    return [expr {($vdd * $idd_ua + $vrefp * $irefp_ua + $vrefn * $irefn_ua) / 1000.0}]
+}
+
+proc measure::read_numbers {path} {
+    if {[catch {open $path} channel]} {
+        error "cannot read $path"
+    }
+    set text [read $channel]
+    close $channel
+    return [measure::numbers [regexp -all -inline {\S+} $text]]
+}
+
+# two columns, time and value, as wrdata writes them
+proc measure::read_waveform {path} {
+    set words [measure::read_numbers $path]
+    if {[llength $words] % 2 != 0 || [llength $words] < 4} {
+        error "not a two-column waveform: $path"
+    }
+    set times {}
+    set values {}
+    foreach {time value} $words {
+        lappend times $time
+        lappend values $value
+    }
+    return [list $times $values]
+}
+
+proc measure::value_at {times values at} {
+    set found {}
+    foreach time $times value $values {
+        if {$time > $at} {
+            break
+        }
+        set found $value
+    }
+    if {$found eq {}} {
+        error "no sample at or before $at"
+    }
+    return $found
+}

@@ -1,0 +1,82 @@
+mod_dc: whole modulator from a supply ramp, 32 warm-up and 256 measured cycles
+
+* supply ramp and references through the bench impedance
+vsupply vdd 0 pwl(0 0 1u {vdd})
+vrefp_src refp_src 0 {vrefp}
+vrefn_src refn_src 0 {vrefn}
+rrefp refp_src vrefp 100
+rrefn refn_src vrefn 100
+crefp vrefp 0 10n
+crefn vrefn 0 10n
+
+* clock held low until 3 us
+vclk clk_src 0 pulse(0 {vdd} 3u 1n 1n 30.25n 62.5n)
+rclk clk_src clk 50
+
+* dc input, x = (inp - inn) / 0.8 V
+vinp inp_src 0 {0.8 + 0.4*xin}
+vinn inn_src 0 {0.8 - 0.4*xin}
+rinp inp_src inp 500
+rinn inn_src inn 500
+
+xdut vdd 0 clk inp inn vrefp vrefn dout sdm
+cdout dout 0 50f
+
+.include $ROOT/spice/integ1.spice
+.include $ROOT/spice/integ2.spice
+.include $ROOT/spice/sdm.spice
+
+.control
+set num_threads=1
+save v(dout) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n) v(xdut.vcmo) v(xdut.vcmi)
++ i(vsupply) i(vrefp_src) i(vrefn_src)
+tran 1n 21.05u
+
+* levels at the start of the measured cycles, end of ph2
+let start = 3e-6 + 32*62.5e-9 - 2e-9
+let cm1 = (v(xdut.y1p) + v(xdut.y1n))/2
+let cm2 = (v(xdut.y2p) + v(xdut.y2n))/2
+meas tran y1_cm find cm1 at=$&start
+meas tran y2_cm find cm2 at=$&start
+meas tran vcmo_level find v(xdut.vcmo) at=$&start
+meas tran vcmi_level find v(xdut.vcmi) at=$&start
+print y1_cm y2_cm vcmo_level vcmi_level
+if abs(y1_cm - vcmo_level) > 0.05
+  echo "error: first integrator common mode off target"
+  quit 1
+end
+if abs(y2_cm - vcmo_level) > 0.05
+  echo "error: second integrator common mode off target"
+  quit 1
+end
+
+* one decision a cycle, read late in ph2
+let levels = vector(288)
+let cycle = 0
+while cycle < 288
+  let tread = 3e-6 + cycle*62.5e-9 + 50e-9
+  let lev = -1
+  meas tran lev find v(dout) at=$&tread
+  if lev < 0
+    echo "error: no decision in cycle" $&cycle
+    quit 1
+  end
+  let levels[cycle] = lev
+  let cycle = cycle + 1
+end
+echo $&levels > decisions.txt
+
+* source currents over the measured cycles, positive when delivered
+let tfrom = 3e-6 + 32*62.5e-9
+let tto = 3e-6 + 288*62.5e-9
+meas tran idd avg i(vsupply) from=$&tfrom to=$&tto
+meas tran irefp avg i(vrefp_src) from=$&tfrom to=$&tto
+meas tran irefn avg i(vrefn_src) from=$&tfrom to=$&tto
+let idd_ua = -idd*1e6
+let irefp_ua = -irefp*1e6
+let irefn_ua = -irefn*1e6
+print idd_ua irefp_ua irefn_ua
+echo $&idd_ua $&irefp_ua $&irefn_ua > currents.txt
+quit 0
+.endc
+.end
