@@ -37,7 +37,7 @@ cselnb selnb 0 0.2p
 set num_threads=1
 let period = 62.5e-9
 let start = 5e-9
-tran 10p 420n 0 20p
+tran 10p 420n 0 10p
 
 let half = supply/2
 let low = 0.1*supply

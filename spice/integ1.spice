@@ -3,11 +3,18 @@
 .subckt integ1 inp inn vrefp vrefn resp resn outp outn vcmo vcmi ib
 + ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db selp selpb seln selnb vdd vss
 
-* top plates face the virtual ground, bottom plates the driven side
 * amplifier, whose inn drives outp inverted, so p-side charge lands on vgn
 Xota vgp vgn outp outn vcmo ib ph1 ph1b ph2 ph2b vdd vss ota
+Xnet inp inn vrefp vrefn resp resn outp outn vgp vgn vcmo vcmi
++ ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db selp selpb seln selnb vdd vss integ1_net
+.ends
 
-* p side, input, feedback and resonator capacitors share one right plate
+* capacitors and switches, apart so that a bench can load a stage with the next one
+.subckt integ1_net inp inn vrefp vrefn resp resn outp outn vgp vgn vcmo vcmi
++ ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db selp selpb seln selnb vdd vss
+
+* p side, one right plate for input, feedback and resonator
+* top plates face the virtual ground
 XCsp rp lsp sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66 MF=1
 XCfp rp lfp sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66 MF=1
 XCgp rp lgp sky130_fd_pr__cap_mim_m3_1 W=1.25 L=1.25 MF=1

@@ -3,11 +3,18 @@
 .subckt integ2 inp inn vrefp vrefn outp outn vcmo vcmi ib
 + ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db selp selpb seln selnb vdd vss
 
-* top plates face the virtual ground, bottom plates the driven side
 * amplifier, whose inn drives outp inverted, so p-side charge lands on vgn
 Xota vgp vgn outp outn vcmo ib ph1 ph1b ph2 ph2b vdd vss ota
+Xnet inp inn vrefp vrefn outp outn vgp vgn vcmo vcmi
++ ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db selp selpb seln selnb vdd vss integ2_net
+.ends
 
-* p side, input and feedback capacitors share one right plate
+* capacitors and switches, apart so that a bench can load a stage with the next one
+.subckt integ2_net inp inn vrefp vrefn outp outn vgp vgn vcmo vcmi
++ ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db selp selpb seln selnb vdd vss
+
+* p side, one right plate for input and feedback
+* top plates face the virtual ground
 XCsp rp lsp sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03 MF=1
 XCfp rp lfp sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03 MF=1
 XCi1p vgn outp sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03 MF=1
