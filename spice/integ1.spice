@@ -31,6 +31,10 @@ XS7p lgp vcmo ph2d ph2db vdd vss tgate
 XS8p rp vcmi ph1 ph1b vdd vss tgate
 XS9p rp vgn ph2 ph2b vdd vss tgate
 
+* hold load, so the amplifier keeps its margin in ph1
+XChp outp hlp sky130_fd_pr__cap_mim_m3_1 W=17.17 L=17.17 MF=1
+XS10p hlp vcmo ph1 ph1b vdd vss tgate
+
 * n side, references crossed
 XCsn rn lsn sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66 MF=1
 XCfn rn lfn sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66 MF=1
@@ -47,6 +51,9 @@ XS6n resn lgn ph1d ph1db vdd vss tgate
 XS7n lgn vcmo ph2d ph2db vdd vss tgate
 XS8n rn vcmi ph1 ph1b vdd vss tgate
 XS9n rn vgp ph2 ph2b vdd vss tgate
+
+XChn outn hln sky130_fd_pr__cap_mim_m3_1 W=17.17 L=17.17 MF=1
+XS10n hln vcmo ph1 ph1b vdd vss tgate
 
 * wire load estimates, removed once drawn
 Cw1 rp vss 20f

@@ -28,6 +28,10 @@ XS5p lfp vrefn seln selnb vdd vss tgate
 XS6p rp vcmi ph1 ph1b vdd vss tgate
 XS7p rp vgn ph2 ph2b vdd vss tgate
 
+* hold load, so the amplifier keeps its margin in ph1
+XChp outp hlp sky130_fd_pr__cap_mim_m3_1 W=17.17 L=17.17 MF=1
+XS8p hlp vcmo ph1 ph1b vdd vss tgate
+
 * n side, references crossed
 XCsn rn lsn sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03 MF=1
 XCfn rn lfn sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03 MF=1
@@ -41,6 +45,9 @@ XS4n lfn vrefn selp selpb vdd vss tgate
 XS5n lfn vrefp seln selnb vdd vss tgate
 XS6n rn vcmi ph1 ph1b vdd vss tgate
 XS7n rn vgp ph2 ph2b vdd vss tgate
+
+XChn outn hln sky130_fd_pr__cap_mim_m3_1 W=17.17 L=17.17 MF=1
+XS8n hln vcmo ph1 ph1b vdd vss tgate
 
 * wire load estimates, removed once drawn
 Cw1 rp vss 20f

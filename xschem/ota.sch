@@ -10,52 +10,52 @@ C {lab_pin.sym} 220 130 0 1 {name=l2 lab=vss}
 C {lab_pin.sym} 180 100 0 0 {name=l3 lab=ib}
 C {lab_pin.sym} 220 100 0 1 {name=l4 lab=vss}
 T {ib diode, 10 uA} 140 145 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 460 100 0 0 {name=M2 L=1 W=20 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 460 100 0 0 {name=M2 L=1 W=40 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 480 70 0 1 {name=l5 lab=tail}
 C {lab_pin.sym} 480 130 0 1 {name=l6 lab=vss}
 C {lab_pin.sym} 440 100 0 0 {name=l7 lab=ib}
 C {lab_pin.sym} 480 100 0 1 {name=l8 lab=vss}
-T {tail 5x ib, saturated above 0.15 V} 400 145 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 720 100 0 0 {name=M3 L=1 W=36 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {tail 10x ib, 100 uA for the pair gm that settling needs} 400 145 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 720 100 0 0 {name=M3 L=1 W=48 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 740 70 0 1 {name=l9 lab=ca}
 C {lab_pin.sym} 740 130 0 1 {name=l10 lab=tail}
 C {lab_pin.sym} 700 100 0 0 {name=l11 lab=inp}
 C {lab_pin.sym} 740 100 0 1 {name=l12 lab=vss}
-T {pair area set by 0.8 mV offset sigma} 660 145 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 980 100 0 0 {name=M4 L=1 W=36 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {pair, 50 uA each, area set by the 0.8 mV offset budget} 660 145 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 980 100 0 0 {name=M4 L=1 W=48 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1000 70 0 1 {name=l13 lab=cb}
 C {lab_pin.sym} 1000 130 0 1 {name=l14 lab=tail}
 C {lab_pin.sym} 960 100 0 0 {name=l15 lab=inn}
 C {lab_pin.sym} 1000 100 0 1 {name=l16 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1240 100 0 0 {name=M5 L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1240 100 0 0 {name=M5 L=0.5 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1260 70 0 1 {name=l17 lab=vdd}
 C {lab_pin.sym} 1260 130 0 1 {name=l18 lab=ca}
 C {lab_pin.sym} 1220 100 0 0 {name=l19 lab=ca}
 C {lab_pin.sym} 1260 100 0 1 {name=l20 lab=vdd}
-T {mirror diode carries (1-k)I} 1180 145 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 100 0 0 {name=M6 L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {diode carries (1-k)I = 25 uA, its gm sets the node-C pole} 1180 145 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 100 0 0 {name=M6 L=0.5 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 70 0 1 {name=l21 lab=vdd}
 C {lab_pin.sym} 1520 130 0 1 {name=l22 lab=cb}
 C {lab_pin.sym} 1480 100 0 0 {name=l23 lab=cb}
 C {lab_pin.sym} 1520 100 0 1 {name=l24 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 200 300 0 0 {name=M7 L=2 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 300 0 0 {name=M7 L=2 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 270 0 1 {name=l25 lab=vdd}
 C {lab_pin.sym} 220 330 0 1 {name=l26 lab=ca}
 C {lab_pin.sym} 180 300 0 0 {name=l27 lab=pbias}
 C {lab_pin.sym} 220 300 0 1 {name=l28 lab=vdd}
-T {shunt kI, long for matching} 140 345 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 460 300 0 0 {name=M8 L=2 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {shunt kI = 25 uA (k = 0.5, 6 dB of gain), long for matching} 140 345 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 460 300 0 0 {name=M8 L=2 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 480 270 0 1 {name=l29 lab=vdd}
 C {lab_pin.sym} 480 330 0 1 {name=l30 lab=cb}
 C {lab_pin.sym} 440 300 0 0 {name=l31 lab=pbias}
 C {lab_pin.sym} 480 300 0 1 {name=l32 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 720 300 0 0 {name=M9 L=0.5 W=12 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 720 300 0 0 {name=M9 L=0.6 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 740 270 0 1 {name=l33 lab=vdd}
 C {lab_pin.sym} 740 330 0 1 {name=l34 lab=outp}
 C {lab_pin.sym} 700 300 0 0 {name=l35 lab=ca}
 C {lab_pin.sym} 740 300 0 1 {name=l36 lab=vdd}
-T {output, mirror ratio B} 660 345 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 980 300 0 0 {name=M10 L=0.5 W=12 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {output, B = 1, 0.6 um for output resistance} 660 345 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 980 300 0 0 {name=M10 L=0.6 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1000 270 0 1 {name=l37 lab=vdd}
 C {lab_pin.sym} 1000 330 0 1 {name=l38 lab=outn}
 C {lab_pin.sym} 960 300 0 0 {name=l39 lab=cb}
@@ -65,7 +65,7 @@ C {lab_pin.sym} 1260 270 0 1 {name=l41 lab=vdd}
 C {lab_pin.sym} 1260 330 0 1 {name=l42 lab=dn}
 C {lab_pin.sym} 1220 300 0 0 {name=l43 lab=ca}
 C {lab_pin.sym} 1260 300 0 1 {name=l44 lab=vdd}
-T {cross mirror to the opposite pull-down} 1180 345 0 0 0.2 0.2 {}
+T {cross mirror at half the diode current, so the cmfb keeps 12.5 uA} 1180 345 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 300 0 0 {name=M12 L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 270 0 1 {name=l45 lab=vdd}
 C {lab_pin.sym} 1520 330 0 1 {name=l46 lab=dp}
@@ -92,13 +92,13 @@ C {lab_pin.sym} 1000 470 0 1 {name=l61 lab=outn}
 C {lab_pin.sym} 1000 530 0 1 {name=l62 lab=vss}
 C {lab_pin.sym} 960 500 0 0 {name=l63 lab=dn}
 C {lab_pin.sym} 1000 500 0 1 {name=l64 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1240 500 0 0 {name=M17 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1240 500 0 0 {name=M17 L=2 W=5.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1260 470 0 1 {name=l65 lab=outp}
 C {lab_pin.sym} 1260 530 0 1 {name=l66 lab=vss}
 C {lab_pin.sym} 1220 500 0 0 {name=l67 lab=cmfb}
 C {lab_pin.sym} 1260 500 0 1 {name=l68 lab=vss}
-T {common-mode pull-down} 1180 545 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 500 0 0 {name=M18 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {common-mode pull-down at the replica density, long for gain} 1180 545 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 500 0 0 {name=M18 L=2 W=5.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 470 0 1 {name=l69 lab=outn}
 C {lab_pin.sym} 1520 530 0 1 {name=l70 lab=vss}
 C {lab_pin.sym} 1480 500 0 0 {name=l71 lab=cmfb}
@@ -119,7 +119,7 @@ C {lab_pin.sym} 740 670 0 1 {name=l81 lab=vdd}
 C {lab_pin.sym} 740 730 0 1 {name=l82 lab=cmref}
 C {lab_pin.sym} 700 700 0 0 {name=l83 lab=pbias}
 C {lab_pin.sym} 740 700 0 1 {name=l84 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 980 700 0 0 {name=M22 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 980 700 0 0 {name=M22 L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1000 670 0 1 {name=l85 lab=cmref}
 C {lab_pin.sym} 1000 730 0 1 {name=l86 lab=vss}
 C {lab_pin.sym} 960 700 0 0 {name=l87 lab=cmref}
