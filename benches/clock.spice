@@ -37,6 +37,7 @@ cselnb selnb 0 0.2p
 set num_threads=1
 let period = 62.5e-9
 let start = 5e-9
+* keep the step limit at 10 ps, at 20 ps the run stops with a timestep too small error at a clk edge
 tran 10p 420n 0 10p
 
 let half = supply/2
@@ -45,6 +46,7 @@ let high = 0.9*supply
 set mid = $&half
 set bottom = $&low
 set top = $&high
+* either select line
 let sel = (v(selp) + v(seln) + abs(v(selp) - v(seln)))/2
 let missing = 0
 

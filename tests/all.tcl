@@ -92,6 +92,131 @@ test settle-garbled {a word in the waveform is an error} -body {
     measure::settle_time {0 1 x} {0 1 2} 0 2 0.005 0.5
 } -returnCodes error -match glob -result "not a number*"
 
+set cases [file join [file dirname [file normalize [info script]]] cases]
+set benches [file join [file dirname [file normalize [info script]]] .. benches]
+
+test power-known {1.8 V x 500 uA plus 1.2 V x 10 uA less 0.4 V x 10 uA is 0.908 mW} -body {
+    format %.4f [measure::power_mw 1.8 500 1.2 10 0.4 -10]
+} -result 0.9080
+
+test power-sign {a reference that takes current back lowers the power} -body {
+    list [format %.4f [measure::power_mw 1.8 500 1.2 -10 0.4 10]] [format %.4f [measure::power_mw 1.8 1000 1.2 0 0.4 0]]
+} -result {0.8920 1.8000}
+
+test power-garbled {a word among the currents is an error} -body {
+    measure::power_mw 1.8 abc 1.2 10 0.4 -10
+} -returnCodes error -match glob -result "not a number*"
+
+test read-missing {a missing file is an error} -body {
+    measure::read_numbers [file join $cases no_such_file.txt]
+} -returnCodes error -match glob -result "cannot read*"
+
+test read-garbled {a word in a decisions file is an error} -body {
+    measure::read_numbers [file join $cases decisions_garbled.txt]
+} -returnCodes error -match glob -result "not a number: ok"
+
+test waveform-odd {a waveform with an odd count of numbers is an error} -body {
+    measure::read_waveform [file join $cases waveform_odd.txt]
+} -returnCodes error -match glob -result "not a two-column waveform*"
+
+test value-at {the value at a time is the last sample at or before it} -body {
+    list [measure::value_at {0 1 2 3} {10 11 12 13} 2.5] [measure::value_at {0 1 2 3} {10 11 12 13} 1]
+} -result {12 11}
+
+test value-at-early {a time before the first sample is an error} -body {
+    measure::value_at {1 2} {10 11} 0.5
+} -returnCodes error -match glob -result "no sample*"
+
+proc run_post {script directory xin} {
+    set ::env(SIGNOFF_DIR) $directory
+    set ::env(SIGNOFF_XIN) $xin
+    set ::env(SIGNOFF_VDD) 1.8
+    set ::env(SIGNOFF_VREFP) 1.2
+    set ::env(SIGNOFF_VREFN) 0.4
+    set code [catch {exec tclsh [file join $::benches $script] 2>@1} output]
+    foreach name {SIGNOFF_DIR SIGNOFF_XIN SIGNOFF_VDD SIGNOFF_VREFP SIGNOFF_VREFN} {
+        unset ::env($name)
+    }
+    return [list $code $output]
+}
+
+proc write_file {path text} {
+    set channel [open $path w]
+    puts $channel $text
+    close $channel
+}
+
+set work [file join [tcltest::temporaryDirectory] post_cases]
+file mkdir $work
+
+test post-mod-dc {a density of 0.75 at x = 0.5 reads no error, and the power comes from all three sources} -setup {
+    set levels {}
+    foreach bit [stream {1 1 1 -1} 288] {
+        lappend levels [expr {$bit > 0 ? 1.79 : 0.01}]
+    }
+    write_file [file join $work decisions.txt] $levels
+    write_file [file join $work currents.txt] "500 10 -10"
+} -body {
+    lassign [run_post mod_dc_post.tcl $work 0.5] code output
+    list $code [regexp -inline {err_pct = \S+} $output] [regexp -inline {power_mw = \S+} $output]
+} -result {0 {{err_pct = 0.0}} {{power_mw = 0.908}}}
+
+test post-mod-dc-sign {the same stream against x = -0.5 is 100% off} -body {
+    lassign [run_post mod_dc_post.tcl $work -0.5] code output
+    list $code [regexp -inline {err_pct = \S+} $output]
+} -result {0 {{err_pct = 100.0}}}
+
+test post-mod-dc-currents {two currents instead of three fail the script} -setup {
+    file copy -force [file join $cases currents_short.txt] [file join $work currents.txt]
+} -body {
+    lindex [run_post mod_dc_post.tcl $work 0.5] 0
+} -result 1
+
+test post-mod-dc-missing {no decisions file fails the script} -setup {
+    file delete [file join $work decisions.txt]
+} -body {
+    lindex [run_post mod_dc_post.tcl $work 0.5] 0
+} -result 1
+
+proc write_step {directory tau kick} {
+    set lines {}
+    for {set index 0} {$index <= 1500} {incr index} {
+        set time [expr {$index * 0.1e-9}]
+        set value [expr {$time < 10e-9 ? 0.0 : 0.5 * (1.0 - exp(-($time - 10e-9) / $tau))}]
+        if {$time > 110e-9} {
+            set value [expr {$value - $kick}]
+        }
+        lappend lines "$time $value"
+    }
+    write_file [file join $directory step.txt] [join $lines \n]
+    write_file [file join $directory edges.txt] "10e-9 110e-9 140e-9"
+}
+
+test post-integ-step {a 4 ns pole from ph2 rising settles in about 21.2 ns} -setup {
+    write_step $work 4e-9 0.0
+} -body {
+    lassign [run_post integ_step_post.tcl $work 0] code output
+    regexp {settle_ns = (\S+)} $output -> settle
+    list $code [format %.1f $settle]
+} -result {0 21.2}
+
+test post-integ-step-kick {a kick in the next ph1 moves the hold error, not the settling} -setup {
+    write_step $work 4e-9 0.01
+} -body {
+    lassign [run_post integ_step_post.tcl $work 0] code output
+    regexp {settle_ns = (\S+)} $output -> settle
+    regexp {hold_err_pct = (\S+)} $output -> hold
+    list $code [format %.1f $settle] [format %.1f $hold]
+} -result {0 21.2 -2.0}
+
+test post-integ-step-flat {an output that does not move fails the script} -setup {
+    write_step $work 1e-3 0.0
+} -body {
+    lindex [run_post integ_step_post.tcl $work 0] 0
+} -result 1
+
+file delete -force $work
+
 set failed [expr {$tcltest::numTests(Failed)}]
 set passed [expr {$tcltest::numTests(Passed)}]
 cleanupTests
