@@ -51,13 +51,14 @@ if abs(y2_cm - vcmo_level) > 0.05
 end
 
 * one decision a cycle, read late in ph2
+* lev starts far below any level, so a failed measure cannot pass for a decision
 let levels = vector(288)
 let cycle = 0
 while cycle < 288
   let tread = 3e-6 + cycle*62.5e-9 + 50e-9
-  let lev = -1
+  let lev = -10
   meas tran lev find v(dout) at=$&tread
-  if lev < 0
+  if lev < -1
     echo "error: no decision in cycle" $&cycle
     quit 1
   end
