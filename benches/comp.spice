@@ -22,9 +22,20 @@ cinn inn 0 0.3p
 xdut inp inn clk q qb vdd_comp 0 comparator
 
 * output load
-* no dac select cell yet, so 10 fF stands in for its input on each side
-cselq q 0 10f
-cselqb qb 0 10f
+* dac select on its own supply, ph2d held high as the heavier load on q
+vsel vdd_sel 0 {vdd}
+vph2d ph2d 0 {vdd}
+vph2db ph2db 0 0
+xsel q qb ph2d ph2db selp selpb seln selnb vdd_sel 0 dacsel
+vlevel level 0 0.8
+xsw1 level sw1 selp selpb vdd_sel 0 tgate
+xsw2 level sw2 selp selpb vdd_sel 0 tgate
+xsw3 level sw3 selp selpb vdd_sel 0 tgate
+xsw4 level sw4 selp selpb vdd_sel 0 tgate
+xsw5 level sw5 seln selnb vdd_sel 0 tgate
+xsw6 level sw6 seln selnb vdd_sel 0 tgate
+xsw7 level sw7 seln selnb vdd_sel 0 tgate
+xsw8 level sw8 seln selnb vdd_sel 0 tgate
 cdout q 0 50f
 
 * known start: q high, as left by a +1 decision
