@@ -1,0 +1,51 @@
+Gain-enhanced current-mirror OTA
+================================
+
+Both integrators use the same ota cell. An nMOS pair (M3, M4) drives two pMOS mirror diodes (M5, M6). A shunt source (M7, M8) takes a fraction k of each branch current past the diode, so the diode carries (1-k) of it. The diode voltage (node C) drives the output pull-up (M9, M10) on its own side and, through a cross mirror (M11 to M16), the class-AB pull-down on the other side. A switched-capacitor CMFB sets the output common mode through M17 and M18, and its reference is a replica (M21, M22) at the same current density.
+
+Sizing
+------
+
+The table gives the operating point at tt with the bias cell's 9.9 uA (operating point of a copy of the ota_ac deck with a device listing added).
+
+======== =================== ========= ======== ========
+Device   Role                Current   gm       Cgg
+======== =================== ========= ======== ========
+M2       tail, 10 x ib       98.4 uA   1.27 mS  216 fF
+M3, M4   pair, 48/1 um       49.2 uA   848 uS   239 fF
+M5, M6   diode, 8/0.5 um     26.4 uA   229 uS   21 fF
+M7, M8   shunt, 10/2 um      22.8 uA   121 uS   111 fF
+M9, M10  pull-up, 8/0.6 um   19.2 uA   176 uS   25 fF
+M11, M12 cross mirror        13.4 uA   113 uS   11 fF
+M17, M18 cmfb pull-down      5.8 uA    63 uS    33 fF
+======== =================== ========= ======== ========
+
+So k = 22.8 / 49.2 = 0.46, and the shunt raises the gain by 1/(1-k) = 1.9 (5.5 dB) over a plain mirror with the same output current.
+
+The limit on k
+--------------
+
+The OTA is load compensated, so its dominant pole is at the output, and the first non-dominant pole is the diode node C, at f_C = gm_d / (2 pi C_C). Shunting lowers the diode current to (1-k) I, and with the diode's size fixed gm_d falls as the square root of (1-k) (strong inversion), so f_C(k) = f_C(k0) sqrt((1-k)/(1-k0)).
+
+The phase margin of a configuration that crosses over at f_c is
+
+  PM = 90 deg - atan(f_c / f_C) - phi_rest
+
+where phi_rest is the lag of the rest of the path (cross mirror, output node). The worst configuration is the ph1 hold of the first integrator, because its feedback factor is near 0.85 and its load is lighter than in ph2. A switched hold load of 0.6 pF on each output (XChp, XChn in integ1 and integ2) holds its crossover near that of ph2.
+
+The figures come from the ota_loop deck at tt, with the node voltages of the hold configuration ratioed at 50 MHz in a copy of that deck:
+
+- hold crossover f_c = 51.6 MHz, margin 59.9 deg (ota_loop, tt);
+- node C lag 8.9 deg at 50 MHz, so f_C = 319 MHz at k0 = 0.46;
+- phi_rest = 18.0 deg at 50 MHz (pair output to OTA output, without node C).
+
+The margin row asks for 55 deg. Keeping 5 deg for mismatch and corners, atan(f_c / f_C) must stay below 90 - 60 - 18 = 12 deg, so f_C must be at least 51.6 MHz / tan(12 deg) = 243 MHz. Then (1-k) must be at least 0.54 (243 / 319)^2 = 0.31, which gives
+
+  k <= 0.69 for 60 deg, and k <= 0.85 for the bare 55 deg.
+
+The design sits at k = 0.46, below the limit, because the remaining gain margin is spent on output resistance instead (M9, M10 at 0.6 um and M17, M18 at 2 um). Over the four corners, ota_loop reads 59.9 to 61.8 deg for the lowest configuration, and over 10 mismatch samples at tt 59.6 to 60.1 deg (signoff sim ota_loop, all corners and samples).
+
+Phase margin before the hold fix
+--------------------------------
+
+The first OTA (k = 0.55, mirror ratio 3, no hold load) gave 42 deg in ph2 and 23 deg in the hold at tt (ota_loop), which confirms the review's concern. doc/failures.rst records the steps.
