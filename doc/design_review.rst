@@ -1,21 +1,48 @@
 Design review
 =============
 
-Each finding of the plan's review, with its state in this tree. No finding is closed yet, because the blocks that they concern are not built.
+The plan was reviewed twice before and during the first circuit work, by working concrete cases through it at the worst corner. The table keeps each finding with its state in this tree. Runs are named by the bench and corner of ``signoff sim`` or by the whole ``signoff run signoff/modulator.toml``.
 
-==== ================================================ ======== ================================================== ===================== =======
-Case Failing case                                     Severity Fix                                                Covered by            State
-==== ================================================ ======== ================================================== ===================== =======
-R1   AC benches rest on an undefined operating point  blocker  bench-only DC path, operating point printed, deck  ota_ac, ota_loop      open
-                                                               fails beyond 50 mV
-R2   settling does not close at ss                    blocker  beta x GBW about 70 MHz, 70 deg in ph2, 600 ohm    integ_settle          open
-                                                               switches
-R3   large steps starve the mirror diode              major    minimum diode current by a clamp or tracking shunt integ_step             open
-R4   margin checked only in ph2                       major    node-C pole placed for the ph1 hold                ota_pm, cmfb_pm       open
-R5   DC error budget leaves out finite gain           major    1.3 mV offset sigma, 50 dB aim, Cg 1.25 um square  dc_mean rows          open
-R6   CPU budget optimistic                            major    measure one 288-cycle run at tt and ss_cold        README timing         open
-R7   settling bench measures the ph1 kick             minor    search up to ph2 falling, hold_err_pct apart       settle tests          tested
-R8   dead bias reads ready at once                    major    compare with a forced copy, plant a dead start     bias_start            open
-==== ================================================ ======== ================================================== ===================== =======
+==== ================================================= ======== ==================================================== ================================ ==========
+Case Failing case                                      Severity Fix                                                  Covered by                       State
+==== ================================================= ======== ==================================================== ================================ ==========
+R1   AC benches rest on an undefined operating point   blocker  bench-only DC paths through 1 MH inductors, levels   ota_ac, ota_loop, integ_step,    fixed
+                                                                printed, deck fails beyond 50 mV                     mod_dc
+R2   settling does not close at ss                     blocker  600 ohm low-threshold switches, OTA at 100 uA tail,  integ_settle at ss_hot and       fixed
+                                                                60 deg margin with the real switches                 ss_cold
+R3   large steps starve the mirror diode               major    node-C clamp kept from the first cell               integ_step (0.5 V step)          open, see R15
+R4   margin checked only in ph2                        major    ota_loop runs both integrators in both phases, hold  ota_pm, ota_pm_mismatch,         fixed
+                                                                load of 0.6 pF, k limit derived in ota_design.rst    cmfb_pm
+R5   DC error budget leaves out finite gain            major    gain above 50 dB at every corner, Cg 1.25 um square  dc_mean, dc_mean_mismatch        fixed at the
+                                                                                                                                                      corners
+R6   CPU budget optimistic                             major    one 288-cycle run measured at tt and ss_cold         README                           fixed
+R7   settling bench measures the ph1 kick              minor    settling searched up to ph2 falling, hold_err_pct    tests/all.tcl (settle-kick,      fixed
+                                                                apart                                                post-integ-step-kick)
+R8   dead bias reads ready at once                     major    compare with a forced copy, dead-start fault planted bias_start, fault                fixed
+                                                                                                                     bias_dead_start
+R9   reversed or missing resonator passes every row    major    resp wired to integ2's outn and resn to its outp     sdm.spice; integ_coef and        wiring
+                                                                                                                     model_sndr not built             fixed
+R10  settling judged against an unsettled value        major    ph2 held 100 ns in the measured cycle of integ_step  integ_step, post-integ-step      fixed
+R11  OTA gain read only at zero output                 major    gain_swing_db at +-0.55 and +-1.1 V, a row of its    gain_swing; model not built      open at
+                                                                own                                                                                   ss_hot
+R12  standard-threshold switches nearly off at 0.9 V   blocker  nfet 40/0.15 and pfet 48/0.35 low-threshold gate     tgate_dc, tgate_resistance       fixed
+R13  hold crosses over with 26 to 35 deg               major    as R4                                                ota_pm                           fixed
+R14  OTA benches fed from an ideal 10 uA source        major    every OTA and integrator bench takes ib from the     ota_ac, ota_loop, integ_step     fixed
+                                                                bias cell
+R15  node-C clamp never acts                           major    not yet changed                                      integ_step                       open
+R16  pair short of saturation margin at ss_cold        major    not yet changed                                      ota_ac at vcmi +- 50 mV          open
+R17  offset sigma above 1.3 mV                         major    not yet changed, ota_ac prints in_diff_mv            ota_gain_mismatch                open
+R18  ota_ac common-mode check cannot fail              minor    deck checks the cmfb gate voltage against cmref,     ota_ac                           fixed
+                                                                low-threshold cmfb switches
+==== ================================================= ======== ==================================================== ================================ ==========
 
-The settling measurement is tested on a known exponential with a later kick (tests/all.tcl, 15 passed, 0 failed).
+Findings that held
+------------------
+
+The second reading of the plan raised three cases, each worked on the circuit.
+
+The resonator is switched like the input capacitor, so its path does not invert. Wired straight, it adds g x2 to x1 and puts the noise zeros on the real axis, while every DC row still passes. sdm.spice now takes resp from integ2's outn and resn from its outp. The measurement of g with its sign (integ_coef) and the model row that would catch a straight wiring are not built yet.
+
+A settling figure judged against the value at the end of a normal ph2 hides a slow pole. integ_step holds ph2 for 100 ns in its measured cycle and takes the final value at its end. The post script is tested on a 4 ns exponential, with and without a kick in the next ph1.
+
+The OTA gain was read only at zero output. ota_ac now repeats the gain at differential outputs of -1.1, -0.55, +0.55 and +1.1 V and prints the lowest as gain_swing_db, which a row of the project's own holds to 40 dB at every corner. It reads 44.6 dB at tt and 38.9 dB at ss_hot, so the row stands on the pending list.

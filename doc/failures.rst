@@ -4,4 +4,28 @@ Design failures
 Switch resistance at mid-supply
 -------------------------------
 
-The transmission gate with standard-threshold devices (nMOS 8/0.15 um, pMOS 24/0.15 um) measured 10.6 kohm at 0.8 to 1.0 V at ss_cold, 1.62 V, against a budget of 600 ohm (DC runs at 0.2 to 1.4 V in 0.2 V steps, every corner). Both devices are near threshold there, because the gate drive at 1.62 V is about 0.6 to 1.0 V. Low-threshold devices of 4/0.35 um and 8/0.35 um measured at most 2.1 kohm in the same sweep. The fix is still open: low-threshold switches sized for 600 ohm, or another level for the virtual ground. The row stays on the pending list.
+The transmission gate with standard-threshold devices (nMOS 8/0.15 um, pMOS 24/0.15 um) measured 10.6 kohm at 0.8 to 1.0 V at ss_cold, 1.62 V, against a budget of 600 ohm, because both devices are near threshold there. Low-threshold devices of 4/0.35 um and 8/0.35 um still reached about 2.7 kohm near 0.9 V in a 0.01 V sweep. The switch is now nfet_01v8_lvt 40/0.15 um and pfet_01v8_lvt 48/0.35 um, and tgate_dc reads at most 474 ohm over 0.2 to 1.4 V at ss_cold.
+
+Phase margin of the OTA in the hold
+-----------------------------------
+
+The first OTA (tail 50 uA, k = 0.55, output mirror ratio 3, mirrors 0.5 um long) gave 42 deg in ph2 and 23 deg in the ph1 hold at tt (ota_loop). The diode node C lagged 45 deg at the 160 MHz hold crossover. Three attempts were made.
+
+1. Low-threshold mirror devices at 0.35 um raised the margins to 61 and 39 deg, but the short output devices dropped the DC gain to 31 dB (ota_ac), so they were taken out again.
+2. Doubling the tail to 100 uA with k = 0.5 and the output ratio cut to 1, with the cross mirror at half the diode current, gave 59 and 46 deg at a 70 MHz crossover.
+3. A hold load of 0.6 pF, switched onto each integrator output in ph1, brought the hold to the crossover of ph2. With the CMFB pull-down at 2 um and the pull-up at 0.6 um for output resistance, ota_loop reads 61.2 deg in ph2 and 59.9 deg in the hold at tt, and at least 59.9 deg at every corner, with a DC gain of 52.5 dB.
+
+CMFB reference offset
+---------------------
+
+With the pull-up at 0.6 um the output branch carries less than its width ratio suggests, so the CMFB pull-down at the replica density needed a gate voltage 70 mV below the CMFB reference (ota_ac at tt, first check of R18). The SC CMFB would have moved the output common mode by as much. The pull-down was narrowed from 5.2 to 3 um, which leaves 20 mV at tt.
+
+CMFB switches at ss_cold
+------------------------
+
+integ_step failed its operating-point check at ss_cold, with the first integrator's output common mode at 0.957 V against 0.833 V. The CMFB switches were minimum standard-threshold devices, which barely conduct at 0.8 V at ss_cold, 1.62 V, so the refresh capacitors never reached their charge. They are now low-threshold devices (nMOS 1/0.15 um, pMOS 2/0.35 um), and the output common mode there is 0.805 V.
+
+Decision read below zero
+------------------------
+
+The first whole-modulator run at tt stopped at cycle 20 with "no decision", because the deck took a level below 0 V as a failed measurement, and dout had undershot to -0.5 uV. The deck now starts each read at -10 V and fails only below -1 V.
