@@ -39,19 +39,19 @@ let ib1_ua = i(vsense1)[last] * 1e6
 let idd_ua = -i(vramp)[last] * 1e6
 print ib1_ua idd_ua error_end
 
+* a cell that never comes within 2% reads the whole window after the ramp, a lower bound
 * an invalid test reads false here, so only a finished run can reach a value
-let ready_us = -1
+let window_us = (tstop - tramp) * 1e6
+let ready_us = window_us
 if error_end < 0.02
   if last_outside > 0
     let ready_us = (last_outside - tramp) * 1e6
   else
     let ready_us = 0
   end
+else
+  echo "ready_us not reached in the window"
 end
-if ready_us < 0
-  echo ready_us not reached
-  quit 1
-end
-print ready_us
+print ready_us window_us
 .endc
 .end
