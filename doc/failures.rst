@@ -29,3 +29,8 @@ Decision read below zero
 ------------------------
 
 The first whole-modulator run at tt stopped at cycle 20 with "no decision", because the deck took a level below 0 V as a failed measurement, and dout had undershot to -0.5 uV. The deck now starts each read at -10 V and fails only below -1 V.
+
+Gain over the swing at ss_hot
+-----------------------------
+
+ota_ac read 38.9 dB at a differential output of 1.1 V at ss_hot, against the 40 dB of the gain_swing row. At 0.26 V on the low output, the class-AB pull-down (2/1 um, saturation voltage 0.24 V) left saturation. Widening the cross-mirror diodes and pull-downs to 6/1 um brought the gain there to 42.7 dB, and it cost 1.5 deg of the hold margin (ota_loop, 58.5 deg at tt).

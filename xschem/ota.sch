@@ -71,23 +71,23 @@ C {lab_pin.sym} 1520 270 0 1 {name=l45 lab=vdd}
 C {lab_pin.sym} 1520 330 0 1 {name=l46 lab=dp}
 C {lab_pin.sym} 1480 300 0 0 {name=l47 lab=cb}
 C {lab_pin.sym} 1520 300 0 1 {name=l48 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 200 500 0 0 {name=M13 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 500 0 0 {name=M13 L=1 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 470 0 1 {name=l49 lab=dp}
 C {lab_pin.sym} 220 530 0 1 {name=l50 lab=vss}
 C {lab_pin.sym} 180 500 0 0 {name=l51 lab=dp}
 C {lab_pin.sym} 220 500 0 1 {name=l52 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 460 500 0 0 {name=M14 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 460 500 0 0 {name=M14 L=1 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 480 470 0 1 {name=l53 lab=outp}
 C {lab_pin.sym} 480 530 0 1 {name=l54 lab=vss}
 C {lab_pin.sym} 440 500 0 0 {name=l55 lab=dp}
 C {lab_pin.sym} 480 500 0 1 {name=l56 lab=vss}
-T {class-AB pull-down} 400 545 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 720 500 0 0 {name=M15 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {class-AB pull-down, 6 um for saturation at 0.25 V output (ss_hot)} 400 545 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 720 500 0 0 {name=M15 L=1 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 740 470 0 1 {name=l57 lab=dn}
 C {lab_pin.sym} 740 530 0 1 {name=l58 lab=vss}
 C {lab_pin.sym} 700 500 0 0 {name=l59 lab=dn}
 C {lab_pin.sym} 740 500 0 1 {name=l60 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 980 500 0 0 {name=M16 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 980 500 0 0 {name=M16 L=1 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1000 470 0 1 {name=l61 lab=outn}
 C {lab_pin.sym} 1000 530 0 1 {name=l62 lab=vss}
 C {lab_pin.sym} 960 500 0 0 {name=l63 lab=dn}
