@@ -4,7 +4,7 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1
 BENCH ?= bias_start
 CORNER ?= tt
 
-.PHONY: all netlists test signoff sim clean
+.PHONY: all netlists test signoff sim crossings clean
 
 all: netlists signoff
 
@@ -26,6 +26,12 @@ signoff: netlists
 
 sim: netlists
 	signoff sim signoff/modulator.toml $(BENCH) --corner $(CORNER)
+
+# slow and fast crossings outside CI; a missed row must not stop the table
+crossings: netlists
+	-signoff sim crossings/crossings.toml tgate_dc ota_ac comp bias_start integ_step -j 8 --samples 0 --out build/crossings
+	tclsh tools/crossings.tcl crossings/crossings.toml build/crossings/spec/values.csv > doc/crossings.rst.new
+	mv doc/crossings.rst.new doc/crossings.rst
 
 clean:
 	rm -rf build

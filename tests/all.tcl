@@ -215,6 +215,28 @@ test post-integ-step-flat {an output that does not move fails the script} -setup
     lindex [run_post integ_step_post.tcl $work 0] 0
 } -result 1
 
+source [file join [file dirname [file normalize [info script]]] .. tools crossings.tcl]
+set crossing_rows [list [dict create name bias_start max 2 unit us] [dict create name ota_gain min 45 unit dB]]
+
+test crossings-worst {the worst of two points is taken in either order} -body {
+    set first [read_values [file join $cases crossings_values.csv] $crossing_rows]
+    set second [read_values [file join $cases crossings_values_swapped.csv] $crossing_rows]
+    list [dict get $first {bias_start ss_rc_low}] [dict get $second {bias_start ss_rc_low}]
+} -result {0.5 0.5}
+
+test crossings-cells {a missed limit and a missing run are written as such} -body {
+    set values [dict create {ota_gain ss_rc_low} 44.0]
+    list [cell [lindex $crossing_rows 1] ss_rc_low $values] [cell [lindex $crossing_rows 0] ss_rc_low $values]
+} -result {{44 missed} {no value}}
+
+test crossings-garbled {a word in place of a value is an error} -body {
+    read_values [file join $cases crossings_garbled.csv] $crossing_rows
+} -returnCodes error -match glob -result "not a number*"
+
+test crossings-missing {a missing values file is an error} -body {
+    read_values [file join $cases no_such_file.csv] $crossing_rows
+} -returnCodes error -match glob -result "no values*"
+
 file delete -force $work
 
 set failed [expr {$tcltest::numTests(Failed)}]
