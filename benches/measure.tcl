@@ -121,3 +121,48 @@ proc measure::value_at {times values at} {
     }
     return $found
 }
+
+# rows of cycle, y1, y2, vin, vref at the cycles of integ_coef, whose schedule fixes the indices
+proc measure::coefficients {rows} {
+    set count 0
+    foreach row $rows {
+        if {[llength $row] != 5} {
+            error "not five fields: $row"
+        }
+        measure::numbers $row
+        lassign $row cycle y1 y2 vin vref
+        if {$cycle != $count} {
+            error "cycle $cycle where $count was expected"
+        }
+        set Y1($cycle) $y1
+        set Y2($cycle) $y2
+        set VIN($cycle) $vin
+        set VREF($cycle) $vref
+        incr count
+    }
+    if {$count < 49} {
+        error "only $count cycles, need 49"
+    }
+
+    # g from the drift of y1 with y2 parked high and low
+    set high 0.0
+    set low 0.0
+    for {set k 30} {$k <= 37} {incr k} {
+        set high [expr {$high + $Y2([expr {$k - 1}])}]
+    }
+    for {set k 41} {$k <= 48} {incr k} {
+        set low [expr {$low + $Y2([expr {$k - 1}])}]
+    }
+    if {abs($high - $low) < 1.0} {
+        error "y2 did not move between the two windows"
+    }
+    set g [expr {-(($Y1(37) - $Y1(29)) - ($Y1(48) - $Y1(40))) / ($high - $low)}]
+
+    # a1 and b1 from the three steps, with the g term taken out
+    set step_a [expr {$Y1(24) - $Y1(23)}]
+    set step_b [expr {$Y1(25) - $Y1(24)}]
+    set step_c [expr {$Y1(26) - $Y1(25)}]
+    set a1 [expr {($step_a - $step_b + $g * ($Y2(23) - $Y2(24))) / ($VIN(24) - $VIN(25))}]
+    set b1 [expr {($step_c - $step_b + $g * ($Y2(25) - $Y2(24)) - $a1 * ($VIN(26) - $VIN(25))) / ($VREF(25) + $VREF(26))}]
+    return [dict create a1 $a1 b1 $b1 g $g]
+}

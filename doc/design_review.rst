@@ -20,8 +20,8 @@ R7   settling bench measures the ph1 kick              minor    settling searche
                                                                 apart                                                post-integ-step-kick)
 R8   dead bias reads ready at once                     major    compare with a forced copy, dead-start fault planted bias_start, fault                fixed
                                                                                                                      bias_dead_start
-R9   reversed or missing resonator passes every row    major    resp wired to integ2's outn and resn to its outp     sdm.spice; integ_coef and        wiring
-                                                                                                                     model_sndr not built             fixed
+R9   reversed or missing resonator passes every row    major    resp wired to integ2's outn and resn to its outp     integ_coef (resonator_g, fault   fixed, model
+                                                                                                                     cg_straight); model_sndr         not built
 R10  settling judged against an unsettled value        major    ph2 held 100 ns in the measured cycle of integ_step  integ_step, post-integ-step      fixed
 R11  OTA gain read only at zero output                 major    gain_swing_db at +-0.55 and +-1.1 V, a row of its    gain_swing; model not built      open at
                                                                 own                                                                                   ss_hot
@@ -41,7 +41,7 @@ Findings that held
 
 The second reading of the plan raised three cases, each worked on the circuit.
 
-The resonator is switched like the input capacitor, so its path does not invert. Wired straight, it adds g x2 to x1 and puts the noise zeros on the real axis, while every DC row still passes. sdm.spice now takes resp from integ2's outn and resn from its outp. The measurement of g with its sign (integ_coef) and the model row that would catch a straight wiring are not built yet.
+The resonator is switched like the input capacitor, so its path does not invert. Wired straight, it adds g x2 to x1 and puts the noise zeros on the real axis, while every DC row still passes. sdm.spice now takes resp from integ2's outn and resn from its outp. integ_coef runs both integrators as sdm.spice wires them and reads a1 = 0.499, b1 = 0.498 and g = +0.0040 at tt (signoff sim integ_coef), and the row resonator_g holds g between 0.002 and 0.006 at every corner. A planted straight wiring (tests/faults/cg_straight.patch) must fail that row. The model that takes these coefficients is not built yet.
 
 A settling figure judged against the value at the end of a normal ph2 hides a slow pole. integ_step holds ph2 for 100 ns in its measured cycle and takes the final value at its end. The post script is tested on a 4 ns exponential, with and without a kick in the next ph1.
 

@@ -215,6 +215,63 @@ test post-integ-step-flat {an output that does not move fails the script} -setup
     lindex [run_post integ_step_post.tcl $work 0] 0
 } -result 1
 
+# the schedule of integ_coef, run through the ideal difference equations
+proc coefficient_rows {a1 b1 g leak} {
+    set rows {}
+    set y1 0.0
+    set y2 0.0
+    for {set k 0} {$k < 49} {incr k} {
+        if {$k == 25 || $k == 39} {
+            set d 1
+        } elseif {$k == 26 || $k == 28} {
+            set d -1
+        } else {
+            set d [expr {$k % 2 == 0 ? 1 : -1}]
+        }
+        set vin [expr {($k == 25 || $k == 26) ? 0.0 : 0.8 * $d}]
+        set next1 [expr {(1.0 - $leak) * $y1 + $a1 * $vin - $b1 * 0.8 * $d - $g * $y2}]
+        set y2 [expr {$y2 + 0.5 * ($y1 - 0.8 * $d)}]
+        set y1 $next1
+        lappend rows [list $k $y1 $y2 $vin 0.8]
+    }
+    return $rows
+}
+
+proc rounded {coefficients} {
+    set out {}
+    dict for {name value} $coefficients {
+        lappend out $name [format %.5f $value]
+    }
+    return $out
+}
+
+test coef-ideal {the ideal loop gives back its own coefficients} -body {
+    rounded [measure::coefficients [coefficient_rows 0.5 0.5 0.004 0.0]]
+} -result {a1 0.50000 b1 0.50000 g 0.00400}
+
+test coef-unequal {unequal a1 and b1 and a doubled g are told apart} -body {
+    rounded [measure::coefficients [coefficient_rows 0.45 0.55 0.008 0.0]]
+} -result {a1 0.45000 b1 0.55000 g 0.00800}
+
+test coef-sign {a resonator wired straight reads a negative g} -body {
+    rounded [measure::coefficients [coefficient_rows 0.5 0.5 -0.004 0.0]]
+} -result {a1 0.50000 b1 0.50000 g -0.00400}
+
+test coef-leak {a leak of 0.3% moves g by less than 0.0003} -body {
+    set g [dict get [measure::coefficients [coefficient_rows 0.5 0.5 0.004 0.003]] g]
+    expr {abs($g - 0.004) < 0.0003}
+} -result 1
+
+test coef-short {fewer than 49 cycles is an error} -body {
+    measure::coefficients [lrange [coefficient_rows 0.5 0.5 0.004 0.0] 0 40]
+} -returnCodes error -match glob -result "only 41 cycles*"
+
+test coef-garbled {a word in a row is an error} -body {
+    set rows [coefficient_rows 0.5 0.5 0.004 0.0]
+    lset rows 3 2 nan-ish
+    measure::coefficients $rows
+} -returnCodes error -match glob -result "not a number*"
+
 source [file join [file dirname [file normalize [info script]]] .. tools crossings.tcl]
 set crossing_rows [list [dict create name bias_start max 2 unit us] [dict create name ota_gain min 45 unit dB]]
 
