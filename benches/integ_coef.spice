@@ -51,7 +51,7 @@ xcmp y2p y2n ph1 dout doutb vdd 0 comparator
 cdout dout 0 50f
 
 * the virtual grounds are floating nodes, so the run starts them at vcmi
-.ic v(xloop.xint1.vgp)=1.0 v(xloop.xint1.vgn)=1.0 v(xloop.xint2.vgp)=1.0 v(xloop.xint2.vgn)=1.0
+.ic v(xloop.xint1.vgp)=0.9 v(xloop.xint1.vgn)=0.9 v(xloop.xint2.vgp)=0.9 v(xloop.xint2.vgn)=0.9
 
 .include $ROOT/spice/integ1.spice
 .include $ROOT/spice/integ2.spice

@@ -45,7 +45,7 @@ cy2p y2p 0 20f
 cy2n y2n 0 20f
 
 * the virtual grounds are floating nodes, so the run starts them at vcmi
-.ic v(xint1.vgp)=1.0 v(xint1.vgn)=1.0 v(xint2.vgp)=1.0 v(xint2.vgn)=1.0
+.ic v(xint1.vgp)=0.9 v(xint1.vgn)=0.9 v(xint2.vgp)=0.9 v(xint2.vgn)=0.9
 
 .include $ROOT/spice/integ1.spice
 .include $ROOT/spice/integ2.spice

@@ -30,7 +30,7 @@ R13  hold crosses over with 26 to 35 deg               major    as R4           
 R14  OTA benches fed from an ideal 10 uA source        major    every OTA and integrator bench takes ib from the     ota_ac, ota_loop, integ_step     fixed
                                                                 bias cell
 R15  node-C clamp never acts                           major    not yet changed                                      integ_step                       open
-R16  pair short of saturation margin at ss_cold        major    not yet changed                                      ota_ac at vcmi +- 50 mV          open
+R16  pair short of saturation margin at ss_cold       major    vcmi moved to the ladder's 0.9 V tap                 ota_ac at vcmi +- 50 mV, ss_cold fixed
 R17  offset sigma above 1.3 mV                         major    not yet changed, ota_ac prints in_diff_mv            ota_gain_mismatch                open
 R18  ota_ac common-mode check cannot fail              minor    deck checks the cmfb gate voltage against cmref,     ota_ac                           fixed
                                                                 low-threshold cmfb switches
@@ -46,3 +46,16 @@ The resonator is switched like the input capacitor, so its path does not invert.
 A settling figure judged against the value at the end of a normal ph2 hides a slow pole. integ_step holds ph2 for 100 ns in its measured cycle and takes the final value at its end. The post script is tested on a 4 ns exponential, with and without a kick in the next ph1.
 
 The OTA gain was read only at zero output. ota_ac now repeats the gain at differential outputs of -1.1, -0.55, +0.55 and +1.1 V and prints the lowest as gain_swing_db, which a row of the project's own holds to 40 dB at every corner. It reads 44.6 dB at tt and 38.9 dB at ss_hot, so the row stands on the pending list.
+
+Input common mode
+-----------------
+
+With vcmi at 1.0 V the input pair kept only 38 mV of saturation margin at ss_cold and fell out of saturation at 1.05 V. vcmi now comes from the ladder's 0.9 V tap. At ss_cold, ota_ac with its input common mode moved by -50, 0 and +50 mV (copies of the deck with a source added in the hold path and a device listing) reads the following margins and gains.
+
+============ =========== =========== =======
+vcmi         Tail margin Pair margin Gain
+============ =========== =========== =======
+0.85 V       30 mV       170 mV      52.3 dB
+0.90 V       70 mV       124 mV      52.0 dB
+0.95 V       110 mV      81 mV       51.6 dB
+============ =========== =========== =======

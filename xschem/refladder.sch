@@ -10,14 +10,14 @@ C {lab_pin.sym} 0 30 0 1 {name=l2 lab=chain1}
 C {lab_pin.sym} -20 0 0 0 {name=l3 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 0 100 0 0 {name=R2 W=1 L=76 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 70 0 1 {name=l4 lab=chain1}
-C {lab_pin.sym} 0 130 0 1 {name=l5 lab=vcmi}
+C {lab_pin.sym} 0 130 0 1 {name=l5 lab=chain2}
 C {lab_pin.sym} -20 100 0 0 {name=l6 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 0 200 0 0 {name=R3 W=1 L=76 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 0 170 0 1 {name=l7 lab=vcmi}
-C {lab_pin.sym} 0 230 0 1 {name=l8 lab=chain2}
+C {lab_pin.sym} 0 170 0 1 {name=l7 lab=chain2}
+C {lab_pin.sym} 0 230 0 1 {name=l8 lab=vcmi}
 C {lab_pin.sym} -20 200 0 0 {name=l9 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 0 300 0 0 {name=R4 W=1 L=76 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 0 270 0 1 {name=l10 lab=chain2}
+C {lab_pin.sym} 0 270 0 1 {name=l10 lab=vcmi}
 C {lab_pin.sym} 0 330 0 1 {name=l11 lab=vcmo}
 C {lab_pin.sym} -20 300 0 0 {name=l12 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 0 400 0 0 {name=R5 W=1 L=76 model=res_high_po spiceprefix=X mult=1}
@@ -38,6 +38,7 @@ C {lab_pin.sym} 0 730 0 1 {name=l23 lab=vrefn}
 C {lab_pin.sym} -20 700 0 0 {name=l24 lab=vss}
 T {eight equal 25k sections, so the taps follow the ratio and not the absolute value} -260 -80 0 0 0.2 0.2 {}
 T {200k in all for about 4 uA from 0.8 V} -260 -55 0 0 0.2 0.2 {}
+T {vcmi on the 0.9 V tap, so the ota pair and tail keep 50 mV at ss_cold} -260 -30 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 250 0 0 0 {name=C1 model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
 C {lab_pin.sym} 250 -30 0 0 {name=l25 lab=vcmi}
 C {lab_pin.sym} 250 30 0 0 {name=l26 lab=vss}
