@@ -23,14 +23,14 @@ R8   dead bias reads ready at once                     major    compare with a f
 R9   reversed or missing resonator passes every row    major    resp wired to integ2's outn and resn to its outp     integ_coef (resonator_g, fault   fixed, model
                                                                                                                      cg_straight); model_sndr         not built
 R10  settling judged against an unsettled value        major    ph2 held 100 ns in the measured cycle of integ_step  integ_step, post-integ-step      fixed
-R11  OTA gain read only at zero output                 major    gain_swing_db at +-0.55 and +-1.1 V, a row of its    gain_swing; model not built      open at
-                                                                own                                                                                   ss_hot
+R11  OTA gain read only at zero output                 major    gain_swing_db at +-0.55 and +-1.1 V, a row of its    gain_swing; model not built      fixed, model
+                                                                own, wider class-AB pull-down                                                         not built
 R12  standard-threshold switches nearly off at 0.9 V   blocker  nfet 40/0.15 and pfet 48/0.35 low-threshold gate     tgate_dc, tgate_resistance       fixed
 R13  hold crosses over with 26 to 35 deg               major    as R4                                                ota_pm                           fixed
 R14  OTA benches fed from an ideal 10 uA source        major    every OTA and integrator bench takes ib from the     ota_ac, ota_loop, integ_step     fixed
                                                                 bias cell
 R15  node-C clamp never acts                           major    not yet changed                                      integ_step                       open
-R16  pair short of saturation margin at ss_cold       major    vcmi moved to the ladder's 0.9 V tap                 ota_ac at vcmi +- 50 mV, ss_cold fixed
+R16  pair short of saturation margin at ss_cold        major    vcmi moved to the ladder's 0.9 V tap                 ota_ac at vcmi +- 50 mV, ss_cold fixed
 R17  offset sigma above 1.3 mV                         major    not yet changed, ota_ac prints in_diff_mv            ota_gain_mismatch                open
 R18  ota_ac common-mode check cannot fail              minor    deck checks the cmfb gate voltage against cmref,     ota_ac                           fixed
                                                                 low-threshold cmfb switches
@@ -45,7 +45,7 @@ The resonator is switched like the input capacitor, so its path does not invert.
 
 A settling figure judged against the value at the end of a normal ph2 hides a slow pole. integ_step holds ph2 for 100 ns in its measured cycle and takes the final value at its end. The post script is tested on a 4 ns exponential, with and without a kick in the next ph1.
 
-The OTA gain was read only at zero output. ota_ac now repeats the gain at differential outputs of -1.1, -0.55, +0.55 and +1.1 V and prints the lowest as gain_swing_db, which a row of the project's own holds to 40 dB at every corner. It reads 44.6 dB at tt and 38.9 dB at ss_hot, so the row stands on the pending list.
+The OTA gain was read only at zero output. ota_ac now repeats the gain at differential outputs of -1.1, -0.55, +0.55 and +1.1 V and prints the lowest as gain_swing_db, which a row of the project's own holds to 40 dB at every corner. The first reading was 38.9 dB at ss_hot, where the class-AB pull-down left saturation on the low output. With that device widened the row holds at every corner (doc/failures.rst).
 
 Input common mode
 -----------------
