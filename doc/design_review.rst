@@ -31,7 +31,8 @@ R14  OTA benches fed from an ideal 10 uA source        major    every OTA and in
                                                                 bias cell
 R15  node-C clamp never acts                           major    not yet changed                                      integ_step                       open
 R16  pair short of saturation margin at ss_cold        major    vcmi moved to the ladder's 0.9 V tap                 ota_ac at vcmi +- 50 mV, ss_cold fixed
-R17  offset sigma above 1.3 mV                         major    not yet changed, ota_ac prints in_diff_mv            ota_gain_mismatch                open
+R17  offset sigma above 1.3 mV                         major    pair at 48/1 um with the diode at 26 uA, offset      ota_offset (20 samples)          fixed
+                                                                printed as in_diff_mv, a row of the project's
 R18  ota_ac common-mode check cannot fail              minor    deck checks the cmfb gate voltage against cmref,     ota_ac                           fixed
                                                                 low-threshold cmfb switches
 ==== ================================================= ======== ==================================================== ================================ ==========

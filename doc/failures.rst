@@ -34,3 +34,8 @@ Gain over the swing at ss_hot
 -----------------------------
 
 ota_ac read 38.9 dB at a differential output of 1.1 V at ss_hot, against the 40 dB of the gain_swing row. At 0.26 V on the low output, the class-AB pull-down (2/1 um, saturation voltage 0.24 V) left saturation. Widening the cross-mirror diodes and pull-downs to 6/1 um brought the gain there to 42.7 dB, and it cost 1.5 deg of the hold margin (ota_loop, 58.5 deg at tt).
+
+CMFB check over mismatch
+------------------------
+
+After the pull-down and vcmi changes, 2 of 20 mismatch samples of ota_ac at tt failed the operating-point check, with the CMFB gate 53 mV off the CMFB reference (the nominal difference was 28 mV, and its sigma over the samples 18 mV). The CMFB pull-down was narrowed from 3 to 2.4 um, which centres the difference within 12 mV at every corner, and every one of the 20 samples now passes.
