@@ -27,8 +27,10 @@ signoff: netlists
 sim: netlists
 	signoff sim signoff/modulator.toml $(BENCH) --corner $(CORNER)
 
-# slow and fast crossings outside CI; a missed row must not stop the table
+# slow and fast crossings outside CI; a missed row must not stop the table,
+# and the old values go first, so a run that fails leaves no table
 crossings: netlists
+	rm -rf build/crossings
 	-signoff sim crossings/crossings.toml tgate_dc ota_ac comp bias_start integ_step -j 8 --samples 0 --out build/crossings
 	tclsh tools/crossings.tcl crossings/crossings.toml build/crossings/spec/values.csv > doc/crossings.rst.new
 	mv doc/crossings.rst.new doc/crossings.rst

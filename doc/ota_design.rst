@@ -6,21 +6,22 @@ Both integrators use the same ota cell. An nMOS pair (M3, M4) drives two pMOS mi
 Sizing
 ------
 
-The table gives the operating point at tt with the bias cell's 9.9 uA (operating point of a copy of the ota_ac deck with a device listing added).
+The table gives the operating point at tt with the bias cell's current and vcmi at 0.9 V (operating point of a copy of the ota_ac deck with a device listing added).
 
-======== =================== ========= ======== ========
-Device   Role                Current   gm       Cgg
-======== =================== ========= ======== ========
-M2       tail, 10 x ib       98.4 uA   1.27 mS  216 fF
-M3, M4   pair, 48/1 um       49.2 uA   848 uS   239 fF
-M5, M6   diode, 8/0.5 um     26.4 uA   229 uS   21 fF
-M7, M8   shunt, 10/2 um      22.8 uA   121 uS   111 fF
-M9, M10  pull-up, 8/0.6 um   19.2 uA   176 uS   25 fF
-M11, M12 cross mirror        13.4 uA   113 uS   11 fF
-M17, M18 cmfb pull-down      5.8 uA    63 uS    33 fF
-======== =================== ========= ======== ========
+======== ==================== ========= ======== ========
+Device   Role                 Current   gm       Cgg
+======== ==================== ========= ======== ========
+M2       tail, 10 x ib        96.0 uA   1.22 mS  224 fF
+M3, M4   pair, 48/1 um        48.0 uA   831 uS   239 fF
+M5, M6   diode, 8/0.5 um      25.3 uA   223 uS   21 fF
+M7, M8   shunt, 10/2 um       22.8 uA   121 uS   111 fF
+M9, M10  pull-up, 8/0.6 um    18.3 uA   171 uS   25 fF
+M11, M12 cross mirror, 4/0.5  12.9 uA   111 uS   11 fF
+M13-M16  class-AB, 6/1 um     12.9 uA   176 uS   32 fF
+M17, M18 cmfb, 2.4/2 um       5.3 uA    53 uS    27 fF
+======== ==================== ========= ======== ========
 
-So k = 22.8 / 49.2 = 0.46, and the shunt raises the gain by 1/(1-k) = 1.9 (5.5 dB) over a plain mirror with the same output current.
+So k = 22.8 / 48.0 = 0.48, and the shunt raises the gain by 1/(1-k) = 1.9 (5.6 dB) over a plain mirror with the same output current.
 
 The limit on k
 --------------
@@ -35,15 +36,15 @@ where phi_rest is the lag of the rest of the path (cross mirror, output node). T
 
 The figures come from the ota_loop deck at tt, with the node voltages of the hold configuration ratioed at 50 MHz in a copy of that deck:
 
-- hold crossover f_c = 51.6 MHz, margin 59.9 deg (ota_loop, tt);
-- node C lag 8.9 deg at 50 MHz, so f_C = 319 MHz at k0 = 0.46;
-- phi_rest = 18.0 deg at 50 MHz (pair output to OTA output, without node C).
+- hold crossover f_c = 51.2 MHz, margin 58.3 deg (ota_loop, tt);
+- node C lag 9.0 deg at 50 MHz, so f_C = 317 MHz at k0 = 0.48;
+- phi_rest = 19.3 deg at 50 MHz (pair output to OTA output, without node C).
 
-The margin row asks for 55 deg. Keeping 5 deg for mismatch and corners, atan(f_c / f_C) must stay below 90 - 60 - 18 = 12 deg, so f_C must be at least 51.6 MHz / tan(12 deg) = 243 MHz. Then (1-k) must be at least 0.54 (243 / 319)^2 = 0.31, which gives
+The margin row asks for 55 deg. Keeping 5 deg for mismatch and corners, atan(f_c / f_C) must stay below 90 - 60 - 19.3 = 10.7 deg, so f_C must be at least 51.2 MHz / tan(10.7 deg) = 271 MHz. Then (1-k) must be at least 0.52 (271 / 317)^2 = 0.38, which gives
 
-  k <= 0.69 for 60 deg, and k <= 0.85 for the bare 55 deg.
+  k <= 0.62 for 60 deg, and k <= 0.83 for the bare 55 deg.
 
-The design sits at k = 0.46, below the limit, because the remaining gain margin is spent on output resistance instead (M9, M10 at 0.6 um and M17, M18 at 2 um). Over the four corners, ota_loop reads 59.9 to 61.8 deg for the lowest configuration, and over 10 mismatch samples at tt 59.6 to 60.1 deg (signoff sim ota_loop, all corners and samples).
+The design sits at k = 0.48, below the limit, because the rest of the gain comes from output resistance instead (M9, M10 at 0.6 um and M17, M18 at 2 um). Over the four corners, ota_loop reads 58.3 to 59.3 deg for the lowest configuration, and over 10 mismatch samples at tt 58.0 to 58.6 deg (the sign-off run of 2026-12-22). The rest of the path, not node C, now takes most of the phase, so a lower k would buy little margin.
 
 Phase margin before the hold fix
 --------------------------------
