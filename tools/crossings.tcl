@@ -1,49 +1,36 @@
 # writes doc/crossings.rst from the values that signoff sim leaves for crossings/crossings.toml
 
-proc read_rows {config} {
+# the entries of one kind of table in the configuration, such as [[spec]], with the keys asked for
+proc read_sections {config section keys defaults} {
     set channel [open $config]
-    set rows {}
+    set entries {}
     set current {}
-    set in_spec 0
+    set inside 0
+    set pattern "^([join $keys |])\\s*=\\s*\"?(\[^\"\]*)\"?\$"
     foreach line [concat [split [read $channel] \n] {{[end]}}] {
         set line [string trim $line]
         if {[string match {\[*} $line]} {
-            if {$in_spec} {
-                lappend rows $current
+            if {$inside} {
+                lappend entries $current
             }
-            set in_spec [expr {$line eq {[[spec]]}}]
-            set current [dict create]
+            set inside [expr {$line eq "\[\[$section\]\]"}]
+            set current $defaults
             continue
         }
-        if {$in_spec && [regexp {^(name|figure|min|max|unit)\s*=\s*"?([^"]*)"?$} $line -> key value]} {
+        if {$inside && [regexp $pattern $line -> key value]} {
             dict set current $key $value
         }
     }
     close $channel
-    return $rows
+    return $entries
+}
+
+proc read_rows {config} {
+    return [read_sections $config spec {name figure min max unit} {}]
 }
 
 proc read_corners {config} {
-    set channel [open $config]
-    set corners {}
-    set current {}
-    set in_corner 0
-    foreach line [concat [split [read $channel] \n] {{[end]}}] {
-        set line [string trim $line]
-        if {[string match {\[*} $line]} {
-            if {$in_corner} {
-                lappend corners $current
-            }
-            set in_corner [expr {$line eq {[[corner]]}}]
-            set current [dict create res typical cap typical]
-            continue
-        }
-        if {$in_corner && [regexp {^(name|process|vdd|temp|res|cap)\s*=\s*"?([^"]*)"?$} $line -> key value]} {
-            dict set current $key $value
-        }
-    }
-    close $channel
-    return $corners
+    return [read_sections $config corner {name process vdd temp res cap} {res typical cap typical}]
 }
 
 # worst value of each row at each corner, over the row's other at-points
