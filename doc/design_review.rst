@@ -29,7 +29,7 @@ R12  standard-threshold switches nearly off at 0.9 V   blocker  nfet 40/0.15 and
 R13  hold crosses over with 26 to 35 deg               major    as R4                                                ota_pm                           fixed
 R14  OTA benches fed from an ideal 10 uA source        major    every OTA and integrator bench takes ib from the     ota_ac, ota_loop, integ_step     fixed
                                                                 bias cell
-R15  node-C clamp never acts                           major    not yet changed                                      integ_step                       open
+R15  node-C clamp never acts                           major    not repaired after three attempts (Failures, R15)    integ_step                       open
 R16  pair short of saturation margin at ss_cold        major    vcmi moved to the ladder's 0.9 V tap                 ota_ac at vcmi +- 50 mV, ss_cold fixed
 R17  offset sigma above 1.3 mV                         major    pair at 48/1 um with the diode at 26 uA, offset      ota_offset (20 samples)          fixed
                                                                 printed as in_diff_mv, a row of the project's

@@ -39,3 +39,14 @@ CMFB check over mismatch
 ------------------------
 
 After the pull-down and vcmi changes, 2 of 20 mismatch samples of ota_ac at tt failed the operating-point check, with the CMFB gate 53 mV off the CMFB reference (the nominal difference was 28 mV, and its sigma over the samples 18 mV). The CMFB pull-down was narrowed from 3 to 2.4 um, which centres the difference within 12 mV at every corner, and every one of the 20 samples now passes.
+
+Node-C clamp (R15), three attempts
+----------------------------------
+
+The clamp kept from the first cell stacks a pMOS and an nMOS diode over its sink, so at ss_cold, 1.62 V, the sink has about 1 mV across it and the clamp takes no current. A DC sweep of the ota with its outputs held at vcmo and its input difference swept (a deck run by hand at ss_cold, not kept in the project) read node C at 0.356 V at rest with 20.8 uA in the diode, 0.474 V and 3.7 uA at 0.3 V of input difference, and clamp currents below 1 nA over the whole sweep. Node C rests 1.26 V below the supply at ss_cold, because the standard pMOS diode at L = 0.5 um has a threshold near 1 V there; 0.36 V is below the threshold of every 1.8 V nMOS of the kit, so no clamp that turns on with node C's own voltage fits beside the standard-threshold mirror. Three attempts were made and none is in the circuit.
+
+1. Low-threshold mirror (M5, M6, M9 to M12 pfet_01v8_lvt) with a one-diode replica, a low-threshold nMOS follower and low-threshold nMOS clamp diodes on a 40 uA tail. Node C rests at 0.80 V at ss_cold and the clamp takes kI within 0.12 V of rest there (0.14 V at tt, 0.16 V at ss_hot), and the hold margin rose to 65.2 deg at tt (ota_loop). But the open-loop gain fell to 38.8 dB at ss_hot and 39.3 dB at ss_cold (ota_ac), against the 45 dB of ota_gain, and gain_swing_db to 28.1 dB. Without the clamp diodes the low-threshold mirror alone gave 43.4 dB at ss_hot; with all mirror devices at L = 1 um, 48.2 dB but 33.3 dB over the swing and a CMFB gate 135 mV off its reference.
+2. Current-sensing clamp on the standard mirror: a 2/0.5 um pMOS beside M5 senses a quarter of the diode current, an nMOS mirror subtracts it from a 3 uA threshold current, and the shortfall, mirrored 16 times by a 16/0.5 um nMOS, sinks current from node C. In DC it does what R15 asks: node C rises 0.091 V at ss_cold and 0.126 V at tt at full input difference, with 6 uA left in the diode; gain (51.9 dB at ss_hot) and margins (57.1 deg at tt, 56.6 deg at ff_cold) hold, because the clamp is off at rest. In integ_step, though, the threshold node charges with 3 uA into the gate of the 16/0.5 um sink and the clamp acts only 8 ns after the step, when node C is already falling back; it then pulls node C 40 mV below rest and releases slowly, and settling grew from 20.6 to 27.0 ns at ss_cold (integ_settle, 25 ns).
+3. The same clamp with the threshold node made fast (sink 8/0.15 um, diode 0.5/0.15 um): the clamp loop, with a loop gain of 4 and three poles between 200 and 500 MHz, oscillated at about 170 MHz in integ_step at ss_cold, before the step as well as after it.
+
+Analysis: a passive clamp needs node C above an nMOS threshold, which only the low-threshold mirror gives, and that mirror costs more gain than the rows allow; an active clamp on the standard mirror needs a loop gain of at least 2.5 to hold the diode alive within 0.1 V, and with node C as the slowest pole such a loop is either slower than the settling budget or unstable. The first cell's clamp is left as it was, settling is met without a working clamp (20.6 ns at ss_cold in the last whole sign-off run), and the repair stays listed in signoff/pending under ota_clamp.
