@@ -228,22 +228,6 @@ T {refresh Ca} 660 1545 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 980 1500 0 0 {name=C4 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 980 1470 0 0 {name=l163 lab=topn}
 C {lab_pin.sym} 980 1530 0 0 {name=l164 lab=botn}
-C {capa.sym} 200 1700 0 0 {name=C5 m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 200 1670 0 0 {name=l165 lab=ca}
-C {lab_pin.sym} 200 1730 0 0 {name=l166 lab=vss}
-C {capa.sym} 400 1700 0 0 {name=C6 m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 400 1670 0 0 {name=l167 lab=cb}
-C {lab_pin.sym} 400 1730 0 0 {name=l168 lab=vss}
-C {capa.sym} 600 1700 0 0 {name=C7 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 600 1670 0 0 {name=l169 lab=outp}
-C {lab_pin.sym} 600 1730 0 0 {name=l170 lab=vss}
-C {capa.sym} 800 1700 0 0 {name=C8 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 800 1670 0 0 {name=l171 lab=outn}
-C {lab_pin.sym} 800 1730 0 0 {name=l172 lab=vss}
-C {capa.sym} 1000 1700 0 0 {name=C9 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1000 1670 0 0 {name=l173 lab=cmfb}
-C {lab_pin.sym} 1000 1730 0 0 {name=l174 lab=vss}
-T {wire load estimate, removed once drawn} 160 1745 0 0 0.2 0.2 {}
 C {ipin.sym} -200 100 0 0 {name=p1 lab=inp}
 C {ipin.sym} -200 140 0 0 {name=p2 lab=inn}
 C {opin.sym} -200 180 0 0 {name=p3 lab=outp}
