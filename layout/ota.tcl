@@ -63,10 +63,12 @@ proc devdef {model w l} {
 
 # ---------------------------------------------------------------- rules
 set gap 0.5        ;# diffusion to diffusion between fingers of a row
-set tw 0.32        ;# track width, metal2, the size of a via1
-set tp 0.8         ;# track pitch
-set sw 0.4         ;# spine width, metal3, the size of a via2
-set sp 1.2         ;# spine pitch
+set tw 0.32        ;# via1 size, and the track's width at a via
+set ww 0.2         ;# track width, metal2, narrow for less capacitance
+set tp 1.0         ;# track pitch
+set sw 0.4         ;# via2 size, and the spine's width at a via
+set sww 0.3        ;# spine width, metal3
+set sp 2.0         ;# spine pitch
 set stub 0.23      ;# metal1 stub width, as the device's own strips
 
 # tracks(channel) lists the nets of a channel; stubs holds what to wire
@@ -99,9 +101,20 @@ proc row {name x top devs} {
     set rowinfo($name) [list $x [expr {$cur - $gap}] $top [expr {$top - $wmax}]]
 }
 
-# channel of a row: nets in order from the row outwards
+# channel of a row: nets in order from the row outwards. The two halves
+# of each differential pair take the two ends of the channel, so that a
+# neutral track runs between them where there is one.
 proc channel {name kind nets} {
     global channels rowinfo tp
+    set pos {ca outp inp dp topp botp}
+    set neg {cb outn inn dn topn botn}
+    set a {}; set m {}; set z {}
+    foreach n $nets {
+        if {[lsearch -exact $pos $n] >= 0} { lappend a $n } \
+        elseif {[lsearch -exact $neg $n] >= 0} { lappend z $n } \
+        else { lappend m $n }
+    }
+    set nets [concat $a $m $z]
     lassign $rowinfo($name) x0 x1 top bot
     set ys {}
     set i 0
@@ -125,13 +138,14 @@ set nl nfet_01v8_lvt
 set pl pfet_01v8_lvt
 
 # pair M3 (ca, inp) and M4 (cb, inn), 8 fingers of 6/1 each, ABBA four
-# times, a dummy at each end
+# times, a dummy at each end; outside them the clamp diodes M26, M27
+# (0.5/1), which share node C's tracks here
 set A [list $n 6 1 ca inp tail]
 set B [list $n 6 1 cb inn tail]
 set Dn [list $n 6 1 vss vss vss]
-set pair [list $Dn]
+set pair [list [list $n 0.5 1 ca ca clampsrc] $Dn]
 foreach k {1 2 3 4} { lappend pair $A $B $B $A }
-lappend pair $Dn
+lappend pair $Dn [list $n 0.5 1 cb cb clampsrc]
 
 # tail M2 (10 x 4/1) around its reference M1 and the bias leg M19, the
 # clamp sink M25 (2 x 5/1) at the ends, all from ib
@@ -143,8 +157,7 @@ foreach k {1 2 3 4 5} { lappend tailrow $T }
 lappend tailrow [list $n 5 1 clampsrc ib vss] [list $n 4 1 vss vss vss]
 
 # class-AB mirrors M13 to M16 (6/1), the common-mode pull-downs M17, M18
-# (2.4/2), the replica M22 (4/2), the clamp follower M24 (4 x 4/1) and the
-# clamp diodes M26, M27 (0.5/1)
+# (2.4/2), the replica M22 (4/2) and the clamp follower M24 (4 x 4/1)
 set abrow [list [list $n 6 1 vss vss vss] \
     [list $n 6 1 outp dp vss] [list $n 6 1 dp dp vss] \
     [list $n 6 1 dn dn vss] [list $n 6 1 outn dn vss] \
@@ -154,7 +167,6 @@ set cmrow [list [list $n 2.4 2 vss vss vss] \
     [list $n 4 2 cmref cmref vss] \
     [list $n 4 1 clampref clampref clampsrc] [list $n 4 1 clampref clampref clampsrc] \
     [list $n 4 1 clampref clampref clampsrc] [list $n 4 1 clampref clampref clampsrc] \
-    [list $n 0.5 1 ca ca clampsrc] [list $n 0.5 1 cb cb clampsrc] \
     [list $n 2.4 2 vss vss vss]]
 
 # CMFB switches, low threshold: nMOS 1/0.15
@@ -165,14 +177,15 @@ set swn [list \
     [list $nl 1 0.15 botn ph1 cmfb] [list $nl 1 0.15 botn ph2 cmref]]
 
 # node-C diodes M5, M6 (2 x 4/0.5), outputs M9, M10 (2 x 4/0.6) and cross
-# mirrors M11, M12 (4/0.5): 11 9 10 5 6 6 5 10 9 12 between dummies
+# mirrors M11, M12 (4/0.5): 9 10 5 6 11 12 6 5 10 9 between dummies, the
+# cross mirrors in the middle so that dn and dp stay short
 set m5 [list $p 4 0.5 ca ca vdd]
 set m6 [list $p 4 0.5 cb cb vdd]
 set m9 [list $p 4 0.6 outp ca vdd]
 set m10 [list $p 4 0.6 outn cb vdd]
 set Dp [list $p 4 0.6 vdd vdd vdd]
-set mirror [list $Dp [list $p 4 0.5 dn ca vdd] $m9 $m10 $m5 $m6 $m6 $m5 $m10 $m9 \
-    [list $p 4 0.5 dp cb vdd] $Dp]
+set mirror [list $Dp $m9 $m10 $m5 $m6 [list $p 4 0.5 dn ca vdd] \
+    [list $p 4 0.5 dp cb vdd] $m6 $m5 $m10 $m9 $Dp]
 
 # shunts M7, M8 (2 x 5/2) as 7 8 8 7 between the shunt reference M20 and
 # the CMFB reference M21 (4/2), with the clamp replica M23 (8/0.5)
@@ -207,7 +220,7 @@ proc wmax {devs} {
 # rows from the top down: name, kind (n or p), devices
 set rows [list \
     [list swp p $swp] [list shunt p $shunt] [list mirror p $mirror] \
-    [list pair n $pair] [list tail n $tailrow] [list ab n $abrow] \
+    [list ab n $abrow] [list pair n $pair] [list tail n $tailrow] \
     [list cm n $cmrow] [list swn n $swn]]
 
 set ring 0.6       ;# tap ring width
@@ -236,8 +249,10 @@ foreach n [array names rowinfo] {
     if {$x1 > $xrows} { set xrows $x1 }
 }
 set xring [expr {$xrows + $margin + $ring}]
-set spinenets {vdd vss ib pbias tail inp inn ca cb dn dp outp outn cmfb cmref \
-    clampref clampsrc vcmo ph1 ph1b ph2 ph2b topp topn botp botn}
+# the halves of each differential pair stand apart, with another net
+# between them
+set spinenets {ca vdd cb ib inp tail inn pbias outp vss outn cmfb dn cmref dp \
+    clampref clampsrc vcmo topp ph1 topn ph1b botp ph2 botn ph2b}
 set x [expr {$xring + 2.0}]
 foreach net $spinenets {
     set spine($net) $x
@@ -245,9 +260,15 @@ foreach net $spinenets {
 }
 set xspines $x
 set ytop 4.0
-foreach net $spinenets {
-    rect metal3 [expr {$spine($net) - $sw / 2}] [expr {$ybottom - 1.0}] \
-        [expr {$spine($net) + $sw / 2}] [expr {$ytop + 40.0}]
+# each spine runs only between the tracks that it joins, or to the top
+# edge for a port; span() collects its ends as they are wired
+proc reach {net y} {
+    global span
+    if {![info exists span($net)]} { set span($net) [list $y $y]; return }
+    lassign $span($net) a b
+    if {$y < $a} { set a $y }
+    if {$y > $b} { set b $y }
+    set span($net) [list $a $b]
 }
 
 # ---------------------------------------------------------------- rings
@@ -274,6 +295,7 @@ foreach b $blocks {
     rect metal2 [expr {$x1 - $ring / 2.0 - $tw / 2}] [expr {$yc - $tw / 2}] \
         [expr {$spine($net) + $sw / 2}] [expr {$yc + $tw / 2}]
     cut via2 $spine($net) $yc $sw
+    reach $net $yc
 }
 
 # ---------------------------------------------------------------- tracks
@@ -286,9 +308,10 @@ foreach key [dict keys $channels] {
             lassign $s sn sk sx sy snet
             if {$sn eq $name && $sk eq $kind && $snet eq $net && $sx < $xmin} { set xmin $sx }
         }
-        rect metal2 [expr {$xmin - $tw / 2}] [expr {$ty - $tw / 2}] \
-            [expr {$spine($net) + $sw / 2}] [expr {$ty + $tw / 2}]
+        rect metal2 [expr {$xmin - $tw / 2}] [expr {$ty - $ww / 2}] \
+            [expr {$spine($net) + $sw / 2}] [expr {$ty + $ww / 2}]
         cut via2 $spine($net) $ty $sw
+        reach $net $ty
     }
 }
 
@@ -328,16 +351,24 @@ foreach c {{C1 7 outp cmfb} {C2 7 outn cmfb} {C3 5 topp botp} {C4 5 topn botn}} 
     # top plate
     rect metal4 [expr {$spine($tnet) - $sw / 2}] [expr {$cy - 0.3}] [expr {$tl + 1.0}] [expr {$cy + 0.3}]
     cut via3 $spine($tnet) $cy $sw
+    reach $tnet $cy
     # bottom plate: up from the side strip, then left above the capacitor
     set yb [expr {$cy + $w / 2.0 + 1.2}]
     rect metal4 $st0 [expr {$stt - 0.5}] $st1 [expr {$yb + 0.3}]
     rect metal4 [expr {$spine($bnet) - $sw / 2}] [expr {$yb - 0.3}] $st1 [expr {$yb + 0.3}]
     cut via3 $spine($bnet) $yb $sw
+    reach $bnet $yb
     set yc [expr {$yc - $w - 6.0}]
 }
 
 # ---------------------------------------------------------------- ports
 set ports {inp inn outp outn vcmo ib ph1 ph1b ph2 ph2b vdd vss}
+foreach net $ports { reach $net [expr {$ytop + 40.0}] }
+foreach net $spinenets {
+    lassign $span($net) a b
+    rect metal3 [expr {$spine($net) - $sww / 2}] [expr {$a - 0.3}] \
+        [expr {$spine($net) + $sww / 2}] [expr {$b + 0.3}]
+}
 set i 0
 foreach net $ports {
     set x $spine($net)
