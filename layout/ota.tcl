@@ -137,15 +137,14 @@ set p pfet_01v8
 set nl nfet_01v8_lvt
 set pl pfet_01v8_lvt
 
-# pair M3 (ca, inp) and M4 (cb, inn), 8 fingers of 6/1 each, ABBA four
-# times, a dummy at each end; outside them the clamp diodes M26, M27
-# (0.5/1), which share node C's tracks here
+# pair M3 (ca, inp) and M4 (cb, inn), 8 fingers of 6/1 each, in two rows
+# of ABBA twice, a dummy at each end; outside them the clamp diodes M26,
+# M27 (0.5/1), which share node C's tracks here
 set A [list $n 6 1 ca inp tail]
 set B [list $n 6 1 cb inn tail]
 set Dn [list $n 6 1 vss vss vss]
-set pair [list [list $n 0.5 1 ca ca clampsrc] $Dn]
-foreach k {1 2 3 4} { lappend pair $A $B $B $A }
-lappend pair $Dn [list $n 0.5 1 cb cb clampsrc]
+set pair [list [list $n 0.5 1 ca ca clampsrc] $Dn $A $B $B $A $A $B $B $A $Dn]
+set pair2 [list $Dn $A $B $B $A $A $B $B $A $Dn [list $n 0.5 1 cb cb clampsrc]]
 
 # tail M2 (10 x 4/1) around its reference M1 and the bias leg M19, the
 # clamp sink M25 (2 x 5/1) at the ends, all from ib
@@ -189,8 +188,8 @@ set mirror [list $Dp $m9 $m10 $m5 $m6 [list $p 4 0.5 dn ca vdd] \
 
 # shunts M7, M8 (2 x 5/2) as 7 8 8 7 between the shunt reference M20 and
 # the CMFB reference M21 (4/2), with the clamp replica M23 (8/0.5)
-set m7 [list $p 5 2 ca pbias vdd]
-set m8 [list $p 5 2 cb pbias vdd]
+set m7 [list $p 4.3 2 ca pbias vdd]
+set m8 [list $p 4.3 2 cb pbias vdd]
 set shunt [list [list $p 5 2 vdd vdd vdd] [list $p 4 2 pbias pbias vdd] \
     $m7 $m8 $m8 $m7 [list $p 4 2 cmref pbias vdd] [list $p 8 0.5 clampref clampref vdd] \
     [list $p 5 2 vdd vdd vdd]]
@@ -220,7 +219,7 @@ proc wmax {devs} {
 # rows from the top down: name, kind (n or p), devices
 set rows [list \
     [list swp p $swp] [list shunt p $shunt] [list mirror p $mirror] \
-    [list ab n $abrow] [list pair n $pair] [list tail n $tailrow] \
+    [list ab n $abrow] [list pair n $pair] [list pair2 n $pair2] [list tail n $tailrow] \
     [list cm n $cmrow] [list swn n $swn]]
 
 set ring 0.6       ;# tap ring width
@@ -249,17 +248,37 @@ foreach n [array names rowinfo] {
     if {$x1 > $xrows} { set xrows $x1 }
 }
 set xring [expr {$xrows + $margin + $ring}]
-# the halves of each differential pair stand apart, with another net
-# between them
-set spinenets {ca vdd cb ib inp tail inn pbias outp vss outn cmfb dn cmref dp \
-    clampref clampsrc vcmo topp ph1 topn ph1b botp ph2 botn ph2b}
-set x [expr {$xring + 2.0}]
+# Each spine stands just right of the rightmost ring among the rows that
+# it joins, so that tracks stay short; metal3 may cross over the rows
+# between. Nets are taken from the nearest spine place outwards, and a
+# spine keeps a full pitch from the one before it.
+set spinenets {ca cb dn dp outp outn inp inn tail pbias cmfb cmref clampref \
+    clampsrc ib vcmo topp topn botp botn ph1 ph1b ph2 ph2b vdd vss}
 foreach net $spinenets {
-    set spine($net) $x
-    set x [expr {$x + $sp}]
+    set want($net) 0
+    if {$net eq "vdd" || $net eq "vss"} { set want($net) $xring }
 }
+foreach s $stubs {
+    lassign $s name kind sx sy net
+    set x1 [expr {[lindex $rowinfo($name) 1] + $margin + $ring}]
+    if {$x1 > $want($net)} { set want($net) $x1 }
+}
+foreach c {outp cmfb outn topp botp topn botn} {
+    if {$want($c) < $xring} { set want($c) $xring }
+}
+set order [lsort -command {apply {{a b} {
+    global want
+    expr {$want($a) < $want($b) ? -1 : ($want($a) > $want($b) ? 1 : 0)}
+}}} $spinenets]
+set x 0
+foreach net $order {
+    set t [expr {$want($net) + 1.5}]
+    if {$t < $x + $sp} { set t [expr {$x + $sp}] }
+    set spine($net) $t
+    set x $t
+}
+set x [expr {$x + $sp}]
 set xspines $x
-set ytop 4.0
 # each spine runs only between the tracks that it joins, or to the top
 # edge for a port; span() collects its ends as they are wired
 proc reach {net y} {
@@ -275,7 +294,7 @@ proc reach {net y} {
 foreach b $blocks {
     lassign $b name kind yt yb
     set x0 0.0
-    set x1 $xring
+    set x1 [expr {[lindex $rowinfo($name) 1] + $margin + $ring}]
     if {$kind eq "n"} { set tap psubdiff; set con psubdiffcont; set net vss } \
     else { set tap nsubdiff; set con nsubdiffcont; set net vdd
         rect nwell [expr {$x0 - 0.4}] [expr {$yb - 0.4}] [expr {$x1 + 0.4}] [expr {$yt + 0.4}] }
@@ -363,7 +382,6 @@ foreach c {{C1 7 outp cmfb} {C2 7 outn cmfb} {C3 5 topp botp} {C4 5 topn botn}} 
 
 # ---------------------------------------------------------------- ports
 set ports {inp inn outp outn vcmo ib ph1 ph1b ph2 ph2b vdd vss}
-foreach net $ports { reach $net [expr {$ytop + 40.0}] }
 foreach net $spinenets {
     lassign $span($net) a b
     rect metal3 [expr {$spine($net) - $sww / 2}] [expr {$a - 0.3}] \
@@ -371,8 +389,10 @@ foreach net $spinenets {
 }
 set i 0
 foreach net $ports {
+    # on the spine's upper end
     set x $spine($net)
-    box [um [expr {$x - $sw / 2}]] [um [expr {$ytop + 39.0}]] [um [expr {$x + $sw / 2}]] [um [expr {$ytop + 40.0}]]
+    set b [lindex $span($net) 1]
+    box [um [expr {$x - $sww / 2}]] [um [expr {$b - 0.3}]] [um [expr {$x + $sww / 2}]] [um [expr {$b + 0.3}]]
     label $net c metal3
     port make [incr i]
 }

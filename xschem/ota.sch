@@ -38,13 +38,13 @@ C {lab_pin.sym} 1520 70 0 1 {name=l21 lab=vdd}
 C {lab_pin.sym} 1520 130 0 1 {name=l22 lab=cb}
 C {lab_pin.sym} 1480 100 0 0 {name=l23 lab=cb}
 C {lab_pin.sym} 1520 100 0 1 {name=l24 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 200 300 0 0 {name=M7 L=2 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 300 0 0 {name=M7 L=2 W=8.6 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 270 0 1 {name=l25 lab=vdd}
 C {lab_pin.sym} 220 330 0 1 {name=l26 lab=ca}
 C {lab_pin.sym} 180 300 0 0 {name=l27 lab=pbias}
 C {lab_pin.sym} 220 300 0 1 {name=l28 lab=vdd}
-T {shunt kI = 25 uA (k = 0.5, 6 dB of gain), long for matching} 140 345 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 460 300 0 0 {name=M8 L=2 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {shunt kI = 20 uA (k = 0.41, 4.6 dB of gain, lowered for the extracted node C), long for matching} 140 345 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 460 300 0 0 {name=M8 L=2 W=8.6 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 480 270 0 1 {name=l29 lab=vdd}
 C {lab_pin.sym} 480 330 0 1 {name=l30 lab=cb}
 C {lab_pin.sym} 440 300 0 0 {name=l31 lab=pbias}
