@@ -50,3 +50,14 @@ The clamp kept from the first cell stacks a pMOS and an nMOS diode over its sink
 3. The same clamp with the threshold node made fast (sink 8/0.15 um, diode 0.5/0.15 um): the clamp loop, with a loop gain of 4 and three poles between 200 and 500 MHz, oscillated at about 170 MHz in integ_step at ss_cold, before the step as well as after it.
 
 Analysis: a passive clamp needs node C above an nMOS threshold, which only the low-threshold mirror gives, and that mirror costs more gain than the rows allow; an active clamp on the standard mirror needs a loop gain of at least 2.5 to hold the diode alive within 0.1 V, and with node C as the slowest pole such a loop is either slower than the settling budget or unstable. The first cell's clamp is left as it was, settling is met without a working clamp (20.6 ns at ss_cold in the last whole sign-off run), and the repair stays listed in signoff/pending under ota_clamp.
+
+Phase margin on the extracted core
+----------------------------------
+
+With the ota's rows moved to the netlist extracted from layout/ota.tcl, ota_loop read 53.8 deg at tt (ota_pm, 55 deg), against 58.3 deg on the schematic. Extraction gave node C 58 fF of wiring and the class-AB mirror nodes (dn, dp) 34 fF, where the schematic had estimated 3 fF and none. Each finger is its own device, so the pair and the mirrors also carry about twice the drain junction of the schematic's shared fingers. Three attempts were made (`signoff sim signoff/modulator.toml ota_loop` at tt and ff_cold after each).
+
+1. Rows reordered, with the class-AB row beside the mirror row, the clamp diodes beside the pair and the cross mirrors in the middle of their row; tracks narrowed to 0.2 um at a 1 um pitch. Node C came to 51 fF and the margin to 54.9 deg at tt.
+2. The shunt narrowed from 10 to 8.6 um (k from 0.48 to 0.41), which raises the diode current and so the node-C pole: 55.7 deg at tt. At k = 0.36 the margin was 56.2 deg, but gain_swing_db fell to 40.5 dB at ss_hot against its 40 dB, so k stays at 0.41 (41.7 dB there).
+3. Each spine placed just right of the rows that it joins, instead of all beyond the widest row, and the pair split into two rows of ABBA twice: the class-AB mirror nodes came to 13 fF and the margin to 55.75 deg at tt and 55.72 deg at ff_cold.
+
+The row is met on the extracted core after the third attempt, with less than 1 deg to spare. Shared-diffusion fingers for the pair and the node-C mirrors would give back the junction capacitance, but they are not drawn.
