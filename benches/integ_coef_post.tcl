@@ -19,11 +19,11 @@ if {[catch {
         lappend rows [regexp -all -inline {\S+} $line]
     }
     close $channel
-    set coefficients [measure::coefficients $rows]
+    set coefficients [measure::coefficients $rows 2]
 } message]} {
     puts stderr "error: $message"
     exit 1
 }
-foreach name {a1 b1 g} {
+foreach name {a1 b1 g a2 b2} {
     puts "$name = [dict get $coefficients $name]"
 }

@@ -123,7 +123,8 @@ proc measure::value_at {times values at} {
 }
 
 # rows of cycle, y1, y2, vin, vref at the cycles of integ_coef, whose schedule fixes the indices
-proc measure::coefficients {rows} {
+# stages 2 adds a2 and b2 of the second integrator
+proc measure::coefficients {rows {stages 1}} {
     set count 0
     foreach row $rows {
         if {[llength $row] != 5} {
@@ -164,5 +165,34 @@ proc measure::coefficients {rows} {
     set step_c [expr {$Y1(26) - $Y1(25)}]
     set a1 [expr {($step_a - $step_b + $g * ($Y2(23) - $Y2(24))) / ($VIN(24) - $VIN(25))}]
     set b1 [expr {($step_c - $step_b + $g * ($Y2(25) - $Y2(24)) - $a1 * ($VIN(26) - $VIN(25))) / ($VREF(25) + $VREF(26))}]
-    return [dict create a1 $a1 b1 $b1 g $g]
+    set result [dict create a1 $a1 b1 $b1 g $g]
+    if {$stages < 2} {
+        return $result
+    }
+
+    # a2 and b2 from a least-squares fit of every y2 step after the warm-up
+    # y2 samples y1 in ph1, so each step takes y1 of the cycle before
+    # the fit also takes a leak on y2 and an offset, so that neither moves a2 or b2
+    if {abs($Y1(25) - $Y1(24)) < 0.1} {
+        error "y1 did not move in cycle 25"
+    }
+    package require math::linearalgebra
+    set matrix {}
+    set steps {}
+    for {set k 16} {$k <= 48} {incr k} {
+        set previous [expr {$k - 1}]
+        if {$k == 25 || $k == 39} {
+            set d 1
+        } elseif {$k == 26 || $k == 28} {
+            set d -1
+        } else {
+            set d [expr {$k % 2 == 0 ? 1 : -1}]
+        }
+        lappend matrix [list $Y1($previous) [expr {-$d * $VREF($k)}] [expr {-$Y2($previous)}] 1.0]
+        lappend steps [expr {$Y2($k) - $Y2($previous)}]
+    }
+    lassign [math::linearalgebra::leastSquaresSVD $matrix $steps] a2 b2
+    dict set result a2 $a2
+    dict set result b2 $b2
+    return $result
 }

@@ -1,0 +1,324 @@
+source [file join [file dirname [info script]] measure.tcl]
+
+namespace eval params {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+    variable names {
+        vref a1 b1 g a2 b2 gain_m110_db gain_m055_db gain_db gain_p055_db gain_p110_db
+        csum1 ci1 csum2 ci2 beta1 beta2 ugf_hz slew_vps tphase_s temp_k
+        cnoise1_f cnoise2_f ota_noise_vrthz ota_noise_inband_vrthz voffset
+    }
+}
+
+proc params::setting {name} {
+    if {![info exists ::env(SIGNOFF_$name)] || $::env(SIGNOFF_$name) eq ""} {
+        error "SIGNOFF_$name is not set"
+    }
+    return $::env(SIGNOFF_$name)
+}
+
+proc params::number {value what} {
+    if {![string is double -strict $value]} {
+        error "$what is not a number: $value"
+    }
+    return $value
+}
+
+proc params::read_text {path} {
+    if {[catch {open $path} channel]} {
+        error "cannot read $path"
+    }
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# title, the corner's header and cells, then the bench's own body
+proc params::write_deck {bench folder} {
+    variable root
+    set lines [split [read_text [file join $root benches $bench.spice]] \n]
+    set body [string map [list {$ROOT} $root] [join [lrange $lines 1 end] \n]]
+    set deck [file join $folder $bench.sp]
+    set channel [open $deck w]
+    puts $channel "[lindex $lines 0] ([setting CORNER])"
+    puts $channel ".include \"[file normalize [setting HEADER]]\""
+    puts $channel ".include \"[file normalize [setting NETLIST]]\""
+    puts -nonewline $channel $body
+    close $channel
+    return $deck
+}
+
+proc params::simulate {bench folder} {
+    set folder [file normalize $folder]
+    file mkdir $folder
+    set deck [write_deck $bench $folder]
+    set log [file join $folder $bench.log]
+    set messages [file join $folder $bench.err]
+    set here [pwd]
+    cd $folder
+    try {
+        set code [catch {exec ngspice -b $deck >$log 2>$messages} message options]
+    } finally {
+        cd $here
+    }
+    if {$code} {
+        set status [dict get $options -errorcode]
+        if {[lindex $status 0] eq "CHILDSTATUS"} {
+            error "ngspice exited with [lindex $status 2] on $bench, see $log"
+        }
+        error "ngspice did not run on $bench: $message"
+    }
+    set text [read_text $log]
+    set pattern {(?m)^\s*(?:(?:Error|ERROR|Fatal|FATAL)\M(?!\s*=)|error:).*$|simulation\(s\) aborted|Timestep too small|no such command}
+    foreach source [list $text [read_text $messages]] {
+        if {[regexp $pattern $source line]} {
+            error "ngspice reported an error on $bench: [string trim $line]"
+        }
+    }
+    return $text
+}
+
+# the last "name = number" of each name, never one whose measure failed
+proc params::figures {text names bench} {
+    set found [dict create]
+    foreach name $names {
+        if {[regexp -nocase -line "^\\s*\\.?meas\\w*\\s+\\w+\\s+$name\\s.*failed" $text]
+                || [regexp -nocase -line "^\\s*error: measure\\s+$name\\M" $text]} {
+            error "measure $name failed on $bench"
+        }
+        set values [regexp -all -inline -line "^\\s*$name\\s*=\\s*(\\S+)\\s*$" $text]
+        if {[llength $values] == 0} {
+            error "$bench printed no $name"
+        }
+        dict set found $name [number [lindex $values end] "$name of $bench"]
+    }
+    return $found
+}
+
+proc params::read_samples {path} {
+    set lines [split [string trim [read_text $path]] \n]
+    if {[lindex $lines 0] ne "cycle y1 y2 vin vref"} {
+        error "unexpected header in $path: [lindex $lines 0]"
+    }
+    set rows {}
+    foreach line [lrange $lines 1 end] {
+        lappend rows [regexp -all -inline {\S+} $line]
+    }
+    return $rows
+}
+
+# steepest rise in the step direction, over 1 ns so that the clock feedthrough at the edge is not read as slewing
+proc params::slew_rate {times values start end step} {
+    set direction [expr {$step > 0 ? 1.0 : -1.0}]
+    set count [llength $times]
+    set best {}
+    set ahead 0
+    for {set i 0} {$i < $count} {incr i} {
+        set time [lindex $times $i]
+        if {$time < $start} {
+            continue
+        }
+        if {$time + 1e-9 > $end} {
+            break
+        }
+        if {$ahead <= $i} {
+            set ahead [expr {$i + 1}]
+        }
+        while {$ahead < $count && [lindex $times $ahead] < $time + 1e-9} {
+            incr ahead
+        }
+        if {$ahead >= $count} {
+            break
+        }
+        set slope [expr {$direction * ([lindex $values $ahead] - [lindex $values $i]) / ([lindex $times $ahead] - $time)}]
+        if {$best eq {} || $slope > $best} {
+            set best $slope
+        }
+    }
+    if {$best eq {} || $best <= 0} {
+        error "no rise between $start and $end"
+    }
+    return $best
+}
+
+proc params::farads {value} {
+    set scale {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
+    if {![regexp -nocase {^([-+0-9.eE]+?)(meg|[tgkmunpf])?f?$} $value -> mantissa suffix]} {
+        error "not a capacitance: $value"
+    }
+    number $mantissa "capacitance $value"
+    set factor [expr {$suffix eq {} ? 1.0 : [dict get $scale [string tolower $suffix]]}]
+    return [expr {$mantissa * $factor}]
+}
+
+# one side of an integrator's capacitor network, from its _net subcircuit
+# C of a MIM is 2 fF/um2 of area plus 0.19 fF/um of perimeter, as the kit's device generator draws it
+proc params::capacitors {path subckt input output} {
+    set body {}
+    set inside 0
+    foreach line [split [regsub -all {\n\+} [read_text $path] { }] \n] {
+        set words [regexp -all -inline {\S+} [string tolower $line]]
+        if {[lindex $words 0] eq ".subckt"} {
+            set inside [expr {[lindex $words 1] eq $subckt}]
+        } elseif {[lindex $words 0] eq ".ends"} {
+            set inside 0
+        } elseif {$inside && [llength $words] > 0 && ![string match {\**} [lindex $words 0]]} {
+            lappend body $words
+        }
+    }
+    if {[llength $body] == 0} {
+        error "no subcircuit $subckt in $path"
+    }
+    set mims {}
+    set plain {}
+    set switched {}
+    foreach words $body {
+        if {[lindex $words 3] eq "sky130_fd_pr__cap_mim_m3_1"} {
+            set size [dict create mf 1 m 1 mult 1]
+            foreach word [lrange $words 4 end] {
+                lassign [split $word =] key value
+                dict set size $key [number $value "$key of [lindex $words 0]"]
+            }
+            foreach key {w l} {
+                if {![dict exists $size $key]} {
+                    error "no [string toupper $key] on [lindex $words 0] in $path"
+                }
+            }
+            set width [dict get $size w]
+            set length [dict get $size l]
+            set copies [expr {[dict get $size mf] * [dict get $size m] * [dict get $size mult]}]
+            set farads [expr {$copies * (2e-15 * $width * $length + 0.19e-15 * 2.0 * ($width + $length))}]
+            lappend mims [list [lindex $words 1] [lindex $words 2] $farads]
+        } elseif {[string match c* [lindex $words 0]]} {
+            lappend plain [list [lindex $words 1] [lindex $words 2] [farads [lindex $words 3]]]
+        } elseif {[lindex $words end] eq "tgate"} {
+            lappend switched [list [lindex $words 1] [lindex $words 2]]
+        }
+    }
+
+    # the input capacitor is the MIM whose free plate the input switch reaches
+    set sampled {}
+    foreach switch $switched {
+        lassign $switch a b
+        if {$a eq $input} {
+            lappend sampled $b
+        } elseif {$b eq $input} {
+            lappend sampled $a
+        }
+    }
+    set plate {}
+    foreach mim $mims {
+        lassign $mim a b farads
+        if {$a in $sampled || $b in $sampled} {
+            set cs $farads
+            set plate [expr {$a in $sampled ? $b : $a}]
+        }
+    }
+    if {$plate eq {}} {
+        error "no input capacitor in $subckt"
+    }
+
+    # Ci is every MIM from the output to the virtual ground, and Csum every MIM on the plate that ph2 joins to it
+    # the hold load runs from the output to a plate of its own, so it is in neither
+    set ci 0.0
+    set csum 0.0
+    set ground {}
+    foreach mim $mims {
+        lassign $mim a b farads
+        if {$a eq $output || $b eq $output} {
+            set other [expr {$a eq $output ? $b : $a}]
+            if {[string match vg* $other]} {
+                set ci [expr {$ci + $farads}]
+                set ground $other
+            }
+        } elseif {$a eq $plate || $b eq $plate} {
+            set csum [expr {$csum + $farads}]
+        }
+    }
+    if {$ci == 0.0} {
+        error "no integrating capacitor on $output in $subckt"
+    }
+    set wire 0.0
+    foreach capacitor $plain {
+        lassign $capacitor a b farads
+        if {$a in [list $plate $ground] || $b in [list $plate $ground]} {
+            set wire [expr {$wire + $farads}]
+        }
+    }
+    return [dict create cs $cs csum $csum ci $ci wire $wire]
+}
+
+proc params::derive {workdir} {
+    variable root
+    variable names
+    file mkdir $workdir
+    set workdir [file normalize $workdir]
+    set vrefp [number [setting VREFP] SIGNOFF_VREFP]
+    set vrefn [number [setting VREFN] SIGNOFF_VREFN]
+    set temp [number [setting TEMP] SIGNOFF_TEMP]
+    set result [dict create vref [expr {$vrefp - $vrefn}] temp_k [expr {$temp + 273.15}]]
+
+    # loop coefficients
+    set folder [file join $workdir integ_coef]
+    simulate integ_coef $folder
+    set coefficients [measure::coefficients [read_samples [file join $folder samples.txt]] 2]
+    set result [dict merge $result $coefficients]
+
+    # ota gain over the swing and bandwidth
+    set bench ota_ac
+    set gains {gain_m110_db gain_m055_db gain_db gain_p055_db gain_p110_db}
+    set figures [figures [simulate $bench [file join $workdir $bench]] [list {*}$gains ugf_mhz] $bench]
+    set result [dict merge $result [dict filter $figures key {*}$gains]]
+    dict set result ugf_hz [expr {[dict get $figures ugf_mhz] * 1e6}]
+
+    # ota noise and input capacitance
+    set bench ota_noise
+    set noise [figures [simulate $bench [file join $workdir $bench]] {cin_f ota_noise_vrthz ota_noise_inband_vrthz} $bench]
+    set result [dict merge $result [dict filter $noise key ota_noise_*]]
+
+    # slewing of the first integrator in its long ph2
+    set folder [file join $workdir integ_step]
+    simulate integ_step $folder
+    lassign [measure::read_waveform [file join $folder step.txt]] times values
+    set edges [measure::read_numbers [file join $folder edges.txt]]
+    if {[llength $edges] != 3} {
+        error "expected three edges from integ_step, found [llength $edges]"
+    }
+    lassign $edges ph2_rise ph2_fall
+    set step [expr {[measure::value_at $times $values $ph2_fall] - [measure::value_at $times $values $ph2_rise]}]
+    if {abs($step) < 0.1} {
+        error "the first integrator moved only $step V in the long ph2"
+    }
+    dict set result slew_vps [slew_rate $times $values $ph2_rise $ph2_fall $step]
+
+    # phase time
+    set bench clock
+    set clock [figures [simulate $bench [file join $workdir $bench]] {ph2_ns} $bench]
+    dict set result tphase_s [expr {[dict get $clock ph2_ns] * 1e-9}]
+
+    # comparator offset
+    # the model adds voffset to y2 before the decision, so it is the input at which the decisions change, negated
+    set bench comp_offset
+    set comparator [figures [simulate $bench [file join $workdir $bench]] {offset_v} $bench]
+    dict set result voffset [expr {-[dict get $comparator offset_v]}]
+
+    # capacitor networks, one side of each integrator
+    foreach stage {1 2} {
+        set network [capacitors [file join $root spice integ$stage.spice] integ${stage}_net inp outp]
+        dict with network {}
+        dict set result csum$stage $csum
+        dict set result ci$stage $ci
+
+        # beta in ph2 is Ci / (Ci + Csum + wire loads on the plate and virtual ground + the ota input)
+        dict set result beta$stage [expr {$ci / ($ci + $csum + $wire + [dict get $noise cin_f])}]
+
+        # each side samples kT Csum of charge in both phases, 4 kT Csum / Ci^2 at the differential
+        # output, which the model writes as 2 kT cnoise / Ci^2
+        dict set result cnoise${stage}_f [expr {2.0 * $csum}]
+    }
+
+    set ordered [dict create]
+    foreach name $names {
+        dict set ordered $name [number [dict get $result $name] $name]
+    }
+    return $ordered
+}
