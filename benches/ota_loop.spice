@@ -119,6 +119,10 @@ cgdn ondg 0 1
 .include $ROOT/spice/integ1.spice
 .include $ROOT/spice/integ2.spice
 
+* the switched-capacitor nodes of the held phases float in DC; a tera-ohm
+* to ground lets the operating point converge on every mismatch sample
+.option rshunt=1e12
+
 .control
 set num_threads=1
 op

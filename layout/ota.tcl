@@ -139,12 +139,12 @@ set pl pfet_01v8_lvt
 
 # pair M3 (ca, inp) and M4 (cb, inn), 8 fingers of 6/1 each, in two rows
 # of ABBA twice, a dummy at each end; outside them the clamp diodes M26,
-# M27 (0.5/1), which share node C's tracks here
+# M27 (4/1), which share node C's tracks here
 set A [list $n 6 1 ca inp tail]
 set B [list $n 6 1 cb inn tail]
 set Dn [list $n 6 1 vss vss vss]
-set pair [list [list $n 0.5 1 ca ca clampsrc] $Dn $A $B $B $A $A $B $B $A $Dn]
-set pair2 [list $Dn $A $B $B $A $A $B $B $A $Dn [list $n 0.5 1 cb cb clampsrc]]
+set pair [list [list $n 4 1 ca ca clampsrc] $Dn $A $B $B $A $A $B $B $A $Dn]
+set pair2 [list $Dn $A $B $B $A $A $B $B $A $Dn [list $n 4 1 cb cb clampsrc]]
 
 # tail M2 (10 x 4/1) around its reference M1 and the bias leg M19, the
 # clamp sink M25 (2 x 5/1) at the ends, all from ib

@@ -142,13 +142,13 @@ C {lab_pin.sym} 220 930 0 1 {name=l98 lab=vss}
 C {lab_pin.sym} 180 900 0 0 {name=l99 lab=ib}
 C {lab_pin.sym} 220 900 0 1 {name=l100 lab=vss}
 T {clamp sink, above kI} 140 945 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 460 900 0 0 {name=M26 L=1 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 460 900 0 0 {name=M26 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 480 870 0 1 {name=l101 lab=ca}
 C {lab_pin.sym} 480 930 0 1 {name=l102 lab=clampsrc}
 C {lab_pin.sym} 440 900 0 0 {name=l103 lab=ca}
 C {lab_pin.sym} 480 900 0 1 {name=l104 lab=vss}
-T {clamp at 1/32 of the replica density} 400 945 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 720 900 0 0 {name=M27 L=1 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {clamp at 1/4 of the replica density, wide enough to stop node C near 1 V at ss_cold} 400 945 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 720 900 0 0 {name=M27 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 740 870 0 1 {name=l105 lab=cb}
 C {lab_pin.sym} 740 930 0 1 {name=l106 lab=clampsrc}
 C {lab_pin.sym} 700 900 0 0 {name=l107 lab=cb}
