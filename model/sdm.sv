@@ -11,8 +11,8 @@ module sdm;
   real csum1, ci1, csum2, ci2, beta1, beta2;
   real ugf_hz, slew_vps, tphase_s;
   real temp_k, cnoise1_f, cnoise2_f, ota_noise_vrthz, ota_noise_inband_vrthz;
-  real voffset, x_dc, amplitude, freq_hz, fs_hz;
-  integer seed, cycles;
+  real voffset, x_dc, amplitude, freq_hz, fs_hz, x_step;
+  integer seed, cycles, step_cycle;
   string out;
 
   real tau1, tau2, sigma1, sigma2;
@@ -211,6 +211,16 @@ module sdm;
     cycles = integer_arg("cycles");
     out = text_arg("out");
 
+    // optional dc step, given as a pair
+    step_cycle = -1;
+    x_step = x_dc;
+    if ($test$plusargs("step_cycle=") || $test$plusargs("x_step=")) begin
+      step_cycle = integer_arg("step_cycle");
+      x_step = real_arg("x_step");
+      if (step_cycle < 0)
+        $fatal(1, "error: parameter step_cycle must not be negative, not %0d", step_cycle);
+    end
+
     if (beta1 > 1.0 || beta2 > 1.0)
       $fatal(1, "error: beta1 and beta2 must not exceed 1");
     if (ota_noise_vrthz < 0.0)
@@ -250,10 +260,11 @@ module sdm;
   // capacitors in ph2, and y1[n] and y2[n] are read at its end
 
   always @(posedge clk) begin : step
-    real vin, target1, target2;
+    real vin, level, target1, target2;
 
     decision = (y2 + voffset >= 0.0) ? 1 : -1;
-    vin = full_scale_v * (x_dc + amplitude * $sin(2.0 * pi * freq_hz * count / fs_hz));
+    level = (step_cycle >= 0 && count >= step_cycle) ? x_step : x_dc;
+    vin = full_scale_v * (level + amplitude * $sin(2.0 * pi * freq_hz * count / fs_hz));
 
     target1 = pole(y1, csum1, ci1) * y1 + a1 * vin - b1 * decision * vref - g * y2;
     target2 = pole(y2, csum2, ci2) * y2 + a2 * y1 - b2 * decision * vref;
