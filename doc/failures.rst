@@ -61,3 +61,38 @@ With the ota's rows moved to the netlist extracted from layout/ota.tcl, ota_loop
 3. Each spine placed just right of the rows that it joins, instead of all beyond the widest row, and the pair split into two rows of ABBA twice: the class-AB mirror nodes came to 13 fF and the margin to 55.75 deg at tt and 55.72 deg at ff_cold.
 
 The row is met on the extracted core after the third attempt, with less than 1 deg to spare. Shared-diffusion fingers for the pair and the node-C mirrors would give back the junction capacitance, but they are not drawn.
+
+Settling on the extracted core
+------------------------------
+
+The first whole sign-off run on the extracted core read integ_settle 26.5 ns at ss_cold (25 ns), where the schematic gave 17.3 ns at the same sizes. The output overshot by 25 mV after slewing and rang down. On the starved side, node C rose to about 1.0 V and came back 2 ns later than on the schematic, because the extracted node carries about 50 fF more, and the class-AB pull-down of the other output (through dp) followed it late. At ss_cold the clamp's stack leaves its sink in triode (R15), so the clamp diodes M26 and M27 act only as plain nMOS diodes that stop node C near 1 V. Three attempts were made (integ_step at ss_cold on the extracted core, with ota_ac at ss_hot and ota_loop at tt after each).
+
+1. Clamp diodes from 0.5/1 to 2/1 um (1/8 of the follower's density): 23.3 ns in a copy of the run with only the two devices changed, 25.2 ns once they were drawn.
+2. Clamp diodes at 4/1 um (1/4 of the follower's density): 24.9 ns, gain 50.8 dB and gain_swing_db 41.4 dB at ss_hot, margin 56.6 deg at tt. The current that the wider diodes take at rest also raises the node-C pole.
+3. The same sizes on the whole sign-off run, whose figure stands in the README.
+
+The margin is a tenth of a nanosecond. A clamp that holds node C within 0.1 V of rest (R15) would remove the slow recovery, and so would fingers that share their drains.
+
+Offset sigma
+------------
+
+ota_offset reads 1.96 mV over its 20 samples on the extracted core, against the 1.3 mV of its row, and 1.29 mV on the schematic at the same sizes. The two runs draw different samples. The offset's sensitivity to each device's threshold was read at tt from ota_ac with one threshold moved by 1 mV at a time (a copy of the deck), and multiplied by the kit's mismatch term (3.36 mV um for the nMOS, 5.86 mV um for the pMOS, over the square root of the gate area):
+
+======== ============= ========== ================
+Devices  Sensitivity   Sigma Vt   Share of sigma^2
+======== ============= ========== ================
+M3, M4   1.00          0.48 mV    0.47 mV^2
+M5, M6   0.28          2.93 mV    1.36 mV^2
+M7, M8   0.13          1.41 mV    0.07 mV^2
+M9, M10  0.18          2.67 mV    0.46 mV^2
+M11, M12 0.11          4.14 mV    0.45 mV^2
+M13-M16  0.19          1.37 mV    0.26 mV^2
+M17, M18 0.06          1.53 mV    0.02 mV^2
+======== ============= ========== ================
+
+The sum is 3.08 mV^2, a sigma of 1.76 mV, so the schematic's 1.23 mV of the earlier sign-off run and its 1.29 mV now were low draws, and the design does not hold 1.3 mV. The node-C diodes lead. Quartering their share needs four times their gate area, which puts about 100 fF more on node C, where the extracted margin has less than 2 deg to spare. The row stays pending with this analysis. The attempts on record are the pair at 48/1 um with the diode at 26 uA (1.23 mV on the schematic), the shunt narrowed to k = 0.41 (1.29 mV on the schematic) and the drawn core (1.96 mV).
+
+Operating point of ota_loop over mismatch
+-----------------------------------------
+
+On the extracted core, mismatch sample 10 of ota_loop at tt stopped with "Transient op failed, timestep too small", after a singular matrix at the bias cell's kick node. The switched-capacitor nodes of the held phases have no DC path. The deck now sets rshunt to 1e12 ohm, with which that sample reads 55.4 deg.
