@@ -4,7 +4,7 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1
 BENCH ?= bias_start
 CORNER ?= tt
 
-.PHONY: all netlists layout test signoff sim crossings clean
+.PHONY: all netlists layout test signoff sim crossings records plots clean
 
 all: netlists signoff
 
@@ -48,6 +48,22 @@ crossings: netlists build/ota.gds
 	-signoff sim crossings/crossings.toml tgate_dc ota_ac comp bias_start integ_step -j 8 --samples 0 --out build/crossings
 	tclsh tools/crossings.tcl crossings/crossings.toml build/crossings/spec/values.csv > doc/crossings.rst.new
 	mv doc/crossings.rst.new doc/crossings.rst
+
+# long records of the model and the data for the plots, outside CI
+# the old document goes first, so a run that fails leaves no stale table
+records: netlists build/ota.gds
+	rm -rf build/records doc/records.rst
+	-signoff sim records/records.toml records ota_bode integ_step -j 2 --samples 0 --out build/records
+	tclsh tools/records_doc.tcl build/records > doc/records.rst.new || { rm -f doc/records.rst.new; exit 1; }
+	mv doc/records.rst.new doc/records.rst
+
+# numpy and matplotlib are installed by pip into a venv under build
+plots: records
+	rm -f doc/plots/*.png
+	test -x build/venv/bin/python || python3 -m venv build/venv
+	build/venv/bin/python -c 'import numpy, matplotlib' 2>/dev/null || build/venv/bin/pip install numpy matplotlib
+	@mkdir -p doc/plots
+	build/venv/bin/python tools/plots.py build/records doc/plots
 
 clean:
 	rm -rf build
