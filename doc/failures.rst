@@ -69,14 +69,14 @@ The first whole sign-off run on the extracted core read integ_settle 26.5 ns at 
 
 1. Clamp diodes from 0.5/1 to 2/1 um (1/8 of the follower's density): 23.3 ns in a copy of the run with only the two devices changed, 25.2 ns once they were drawn.
 2. Clamp diodes at 4/1 um (1/4 of the follower's density): 24.9 ns, gain 50.8 dB and gain_swing_db 41.4 dB at ss_hot, margin 56.6 deg at tt. The current that the wider diodes take at rest also raises the node-C pole.
-3. The same sizes on the whole sign-off run, whose figure stands in the README.
+3. The same sizes in the whole sign-off run: 24.93 ns at ss_cold and 15.6 ns at ss_hot, with the margin 56.3 deg at its lowest corner (ss_cold) and 55.9 deg over the mismatch samples.
 
 The margin is a tenth of a nanosecond. A clamp that holds node C within 0.1 V of rest (R15) would remove the slow recovery, and so would fingers that share their drains.
 
 Offset sigma
 ------------
 
-ota_offset reads 1.96 mV over its 20 samples on the extracted core, against the 1.3 mV of its row, and 1.29 mV on the schematic at the same sizes. The two runs draw different samples. The offset's sensitivity to each device's threshold was read at tt from ota_ac with one threshold moved by 1 mV at a time (a copy of the deck), and multiplied by the kit's mismatch term (3.36 mV um for the nMOS, 5.86 mV um for the pMOS, over the square root of the gate area):
+ota_offset read 1.96 mV over its 20 samples on the extracted core, against the 1.3 mV of its row, and 1.29 mV on the schematic at k = 0.41 with the clamp diodes at 0.5/1 um. With the clamp diodes at 4/1 um the whole sign-off run reads 2.10 mV. The two runs draw different samples. The offset's sensitivity to each device's threshold was read at tt from ota_ac with one threshold moved by 1 mV at a time (a copy of the deck), and multiplied by the kit's mismatch term (3.36 mV um for the nMOS, 5.86 mV um for the pMOS, over the square root of the gate area):
 
 ======== ============= ========== ================
 Devices  Sensitivity   Sigma Vt   Share of sigma^2

@@ -6,22 +6,23 @@ Both integrators use the same ota cell. An nMOS pair (M3, M4) drives two pMOS mi
 Sizing
 ------
 
-The table gives the operating point at tt with the bias cell's current and vcmi at 0.9 V (operating point of a copy of the ota_ac deck with a device listing added).
+The table gives the operating point of the schematic at tt with the bias cell's current and vcmi at 0.9 V (operating point of a copy of the ota_ac deck with a device listing added).
 
 ======== ==================== ========= ======== ========
 Device   Role                 Current   gm       Cgg
 ======== ==================== ========= ======== ========
 M2       tail, 10 x ib        96.0 uA   1.22 mS  224 fF
 M3, M4   pair, 48/1 um        48.0 uA   831 uS   239 fF
-M5, M6   diode, 8/0.5 um      25.3 uA   223 uS   21 fF
-M7, M8   shunt, 10/2 um       22.8 uA   121 uS   111 fF
-M9, M10  pull-up, 8/0.6 um    18.3 uA   171 uS   25 fF
-M11, M12 cross mirror, 4/0.5  12.9 uA   111 uS   11 fF
-M13-M16  class-AB, 6/1 um     12.9 uA   176 uS   32 fF
-M17, M18 cmfb, 2.4/2 um       5.3 uA    53 uS    27 fF
+M5, M6   diode, 8/0.5 um      28.7 uA   239 uS   22 fF
+M7, M8   shunt, 8.6/2 um      19.8 uA   105 uS   95 fF
+M9, M10  pull-up, 8/0.6 um    20.9 uA   185 uS   26 fF
+M11, M12 cross mirror, 4/0.5  14.6 uA   119 uS   11 fF
+M13-M16  class-AB, 6/1 um     14.6 uA   190 uS   32 fF
+M17, M18 cmfb, 2.4/2 um       6.2 uA    58 uS    27 fF
+M26, M27 clamp diode, 4/1 um  0.5 uA    12 uS    17 fF
 ======== ==================== ========= ======== ========
 
-So k = 22.8 / 48.0 = 0.48, and the shunt raises the gain by 1/(1-k) = 1.9 (5.6 dB) over a plain mirror with the same output current.
+So k = 19.8 / 48.0 = 0.41, and the shunt raises the gain by 1/(1-k) = 1.7 (4.6 dB) over a plain mirror with the same output current. The clamp diode at rest adds its 0.5 uA to the diode's current.
 
 The limit on k
 --------------
@@ -44,7 +45,12 @@ The margin row asks for 55 deg. Keeping 5 deg for mismatch and corners, atan(f_c
 
   k <= 0.62 for 60 deg, and k <= 0.83 for the bare 55 deg.
 
-The design sits at k = 0.48, below the limit, because the rest of the gain comes from output resistance instead (M9, M10 at 0.6 um and M17, M18 at 2 um). Over the four corners, ota_loop reads 58.3 to 59.3 deg for the lowest configuration, and over 10 mismatch samples at tt 58.0 to 58.6 deg (the sign-off run of 2026-12-22). The rest of the path, not node C, now takes most of the phase, so a lower k would buy little margin.
+The schematic design sat at k = 0.48, below the limit, because the rest of the gain comes from output resistance instead (M9, M10 at 0.6 um and M17, M18 at 2 um). Over the four corners, ota_loop reads 58.3 to 59.3 deg for the lowest configuration, and over 10 mismatch samples at tt 58.0 to 58.6 deg (the sign-off run of 2026-12-22). The rest of the path, not node C, now takes most of the phase, so a lower k would buy little margin.
+
+On the extracted core
+---------------------
+
+The derivation above uses the schematic at k0 = 0.48. The drawn core puts about 50 fF of wiring and extra drain junction on node C, because every finger is its own device, and the hold margin fell to 53.8 deg at tt. The design therefore moved to k = 0.41 (shunt 8.6/2 um), which raises the diode current and with it f_C, and its clamp diodes were widened to 4/1 um, whose current at rest raises f_C a little more. In the whole sign-off run of 2026-12-22 on the extracted core, ota_loop reads 56.3 deg at its lowest corner (ss_cold) and 55.9 deg over 10 mismatch samples at tt, and ota_ac 50.8 dB of gain and 41.4 dB at 1.1 V of output at ss_hot. A lower k buys margin at the cost of the gain over the swing: k = 0.36 gave 56.2 deg but 40.5 dB at ss_hot.
 
 Phase margin before the hold fix
 --------------------------------

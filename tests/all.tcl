@@ -355,6 +355,8 @@ test crossings-missing {a missing values file is an error} -body {
 
 file delete -force $work
 
+source [file join [file dirname [file normalize [info script]]] spectrum.test]
+
 set failed [expr {$tcltest::numTests(Failed)}]
 set passed [expr {$tcltest::numTests(Passed)}]
 cleanupTests

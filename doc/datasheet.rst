@@ -1,0 +1,118 @@
+roundloop-modulator datasheet
+=============================
+
+roundloop-modulator is a fully differential, second-order, single-bit switched-capacitor delta-sigma modulator on SKY130 1.8 V devices. It samples at 16 MHz and delivers a bitstream for a 200 kHz baseband (oversampling ratio 40). Two delaying integrators with a crosswise resonator capacitor (Cg) form the loop filter. Both use the gain-enhanced current-mirror OTA with a switched-capacitor CMFB and a class-AB output, and the first integrator's OTA is drawn. A StrongARM comparator with an SR latch quantizes the second integrator's output, and its decision selects the reference on the feedback capacitors of both integrators. A constant-gm bias cell with start-up, a resistive reference ladder for the common-mode levels and a non-overlapping clock generator complete the block. There is no trim.
+
+Ports
+-----
+
+======= ========= ==========================================================
+Port    Direction Function
+======= ========= ==========================================================
+vdd     supply    1.62 to 1.98 V
+vss     supply    ground
+clk     input     16 MHz clock, 0 V to vdd
+inp     input     positive input, 0.8 V common mode
+inn     input     negative input, 0.8 V common mode
+vrefp   input     upper reference, 1.2 V through the source's 100 ohm
+vrefn   input     lower reference, 0.4 V through the source's 100 ohm
+dout    output    decision, high for +1, valid late in ph2 of each cycle
+======= ========= ==========================================================
+
+Full scale is the reference difference, 0.8 V differential, so an input of x of full scale is (inp - inn) = 0.8 x V. The benches drive the references through 100 ohm with 10 nF of bypass.
+
+Operating conditions
+--------------------
+
+================= ======================= ==============================
+Condition         Range                   Corners in the sign-off
+================= ======================= ==============================
+Supply            1.62 to 1.98 V          1.62 V (ss), 1.8 V (tt), 1.98 V (ff)
+Temperature       -40 to 85 C             -40 C, 27 C, 85 C
+Clock             16 MHz                  16 MHz
+Signal band       0 to 200 kHz            200 kHz
+================= ======================= ==============================
+
+The corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C, resistors and capacitors high), ss_cold (1.62 V, -40 C, high) and ff_cold (1.98 V, -40 C, low). doc/crossings.rst adds the crossings of these ranges (ss at -40 C and ff at 85 C at 1.62 V, devices against passives).
+
+Performance
+-----------
+
+Every figure below is from the whole sign-off run `signoff run signoff/modulator.toml` of 2026-12-22, except where the source names another run. Min and max are over the corners of the row, typ is tt. "Extracted" means the ota from the netlist extracted from its layout, "transistors" the whole modulator with the extracted ota and every other cell from its schematic, and "model" the real-number model with its parameters from the block benches at the same corner.
+
+================================ ========= ========= ========= =============== ================
+Figure                           Min       Typ       Max       Limit           Source
+================================ ========= ========= ========= =============== ================
+OTA DC gain                      50.8 dB   51.4 dB   51.9 dB   at least 45 dB  extracted
+OTA gain at 1.1 V output         41.4 dB   46.3 dB   47.8 dB   at least 40 dB  extracted
+OTA unity-gain frequency         107 MHz   123 MHz   141 MHz                   extracted
+Phase margin, worst of 4 cases   56.3 deg  56.6 deg  58.1 deg  at least 55 deg extracted
+CMFB phase margin                81.4 deg  82.5 deg  83.5 deg  at least 45 deg extracted
+Integrator settling, 0.5 V step  15.6 ns             24.9 ns   at most 25 ns   extracted, ss
+Comparator decision, 10 mV       0.73 ns             1.02 ns   at most 3 ns    schematic, ss
+Bias start-up                    0 us      0.05 us   0.19 us   at most 2 us    schematic
+Weighted mean error at +-0.5     0.31%     0.48%     0.73%     at most 2%      transistors
+Power                                      0.93 mW             at most 2.4 mW  transistors, tt
+In-band SNDR at -6 dBFS          62.0 dB   63.9 dB   64.5 dB   at least 60 dB  model
+Model against transistors        0.01%     0.15%     0.24%     at most 1%      model, transistors
+Switch on-resistance             106 ohm   169 ohm   474 ohm   at most 600 ohm schematic
+Resonator coefficient g          0.0034    0.0039    0.0044    0.002 to 0.006  schematic, extracted
+================================ ========= ========= ========= =============== ================
+
+The unity-gain frequencies come from the ota_ac runs of the same sign-off run (107 MHz at ss_cold, 141 MHz at ff_cold). Over mismatch at tt, the gain stays at 51.2 dB or more and the phase margin at 55.9 deg or more (10 samples), and the weighted mean error at 1.20% or less (5 samples, untrimmed). The OTA's input offset sigma is 2.10 mV over 20 samples, against the project's own budget of 1.3 mV, and is listed as open. The settling row is met with 0.07 ns to spare at ss_cold.
+
+Noise
+-----
+
+ngspice's devices are silent in transient, so the noise in the model is an estimate from .noise. At tt the OTA's input-referred density is 12.9 nV/rtHz white and 52.9 nV/rtHz averaged over 0 to 200 kHz, where flicker noise dominates (.noise estimates, doc/records.rst). The model adds them with the kT/C noise of both integrators at the corner's temperature. The model's in-band SNDR of 62.6 dB at -6 dBFS over 2^16 points (doc/records.rst) is limited by this in-band OTA noise, whose floor lies near -90 dBFS per bin in the spectrum below.
+
+Power
+-----
+
+================================ =========== ==============================================
+Part                             Power at tt Source
+================================ =========== ==============================================
+Whole modulator                  0.93 mW     mod_dc, supply and reference currents
+Two OTAs with their CMFB         0.72 mW     2 x 1.8 V x 198.8 uA, ota alone (signoff/ota.toml)
+Bias, clocks, comparator, DAC    0.20 mW     the supply's share less the OTAs
+References (ladder)              0.01 mW     mod_dc, vrefp and vrefn currents
+================================ =========== ==============================================
+
+The OTA share comes from the ota alone fed with the bias cell's nominal 10 uA, from the ota_ac run of `signoff run signoff/ota.toml` of the same session, so the third line is a difference, not a measurement.
+
+Plots
+-----
+
+The plots are made by `make plots` (tools/plots.py) from the records run of `make records` at tt on 2026-12-22, whose tables are in doc/records.rst.
+
+.. image:: plots/spectrum.png
+
+The model's output spectrum at -6 dBFS, 2^16 points.
+
+.. image:: plots/sndr_amplitude.png
+
+In-band SNDR of the model against input amplitude.
+
+.. image:: plots/dc_error.png
+
+The model's DC transfer error from -0.8 to +0.8 of full scale.
+
+.. image:: plots/ota_bode.png
+
+The extracted OTA's open-loop response with its ph2 load (ota_bode).
+
+.. image:: plots/integ_step.png
+
+The first integrator's response to a 0.5 V differential step at tt (integ_step).
+
+Layout
+------
+
+The drawn core is the ota with its CMFB, 15400 um^2 (signoff/ota.toml, SIGNOFF PASS with zero DRC errors and an LVS match). layout/ota.tcl places each finger as one of the kit's devices in rows inside guard rings, the pair and the node-C, shunt and output mirrors common-centroid with dummies at the row ends, and the CMFB's MIM capacitors beside the rows (`make layout`).
+
+.. image:: ota_layout.png
+
+Open items
+----------
+
+signoff/pending lists what is not met or not built, with the reasons. At this release these are the OTA's offset sigma (2.10 mV against 1.3 mV) and the node-C clamp of one diode drop (R15 in doc/design_review.rst), each with its attempts in doc/failures.rst. The model's overload records hold the OTA gain flat beyond 1.1 V of output and do not clip the integrators, so its overload recovery is optimistic.
