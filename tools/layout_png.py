@@ -1,8 +1,10 @@
 """Draw a GDS file as a small PNG: python layout_png.py IN.gds OUT.png
 
-Used by `make layout` for doc/ota_layout.png. Shows diffusion, poly,
-metal 1 to 4, the n-well, the taps of the guard rings and the MIM
-capacitors, each in a fixed colour, with the top cell's port labels.
+Used by `make layout` for doc/ota_layout.png: the whole cell on the left
+and, on the right, the rows of the mirrors and of the input pair with
+their dummies and guard rings. Shows diffusion, poly, metal 1 to 4, the
+n-well, the taps of the guard rings and the MIM capacitors, each in a
+fixed colour.
 """
 import sys
 import klayout.db as db
@@ -23,12 +25,10 @@ LAYERS = [
 ]
 
 
-def main(src, dst):
-    view = lay.LayoutView()
+def configure(view, index):
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "true")
-    index = view.load_layout(src, True)
     view.max_hier()
     view.clear_layers()
     for layer, datatype, colour, stipple, name in LAYERS:
@@ -39,8 +39,41 @@ def main(src, dst):
         props.dither_pattern = stipple
         props.name = name
         view.insert_layer(view.end_layers(), props)
+
+
+# the rows of the mirrors and the pair: the second to the sixth guard
+# ring from the top, as layout/ota.tcl stacks them
+def core_box(layout):
+    top = layout.top_cell()
+    taps = db.Region(top.begin_shapes_rec(layout.find_layer(65, 44))).merged()
+    rings = sorted((p.bbox() for p in taps.each()), key=lambda b: -b.top)
+    if len(rings) < 6:
+        sys.exit("expected at least six guard rings, found %d" % len(rings))
+    box = db.Box()
+    for ring in rings[1:6]:
+        box += ring
+    return db.DBox.new(box.enlarged(1000, 1000)) * layout.dbu
+
+
+def main(src, dst):
+    view = lay.LayoutView()
+    index = view.load_layout(src, True)
+    configure(view, index)
+
+    # whole cell on the left, the common-centroid rows on the right
     view.zoom_fit()
-    view.save_image(dst, 900, 900)
+    whole = view.get_pixels(560, 900)
+    view.zoom_box(core_box(view.cellview(index).layout()))
+    core = view.get_pixels(340, 900)
+
+    image = lay.PixelBuffer(900, 900)
+    image.fill(0xffffffff)
+    for y in range(900):
+        for x in range(560):
+            image.set_pixel(x, y, whole.pixel(x, y))
+        for x in range(340):
+            image.set_pixel(560 + x, y, core.pixel(x, y))
+    image.write_png(dst)
 
 
 if __name__ == "__main__":
