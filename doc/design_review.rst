@@ -10,7 +10,8 @@ R1   AC benches rest on an undefined operating point   blocker  bench-only DC pa
                                                                 printed, deck fails beyond 50 mV                     mod_dc
 R2   settling does not close at ss                     blocker  600 ohm low-threshold switches, OTA at 100 uA tail,  integ_settle at ss_hot and       fixed
                                                                 60 deg margin with the real switches                 ss_cold
-R3   large steps starve the mirror diode               major    node-C clamp kept from the first cell                integ_step (0.5 V step)          open, see R15
+R3   large steps starve the mirror diode               major    clamp diodes widened to 4/1 um, which stop node C    integ_step (0.5 V step)          open, see R15
+                                                                near 1 V at ss_cold; no clamp of one diode drop
 R4   margin checked only in ph2                        major    ota_loop runs both integrators in both phases, hold  ota_pm, ota_pm_mismatch,         fixed
                                                                 load of 0.6 pF, k limit derived in ota_design.rst    cmfb_pm
 R5   DC error budget leaves out finite gain            major    gain above 50 dB at every corner, Cg 1.25 um square  dc_mean, dc_mean_mismatch        fixed at the

@@ -55,4 +55,4 @@ The tools needed are xschem, ngspice, Magic with the kit's tech files, Icarus Ve
 
 One 288-cycle run of the whole modulator (mod_dc, 1 us supply ramp, 3 us held clock, 32 + 256 cycles) took 314 s at tt, 333 s at ss_cold and 805 s at ff_cold on one thread in the sign-off run above, with up to eleven runs side by side on 8 cores (217 s, 240 s and 528 s when eight ran). model_agree repeats that run beside the model at three inputs and four corners, after deriving the model's parameters from the block benches (about 210 s, mostly integ_coef and integ_step), so one of its runs took 600 s at tt and 1125 s at ff_cold. model_sndr takes about 220 s, nearly all of it the derivation.
 
-The whole sign-off run of signoff/modulator.toml took 55 min of wall time on 8 cores, 46 min in the rows and 8 min in the three planted faults, while other work shared the machine. The 30 transistor runs of the whole modulator (18 for dc_mean, its mismatch and power, 12 for model_agree) take most of it, and ff_cold's four model_agree and mod_dc runs set its end. CI adds the tests and signoff/ota.toml, about a minute.
+The whole sign-off run of signoff/modulator.toml took 55 min of wall time on 8 cores, 46 min in the rows and 8 min in the three planted faults, while other work shared the machine. The 30 transistor runs of the whole modulator (18 for dc_mean, its mismatch and power, 12 for model_agree) take most of it, and ff_cold's four model_agree and mod_dc runs set its end. The whole CI run, `bash .ci/run` on a clean clone with an empty HOME, took 55 min of wall time on 8 cores: the tests and signoff/ota.toml under a minute, the rows of signoff/modulator.toml 44 min and its planted faults 8 min. That is above the 30 minutes that CI aims at and inside its 120-minute limit.
