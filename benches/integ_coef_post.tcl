@@ -19,7 +19,7 @@ if {[catch {
         lappend rows [regexp -all -inline {\S+} $line]
     }
     close $channel
-    set coefficients [measure::coefficients $rows 2]
+    set coefficients [measure::coefficients $rows]
 } message]} {
     puts stderr "error: $message"
     exit 1

@@ -123,8 +123,7 @@ proc measure::value_at {times values at} {
 }
 
 # rows of cycle, y1, y2, vin, vref at the cycles of integ_coef, whose schedule fixes the indices
-# stages 2 adds a2 and b2 of the second integrator
-proc measure::coefficients {rows {stages 1}} {
+proc measure::coefficients {rows} {
     set count 0
     foreach row $rows {
         if {[llength $row] != 5} {
@@ -165,10 +164,6 @@ proc measure::coefficients {rows {stages 1}} {
     set step_c [expr {$Y1(26) - $Y1(25)}]
     set a1 [expr {($step_a - $step_b + $g * ($Y2(23) - $Y2(24))) / ($VIN(24) - $VIN(25))}]
     set b1 [expr {($step_c - $step_b + $g * ($Y2(25) - $Y2(24)) - $a1 * ($VIN(26) - $VIN(25))) / ($VREF(25) + $VREF(26))}]
-    set result [dict create a1 $a1 b1 $b1 g $g]
-    if {$stages < 2} {
-        return $result
-    }
 
     # a2 and b2 from a least-squares fit of every y2 step after the warm-up
     # y2 samples y1 in ph1, so each step takes y1 of the cycle before
@@ -192,7 +187,5 @@ proc measure::coefficients {rows {stages 1}} {
         lappend steps [expr {$Y2($k) - $Y2($previous)}]
     }
     lassign [math::linearalgebra::leastSquaresSVD $matrix $steps] a2 b2
-    dict set result a2 $a2
-    dict set result b2 $b2
-    return $result
+    return [dict create a1 $a1 b1 $b1 g $g a2 $a2 b2 $b2]
 }

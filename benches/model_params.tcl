@@ -260,7 +260,7 @@ proc params::derive {workdir} {
     # loop coefficients
     set folder [file join $workdir integ_coef]
     simulate integ_coef $folder
-    set coefficients [measure::coefficients [read_samples [file join $folder samples.txt]] 2]
+    set coefficients [measure::coefficients [read_samples [file join $folder samples.txt]]]
     set result [dict merge $result $coefficients]
 
     # ota gain over the swing and bandwidth

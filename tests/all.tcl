@@ -216,7 +216,7 @@ test post-integ-step-flat {an output that does not move fails the script} -setup
 } -result 1
 
 # the schedule of integ_coef, run through the ideal difference equations
-proc coefficient_rows {a1 b1 g leak} {
+proc coefficient_rows {a1 b1 g leak {a2 0.5} {b2 0.5} {leak2 0.0}} {
     set rows {}
     set y1 0.0
     set y2 0.0
@@ -230,7 +230,7 @@ proc coefficient_rows {a1 b1 g leak} {
         }
         set vin [expr {($k == 25 || $k == 26) ? 0.0 : 0.8 * $d}]
         set next1 [expr {(1.0 - $leak) * $y1 + $a1 * $vin - $b1 * 0.8 * $d - $g * $y2}]
-        set y2 [expr {$y2 + 0.5 * ($y1 - 0.8 * $d)}]
+        set y2 [expr {(1.0 - $leak2) * $y2 + $a2 * $y1 - $b2 * 0.8 * $d}]
         set y1 $next1
         lappend rows [list $k $y1 $y2 $vin 0.8]
     }
@@ -247,15 +247,15 @@ proc rounded {coefficients} {
 
 test coef-ideal {the ideal loop gives back its own coefficients} -body {
     rounded [measure::coefficients [coefficient_rows 0.5 0.5 0.004 0.0]]
-} -result {a1 0.50000 b1 0.50000 g 0.00400}
+} -result {a1 0.50000 b1 0.50000 g 0.00400 a2 0.50000 b2 0.50000}
 
 test coef-unequal {unequal a1 and b1 and a doubled g are told apart} -body {
     rounded [measure::coefficients [coefficient_rows 0.45 0.55 0.008 0.0]]
-} -result {a1 0.45000 b1 0.55000 g 0.00800}
+} -result {a1 0.45000 b1 0.55000 g 0.00800 a2 0.50000 b2 0.50000}
 
 test coef-sign {a resonator wired straight reads a negative g} -body {
     rounded [measure::coefficients [coefficient_rows 0.5 0.5 -0.004 0.0]]
-} -result {a1 0.50000 b1 0.50000 g -0.00400}
+} -result {a1 0.50000 b1 0.50000 g -0.00400 a2 0.50000 b2 0.50000}
 
 test coef-leak {a leak of 0.3% moves g by less than 0.0003} -body {
     set g [dict get [measure::coefficients [coefficient_rows 0.5 0.5 0.004 0.003]] g]
@@ -272,49 +272,23 @@ test coef-garbled {a word in a row is an error} -body {
     measure::coefficients $rows
 } -returnCodes error -match glob -result "not a number*"
 
-# the same schedule with the second integrator's own gains and leak
-proc second_rows {a2 b2 leak} {
-    set rows {}
-    set y1 0.0
-    set y2 0.0
-    for {set k 0} {$k < 49} {incr k} {
-        if {$k == 25 || $k == 39} {
-            set d 1
-        } elseif {$k == 26 || $k == 28} {
-            set d -1
-        } else {
-            set d [expr {$k % 2 == 0 ? 1 : -1}]
-        }
-        set vin [expr {($k == 25 || $k == 26) ? 0.0 : 0.8 * $d}]
-        set next1 [expr {$y1 + 0.5 * $vin - 0.5 * 0.8 * $d - 0.004 * $y2}]
-        set y2 [expr {(1.0 - $leak) * $y2 + $a2 * $y1 - $b2 * 0.8 * $d}]
-        set y1 $next1
-        lappend rows [list $k $y1 $y2 $vin 0.8]
-    }
-    return $rows
-}
-
-test coef-second-ideal {the second integrator's a2 and b2 come back with the first three} -body {
-    rounded [measure::coefficients [second_rows 0.5 0.5 0.0] 2]
-} -result {a1 0.50000 b1 0.50000 g 0.00400 a2 0.50000 b2 0.50000}
-
 test coef-second-unequal {unequal a2 and b2 are told apart} -body {
-    set coefficients [measure::coefficients [second_rows 0.45 0.55 0.0] 2]
+    set coefficients [measure::coefficients [coefficient_rows 0.5 0.5 0.004 0.0 0.45 0.55]]
     rounded [dict filter $coefficients key a2 b2]
 } -result {a2 0.45000 b2 0.55000}
 
 test coef-second-sign {the first integrator's output wired crossed reads a negative a2} -body {
-    set coefficients [measure::coefficients [second_rows -0.5 0.5 0.0] 2]
+    set coefficients [measure::coefficients [coefficient_rows 0.5 0.5 0.004 0.0 -0.5 0.5]]
     rounded [dict filter $coefficients key a2 b2]
 } -result {a2 -0.50000 b2 0.50000}
 
 test coef-second-leak {a leak of 0.3% on y2 leaves a2 and b2 as they are} -body {
-    set coefficients [measure::coefficients [second_rows 0.5 0.5 0.003] 2]
+    set coefficients [measure::coefficients [coefficient_rows 0.5 0.5 0.004 0.0 0.5 0.5 0.003]]
     rounded [dict filter $coefficients key a2 b2]
 } -result {a2 0.50000 b2 0.50000}
 
 test coef-second-timing {y2 fed with y1 of the same cycle does not read as 0.5} -body {
-    set rows [second_rows 0.5 0.5 0.0]
+    set rows [coefficient_rows 0.5 0.5 0.004 0.0]
     set shifted {}
     set y2 0.0
     foreach row $rows {
@@ -323,13 +297,9 @@ test coef-second-timing {y2 fed with y1 of the same cycle does not read as 0.5} 
         set y2 [expr {$y2 + 0.5 * $y1 - 0.5 * 0.8 * $d}]
         lappend shifted [list $k $y1 $y2 $vin $vref]
     }
-    set a2 [dict get [measure::coefficients $shifted 2] a2]
+    set a2 [dict get [measure::coefficients $shifted] a2]
     expr {abs($a2 - 0.5) > 0.05}
 } -result 1
-
-test coef-first-only {without stages 2 only a1, b1 and g come back} -body {
-    dict keys [measure::coefficients [second_rows 0.45 0.55 0.0]]
-} -result {a1 b1 g}
 
 source [file join [file dirname [file normalize [info script]]] .. tools crossings.tcl]
 set crossing_rows [list [dict create name bias_start max 2 unit us] [dict create name ota_gain min 45 unit dB]]
