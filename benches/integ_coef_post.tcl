@@ -6,19 +6,7 @@ if {![info exists env(SIGNOFF_DIR)]} {
 }
 
 if {[catch {
-    set path [file join $env(SIGNOFF_DIR) samples.txt]
-    if {[catch {open $path} channel]} {
-        error "cannot read $path"
-    }
-    gets $channel header
-    if {$header ne "cycle y1 y2 vin vref"} {
-        error "unexpected header: $header"
-    }
-    set rows {}
-    while {[gets $channel line] >= 0} {
-        lappend rows [regexp -all -inline {\S+} $line]
-    }
-    close $channel
+    set rows [measure::read_samples [file join $env(SIGNOFF_DIR) samples.txt]]
     set coefficients [measure::coefficients $rows]
 } message]} {
     puts stderr "error: $message"

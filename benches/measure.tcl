@@ -122,6 +122,24 @@ proc measure::value_at {times values at} {
     return $found
 }
 
+# the samples that integ_coef writes, one row a cycle below its header
+proc measure::read_samples {path} {
+    if {[catch {open $path} channel]} {
+        error "cannot read $path"
+    }
+    gets $channel header
+    if {$header ne "cycle y1 y2 vin vref"} {
+        close $channel
+        error "unexpected header in $path: $header"
+    }
+    set rows {}
+    while {[gets $channel line] >= 0} {
+        lappend rows [regexp -all -inline {\S+} $line]
+    }
+    close $channel
+    return $rows
+}
+
 # rows of cycle, y1, y2, vin, vref at the cycles of integ_coef, whose schedule fixes the indices
 proc measure::coefficients {rows} {
     set count 0

@@ -94,18 +94,6 @@ proc params::figures {text names bench} {
     return $found
 }
 
-proc params::read_samples {path} {
-    set lines [split [string trim [read_text $path]] \n]
-    if {[lindex $lines 0] ne "cycle y1 y2 vin vref"} {
-        error "unexpected header in $path: [lindex $lines 0]"
-    }
-    set rows {}
-    foreach line [lrange $lines 1 end] {
-        lappend rows [regexp -all -inline {\S+} $line]
-    }
-    return $rows
-}
-
 # steepest rise in the step direction, over 1 ns so that the clock feedthrough at the edge is not read as slewing
 proc params::slew_rate {times values start end step} {
     set direction [expr {$step > 0 ? 1.0 : -1.0}]
@@ -260,7 +248,7 @@ proc params::derive {workdir} {
     # loop coefficients
     set folder [file join $workdir integ_coef]
     simulate integ_coef $folder
-    set coefficients [measure::coefficients [read_samples [file join $folder samples.txt]]]
+    set coefficients [measure::coefficients [measure::read_samples [file join $folder samples.txt]]]
     set result [dict merge $result $coefficients]
 
     # ota gain over the swing and bandwidth

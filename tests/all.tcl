@@ -272,6 +272,29 @@ test coef-garbled {a word in a row is an error} -body {
     measure::coefficients $rows
 } -returnCodes error -match glob -result "not a number*"
 
+test samples-header {a samples file with another header is an error} -body {
+    set path [file join $work samples.txt]
+    set channel [open $path w]
+    puts $channel "cycle y1 y2 vin"
+    puts $channel "0 0.1 0.2 0.8"
+    close $channel
+    measure::read_samples $path
+} -returnCodes error -match glob -result "unexpected header*"
+
+test samples-missing {a missing samples file is an error} -body {
+    measure::read_samples [file join $work absent.txt]
+} -returnCodes error -match glob -result "cannot read*"
+
+test samples-rows {the rows come back below the header} -body {
+    set path [file join $work samples.txt]
+    set channel [open $path w]
+    puts $channel "cycle y1 y2 vin vref"
+    puts $channel "0 0.1 0.2 0.8 0.8"
+    puts $channel "1 0.3  -0.2 -0.8 0.8"
+    close $channel
+    measure::read_samples $path
+} -result {{0 0.1 0.2 0.8 0.8} {1 0.3 -0.2 -0.8 0.8}}
+
 test coef-second-unequal {unequal a2 and b2 are told apart} -body {
     set coefficients [measure::coefficients [coefficient_rows 0.5 0.5 0.004 0.0 0.45 0.55]]
     rounded [dict filter $coefficients key a2 b2]
