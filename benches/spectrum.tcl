@@ -45,13 +45,17 @@ proc spectrum::finite {value} {
     return $below
 }
 
-proc spectrum::check_length {count} {
+# a record shorter than the default needs its tone on a bin, where the window leaves no sidelobes
+proc spectrum::check_length {count {least {}}} {
     variable shortest
+    if {$least eq {}} {
+        set least $shortest
+    }
     if {$count == 0} {
         error "no decisions"
     }
-    if {$count < $shortest} {
-        error "only $count decisions, need at least $shortest"
+    if {$count < $least} {
+        error "only $count decisions, need at least $least"
     }
     if {($count & ($count - 1)) != 0} {
         error "$count decisions is not a power of two"
@@ -83,13 +87,13 @@ proc spectrum::bin_powers {values last} {
     return $powers
 }
 
-proc spectrum::sndr {values rate edge {expected {}}} {
+proc spectrum::sndr {values rate edge {expected {}} {least {}}} {
     variable lobe
     variable margin_db
     variable neighbourhood
 
     set count [llength $values]
-    spectrum::check_length $count
+    spectrum::check_length $count $least
     foreach {name number} [list "sample rate" $rate "band edge" $edge] {
         if {![spectrum::finite $number] || $number <= 0} {
             error "$name is not a positive number: $number"
