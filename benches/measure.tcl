@@ -79,6 +79,24 @@ proc measure::settle_time {times values start end band_fraction step} {
     return [expr {$entry - $start}]
 }
 
+# integ_step's long ph2: the step from ph2 rising to ph2 falling, its 0.5% time and the level at the end of the next ph1
+proc measure::step_settling {times values edges} {
+    if {[llength $edges] != 3} {
+        error "expected three edges, found [llength $edges]"
+    }
+    lassign [measure::numbers $edges] ph2_rise ph2_fall ph1_fall
+    set before [measure::value_at $times $values $ph2_rise]
+    set final [measure::value_at $times $values $ph2_fall]
+    set held [measure::value_at $times $values $ph1_fall]
+    set step [expr {$final - $before}]
+    if {abs($step) < 0.1} {
+        error "the output moved only $step V in the long ph2"
+    }
+    set settle [measure::settle_time $times $values $ph2_rise $ph2_fall 0.005 $step]
+    return [dict create ph2_rise $ph2_rise ph2_fall $ph2_fall before $before final $final held $held \
+                step $step settle $settle]
+}
+
 proc measure::power_mw {vdd idd_ua vrefp irefp_ua vrefn irefn_ua} {
     measure::numbers [list $vdd $idd_ua $vrefp $irefp_ua $vrefn $irefn_ua]
     return [expr {($vdd * $idd_ua + $vrefp * $irefp_ua + $vrefn * $irefn_ua) / 1000.0}]
