@@ -11,6 +11,7 @@ if {[catch {
     set xin [params::number [params::setting XIN] SIGNOFF_XIN]
     set vdd [params::number [params::setting VDD] SIGNOFF_VDD]
     set parameters [params::derive [file join $work blocks]]
+    params::check_settling [dict get $parameters model_settle_ns] [dict get $parameters settle_ns]
 
     # the modulator on transistors, as mod_dc runs it
     set folder [file join $work transistors]
@@ -34,6 +35,8 @@ if {[catch {
     exit 1
 }
 
+puts "settle_ns = [dict get $parameters settle_ns]"
+puts "model_settle_ns = [dict get $parameters model_settle_ns]"
 puts "mean_transistors = $transistors"
 puts "mean_model = $model"
 puts "diff_pct = [expr {100.0 * abs($model - $transistors)}]"

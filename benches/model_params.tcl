@@ -4,8 +4,8 @@ namespace eval params {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable names {
         vref a1 b1 g a2 b2 gain_m110_db gain_m055_db gain_db gain_p055_db gain_p110_db
-        csum1 ci1 csum2 ci2 beta1 beta2 ugf_hz slew_vps tphase_s temp_k
-        cnoise1_f cnoise2_f ota_noise_vrthz ota_noise_inband_vrthz voffset
+        csum1 ci1 csum2 ci2 beta1 beta2 ugf_hz slew_vps tau1_s tau2_s tphase_s temp_k
+        cnoise1_f cnoise2_f ota_noise_vrthz ota_noise_inband_vrthz voffset settle_ns model_settle_ns
     }
 }
 
@@ -126,6 +126,97 @@ proc params::slew_rate {times values start end step} {
         error "no rise between $start and $end"
     }
     return $best
+}
+
+# the part of a step still to settle after a time in ph2, the same law as unsettled in model/sdm.sv
+proc params::unsettled {step slew tau time} {
+    set size [expr {abs($step)}]
+    set linear_limit [expr {$slew * $tau}]
+    if {$size <= $linear_limit} {
+        return [expr {$step * exp(-$time / $tau)}]
+    }
+    set slew_time [expr {($size - $linear_limit) / $slew}]
+    if {$slew_time >= $time} {
+        set size [expr {$size - $slew * $time}]
+    } else {
+        set size [expr {$linear_limit * exp(-($time - $slew_time) / $tau)}]
+    }
+    return [expr {$step < 0 ? -$size : $size}]
+}
+
+# time for that law to bring a step within a fraction of its size
+proc params::law_settle_time {step slew tau fraction} {
+    set size [expr {abs($step)}]
+    set band [expr {$fraction * $size}]
+    set linear_limit [expr {$slew * $tau}]
+    if {$size <= $linear_limit} {
+        return [expr {$tau * log($size / $band)}]
+    }
+    if {$band >= $linear_limit} {
+        return [expr {($size - $band) / $slew}]
+    }
+    return [expr {($size - $linear_limit) / $slew + $tau * log($linear_limit / $band)}]
+}
+
+# slew from the steepest part of integ_step's step, and tau so that the law settles to 0.5% when the transistors do
+# The transistors kick against the step at ph2 rising and then ring past the final value, so the tail after
+# slewing is not one exponential. A fit to that tail alone moves with the window and misses the 0.5% time.
+proc params::fit_settling {times values edges} {
+    set measured [measure::step_settling $times $values $edges]
+    dict with measured {}
+    set slew [slew_rate $times $values $ph2_rise $ph2_fall $step]
+    set fastest [law_settle_time $step $slew 0.0 0.005]
+    if {$settle <= $fastest} {
+        error [format "the step settles in %.3g ns, sooner than slewing at %.3g V/us allows (%.3g ns)" \
+                   [expr {$settle * 1e9}] [expr {$slew * 1e-6}] [expr {$fastest * 1e9}]]
+    }
+
+    # the law's time rises with tau, so bisect
+    set low 0.0
+    set high 1e-9
+    while {[law_settle_time $step $slew $high 0.005] < $settle} {
+        set high [expr {2.0 * $high}]
+        if {$high > 1e-6} {
+            error "no time constant under 1 us settles as slowly as the step"
+        }
+    }
+    for {set round 0} {$round < 60} {incr round} {
+        set middle [expr {($low + $high) / 2.0}]
+        if {[law_settle_time $step $slew $middle 0.005] < $settle} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    set tau [expr {($low + $high) / 2.0}]
+
+    # the model's own 0.5% time, measured on the law's step as integ_step_post measures the transistors
+    set modelled {}
+    foreach time $times {
+        if {$time < $ph2_rise} {
+            lappend modelled $before
+        } else {
+            lappend modelled [expr {$before + $step - [unsettled $step $slew $tau [expr {$time - $ph2_rise}]]}]
+        }
+    }
+    set model_settle [measure::settle_time $times $modelled $ph2_rise $ph2_fall 0.005 $step]
+    return [dict create slew_vps $slew tau_s $tau settle_ns [expr {$settle * 1e9}] \
+                model_settle_ns [expr {$model_settle * 1e9}]]
+}
+
+# the runners stop when the model's 0.5% time is more than 10% from integ_step's
+proc params::check_settling {model_ns measured_ns {tolerance 0.1}} {
+    number $model_ns "the model's settling time"
+    number $measured_ns "integ_step's settling time"
+    if {!($measured_ns > 0.0)} {
+        error "integ_step's settling time is not positive: $measured_ns"
+    }
+    set difference [expr {abs($model_ns - $measured_ns) / $measured_ns}]
+    if {!($difference <= $tolerance)} {
+        error [format "the model settles to 0.5%% in %.2f ns and integ_step in %.2f ns, %.1f%% apart (at most %.0f%%)" \
+                   $model_ns $measured_ns [expr {100.0 * $difference}] [expr {100.0 * $tolerance}]]
+    }
+    return $difference
 }
 
 proc params::farads {value} {
@@ -263,20 +354,15 @@ proc params::derive {workdir} {
     set noise [figures [simulate $bench [file join $workdir $bench]] {cin_f ota_noise_vrthz ota_noise_inband_vrthz} $bench]
     set result [dict merge $result [dict filter $noise key ota_noise_*]]
 
-    # slewing of the first integrator in its long ph2
+    # settling of the first integrator in its long ph2
     set folder [file join $workdir integ_step]
     simulate integ_step $folder
     lassign [measure::read_waveform [file join $folder step.txt]] times values
-    set edges [measure::read_numbers [file join $folder edges.txt]]
-    if {[llength $edges] != 3} {
-        error "expected three edges from integ_step, found [llength $edges]"
-    }
-    lassign $edges ph2_rise ph2_fall
-    set step [expr {[measure::value_at $times $values $ph2_fall] - [measure::value_at $times $values $ph2_rise]}]
-    if {abs($step) < 0.1} {
-        error "the first integrator moved only $step V in the long ph2"
-    }
-    dict set result slew_vps [slew_rate $times $values $ph2_rise $ph2_fall $step]
+    set settling [fit_settling $times $values [measure::read_numbers [file join $folder edges.txt]]]
+    dict set result slew_vps [dict get $settling slew_vps]
+    dict set result tau1_s [dict get $settling tau_s]
+    dict set result settle_ns [dict get $settling settle_ns]
+    dict set result model_settle_ns [dict get $settling model_settle_ns]
 
     # phase time
     set bench clock
@@ -303,6 +389,10 @@ proc params::derive {workdir} {
         # output, which the model writes as 2 kT cnoise / Ci^2
         dict set result cnoise${stage}_f [expr {2.0 * $csum}]
     }
+
+    # the second integrator has no step bench, so its tau is the first one's scaled by beta1 / beta2, as
+    # 1 / (2 pi ugf beta) would scale it, with the same slew and the loads taken as equal
+    dict set result tau2_s [expr {[dict get $result tau1_s] * [dict get $result beta1] / [dict get $result beta2]}]
 
     set ordered [dict create]
     foreach name $names {

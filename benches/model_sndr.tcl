@@ -15,6 +15,7 @@ set seed 17
 if {[catch {
     set work [file normalize [params::setting DIR]]
     set parameters [params::derive [file join $work blocks]]
+    params::check_settling [dict get $parameters model_settle_ns] [dict get $parameters settle_ns]
 
     set run $parameters
     dict set run seed $seed

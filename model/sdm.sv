@@ -9,13 +9,13 @@ module sdm;
   real vref, a1, b1, g, a2, b2;
   real gain_m110_db, gain_m055_db, gain_db, gain_p055_db, gain_p110_db;
   real csum1, ci1, csum2, ci2, beta1, beta2;
-  real ugf_hz, slew_vps, tphase_s;
+  real ugf_hz, slew_vps, tau1_s, tau2_s, tphase_s;
   real temp_k, cnoise1_f, cnoise2_f, ota_noise_vrthz, ota_noise_inband_vrthz;
   real voffset, x_dc, amplitude, freq_hz, fs_hz, x_step;
   integer seed, cycles, step_cycle;
   string out;
 
-  real tau1, tau2, sigma1, sigma2;
+  real sigma1, sigma2;
   real y1, y2, y1_peak, y2_peak;
   integer decision, count, out_file;
   integer random_state;
@@ -127,6 +127,7 @@ module sdm;
   endfunction
 
   // unsettled part of a step, slewing first while the step exceeds slew_vps tau
+  // params::unsettled in benches/model_params.tcl fits tau with the same law, so change both together
   function automatic real unsettled(input real step, input real tau);
     real size, linear_limit, slew_time;
     size = (step < 0.0) ? -step : step;
@@ -196,6 +197,8 @@ module sdm;
     beta2 = positive("beta2", real_arg("beta2"));
     ugf_hz = positive("ugf_hz", real_arg("ugf_hz"));
     slew_vps = positive("slew_vps", real_arg("slew_vps"));
+    tau1_s = positive("tau1_s", real_arg("tau1_s"));
+    tau2_s = positive("tau2_s", real_arg("tau2_s"));
     tphase_s = positive("tphase_s", real_arg("tphase_s"));
     temp_k = positive("temp_k", real_arg("temp_k"));
     cnoise1_f = positive("cnoise1_f", real_arg("cnoise1_f"));
@@ -233,8 +236,6 @@ module sdm;
 
     // derived constants
 
-    tau1 = 1.0 / (2.0 * pi * ugf_hz * beta1);
-    tau2 = 1.0 / (2.0 * pi * ugf_hz * beta2);
     sigma1 = output_sigma(cnoise1_f, csum1, ci1, beta1);
     sigma2 = output_sigma(cnoise2_f, csum2, ci2, beta2);
     random_state = seed;
@@ -269,8 +270,8 @@ module sdm;
     target1 = pole(y1, csum1, ci1) * y1 + a1 * vin - b1 * decision * vref - g * y2;
     target2 = pole(y2, csum2, ci2) * y2 + a2 * y1 - b2 * decision * vref;
 
-    y1 <= target1 - unsettled(target1 - y1, tau1) + sigma1 * normal();
-    y2 <= target2 - unsettled(target2 - y2, tau2) + sigma2 * normal();
+    y1 <= target1 - unsettled(target1 - y1, tau1_s) + sigma1 * normal();
+    y2 <= target2 - unsettled(target2 - y2, tau2_s) + sigma2 * normal();
 
     $fdisplay(out_file, "%0d", decision);
     count = count + 1;
