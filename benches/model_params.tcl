@@ -16,8 +16,9 @@ proc params::setting {name} {
     return $::env(SIGNOFF_$name)
 }
 
+# nan and inf pass string is double, but no parameter or figure may be either
 proc params::number {value what} {
-    if {![string is double -strict $value]} {
+    if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
         error "$what is not a number: $value"
     }
     return $value

@@ -349,6 +349,7 @@ test crossings-missing {a missing values file is an error} -body {
 file delete -force $work
 
 source [file join [file dirname [file normalize [info script]]] spectrum.test]
+source [file join [file dirname [file normalize [info script]]] model.test]
 
 set failed [expr {$tcltest::numTests(Failed)}]
 set passed [expr {$tcltest::numTests(Passed)}]
