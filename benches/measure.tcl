@@ -13,10 +13,16 @@ proc measure::numbers {values} {
 }
 
 # decisions are logic levels in volts, thresholded at half the supply
+# a level more than 10% of the supply from both rails is a latch still unresolved when read
 proc measure::decisions {levels vdd} {
     set bits {}
+    set index 0
     foreach level [measure::numbers $levels] {
+        if {$level > 0.1 * $vdd && $level < 0.9 * $vdd} {
+            error "decision $index is unresolved at $level V"
+        }
         lappend bits [expr {$level > $vdd / 2.0 ? 1 : -1}]
+        incr index
     }
     return $bits
 }

@@ -42,9 +42,17 @@ test mean-short {too few decisions is an error} -body {
     measure::weighted_mean [stream {1} 100] 32 256
 } -returnCodes error -match glob -result "only 100 decisions*"
 
-test decisions-threshold {levels are thresholded at half the supply} -body {
-    measure::decisions {1.7 0.1 0.95 0.85} 1.8
+test decisions-threshold {levels near the rails are thresholded at half the supply} -body {
+    measure::decisions {1.7 0.1 1.63 0.17} 1.8
 } -result {1 -1 1 -1}
+
+test decisions-midrail {a level near mid-supply is an unresolved latch, not a decision} -body {
+    measure::decisions {1.7 0.1 0.95 0.1} 1.8
+} -returnCodes error -result "decision 2 is unresolved at 0.95 V"
+
+test decisions-band {the band is 10% of the supply from each rail} -body {
+    list [measure::decisions {0.15 1.5} 1.62] [catch {measure::decisions {0.19 1.7} 1.8}] [catch {measure::decisions {0.1 1.5} 1.98}]
+} -result {{-1 1} 1 1}
 
 test decisions-garbled {a word in the levels is an error} -body {
     measure::decisions {1.7 x 0.1} 1.8
