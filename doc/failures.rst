@@ -96,3 +96,21 @@ Operating point of ota_loop over mismatch
 -----------------------------------------
 
 On the extracted core, mismatch sample 10 of ota_loop at tt stopped with "Transient op failed, timestep too small", after a singular matrix at the bias cell's kick node. The switched-capacitor nodes of the held phases have no DC path. The deck now sets rshunt to 1e12 ohm, with which that sample reads 55.4 deg.
+
+Comparator deciding on a kicked input (R19)
+-------------------------------------------
+
+The comparator was clocked by ph1, whose rising edge also connects the second integrator's hold load. That load's free plate had followed the output through ph2, so its reconnection to vcmo drags y2 back by a large part of the last cycle's change while the comparator decides. The comp bench now drives the comparator from integ2 with its network, phases, hold load and dac select, and steps y2 by 0.5 V in the measured ph2 to end at +10 mV. On the circuit with the ph1 clock (`signoff sim signoff/modulator.toml comp --corner tt`, extracted ota), y2 had moved by -186 mV 1 ns after ph1 rose and the comparator decided -1 on the settled +10 mV, so no decide_ns could be read. The old bench drove the comparator from an estimated 2 kohm and 0.3 pF and read 1.02 ns at ss_cold.
+
+The comparator is now clocked by ph2b, so it decides at the end of ph2, before ph1 switches anything onto y2, and the SR latch holds the decision until the feedback capacitors take their reference in the next ph2. The hold load stays, because it sets the margin of the second integrator's hold. The same bench reads the following.
+
+======== ========== ==================
+Corner   decide_ns  Change of y2
+======== ========== ==================
+tt       0.47 ns    0.03 mV
+ss_hot   0.66 ns    0.04 mV
+ss_cold  0.70 ns    0.03 mV
+ff_cold  0.38 ns    0.16 mV
+======== ========== ==================
+
+The change of y2 from the end of ph2 to the decision is held by the row comp_input_settled (at most 10 mV at every corner).
