@@ -256,7 +256,7 @@ module sdm;
   end
 
   // one clock cycle
-  // the comparator latches y2[n-1] at the rise of ph1. In ph1 the first stage samples vin[n] and,
+  // the comparator latches y2[n-1] at the end of ph2. In ph1 the first stage samples vin[n] and,
   // through cg, y2[n-1], while the second samples y1[n-1]. Both take d[n] on their feedback
   // capacitors in ph2, and y1[n] and y2[n] are read at its end
 
