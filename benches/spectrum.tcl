@@ -87,6 +87,31 @@ proc spectrum::bin_powers {values last} {
     return $powers
 }
 
+# level of each bin from 0 to half the rate in dBFS, scaled by the window's noise bandwidth,
+# so that a tone on a bin reads its own level at that bin
+proc spectrum::levels {values rate} {
+    set count [llength $values]
+    spectrum::check_length $count 1
+    if {![spectrum::finite $rate] || $rate <= 0} {
+        error "sample rate is not a positive number: $rate"
+    }
+    set sum 0.0
+    set square_sum 0.0
+    foreach weight [spectrum::window $count] {
+        set sum [expr {$sum + $weight}]
+        set square_sum [expr {$square_sum + $weight * $weight}]
+    }
+    set bandwidth [expr {$count * $square_sum / ($sum * $sum)}]
+    set rows {}
+    set bin 0
+    foreach power [spectrum::bin_powers $values [expr {$count / 2}]] {
+        set level [expr {10.0 * log10(max($power * $bandwidth / 0.5, 1e-30))}]
+        lappend rows [list [format %.6g [expr {$bin * $rate / $count}]] [format %.3f $level]]
+        incr bin
+    }
+    return $rows
+}
+
 proc spectrum::sndr {values rate edge {expected {}} {least {}}} {
     variable lobe
     variable margin_db

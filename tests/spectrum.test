@@ -221,6 +221,23 @@ test spectrum-file-length {a file of 20000 decisions fails on its length} -setup
     file delete $path
 } -returnCodes error -result "20000 decisions is not a power of two"
 
+test spectrum-levels-tone {a full-scale tone on bin 41 reads 0 dBFS at its bin and far less two lobes away} -body {
+    set rows [spectrum::levels [spectrum_case::sines [list [expr {41 * $spectrum_case::bin_hz}] 1.0]] $spectrum_case::rate]
+    lassign [lindex $rows 41] frequency level
+    list [llength $rows] [expr {round($frequency)}] [spectrum_case::within $level 0.0 0.05] \
+        [expr {[lindex $rows 50 1] < -100.0}]
+} -result {8193 40039 1 1}
+
+test spectrum-levels-garbled {a word among the values is an error} -body {
+    set values [spectrum_case::sines [list 50e3 0.5]]
+    lset values 77 1-
+    spectrum::levels $values $spectrum_case::rate
+} -returnCodes error -result "not a number: 1-"
+
+test spectrum-levels-length {a length that is no power of two is an error} -body {
+    spectrum::levels [lrepeat 3000 1] $spectrum_case::rate
+} -returnCodes error -result "3000 decisions is not a power of two"
+
 if {$spectrum_case::alone} {
     set failed [expr {$tcltest::numTests(Failed)}]
     set passed [expr {$tcltest::numTests(Passed)}]

@@ -96,27 +96,6 @@ proc recovery_cycles {decisions level window band} {
     return [expr {$last_out + 1}]
 }
 
-# level of each bin in dBFS, scaled by the window's noise bandwidth so that a tone's peak bin reads its own level
-proc spectrum_rows {values} {
-    global rate
-    set count [llength $values]
-    set sum 0.0
-    set square_sum 0.0
-    foreach weight [spectrum::window $count] {
-        set sum [expr {$sum + $weight}]
-        set square_sum [expr {$square_sum + $weight * $weight}]
-    }
-    set bandwidth [expr {$count * $square_sum / ($sum * $sum)}]
-    set rows {}
-    set bin 0
-    foreach power [spectrum::bin_powers $values [expr {$count / 2}]] {
-        set level [expr {10.0 * log10(max($power * $bandwidth / 0.5, 1e-30))}]
-        lappend rows [list [format %.6g [expr {$bin * $rate / $count}]] [format %.3f $level]]
-        incr bin
-    }
-    return $rows
-}
-
 # where the sweep's SNDR falls through 0 dB, interpolated inside the sweep, else
 # extrapolated at 1 dB/dB from the points at -40 dBFS and below
 proc zero_crossing {sweep} {
@@ -240,7 +219,7 @@ proc main {} {
         set run [run_model $folder $parameters $settings]
         set values [lrange [dict get $run decisions] $warmup end]
         set result [spectrum::sndr $values $rate $band $long_tone]
-        write_table [file join $work spectrum.txt] {frequency_hz level_dbfs} [spectrum_rows $values]
+        write_table [file join $work spectrum.txt] {frequency_hz level_dbfs} [spectrum::levels $values $rate]
     } message]} {
         lappend rows [list long -6 [format %.2f $long_tone] $long_points - - - - [failure_text $message]]
         incr failures
