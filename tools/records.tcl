@@ -14,9 +14,29 @@ set short_tone [expr {41 * $rate / $short_points}]
 set long_points 65536
 set long_tone [expr {163 * $rate / $long_points}]
 
+# the tone and length of the mod_sine transistor record, bin 10 of 4096 after 32 warm-up cycles
+set sine_points 4096
+set sine_warmup 32
+set sine_tone [expr {10 * $rate / $sine_points}]
+
 set dc_count 8192
 set recovery_window 256
 set recovery_band 0.01
+
+# the ideal loop: exact coefficients, no gain or settling error, no noise and no offset
+# the model rejects a zero capacitance or time constant, so those are made tiny instead,
+# and vref is the model's full scale of 0.8 V whatever the corner's references
+proc ideal_parameters {parameters} {
+    foreach {name value} {
+        vref 0.8 a1 0.5 b1 0.5 g 0.004 a2 0.5 b2 0.5
+        gain_m110_db 200 gain_m055_db 200 gain_db 200 gain_p055_db 200 gain_p110_db 200
+        slew_vps 1e15 tau1_s 1e-15 tau2_s 1e-15
+        cnoise1_f 1e-30 cnoise2_f 1e-30 ota_noise_vrthz 0 ota_noise_inband_vrthz 0 voffset 0
+    } {
+        dict set parameters $name $value
+    }
+    return $parameters
+}
 
 # one model run, with its decisions and the integrators' peaks
 proc run_model {folder parameters settings} {
@@ -134,7 +154,7 @@ proc zero_crossing {sweep} {
 
 proc main {} {
     global rate band warmup seed short_points short_tone long_points long_tone
-    global dc_count recovery_window recovery_band
+    global dc_count recovery_window recovery_band sine_points sine_warmup sine_tone
 
     set work [file normalize [params::setting DIR]]
     set folder [file join $work model]
@@ -251,6 +271,29 @@ proc main {} {
     write_table [file join $work sine_runs.txt] \
         {run amplitude_dbfs tone_hz points tone_dbfs sndr_db y1_peak_v y2_peak_v result} $rows
 
+    # the transistor record's tone and length, by the model and by the ideal loop
+    set rows {}
+    set settings [dict create amplitude 0.5 freq_hz $sine_tone cycles [expr {$sine_warmup + $sine_points}]]
+    foreach {name loop} [list model $parameters ideal [ideal_parameters $parameters]] {
+        set path [file join $work spectrum_${name}_$sine_points.txt]
+        file delete $path
+        if {[catch {
+            set run [run_model $folder $loop $settings]
+            set values [lrange [dict get $run decisions] $sine_warmup end]
+            set result [spectrum::sndr $values $rate $band $sine_tone $sine_points]
+            write_table $path {frequency_hz level_dbfs} [spectrum::levels $values $rate]
+        } message]} {
+            lappend rows [list $name - - - - [failure_text $message]]
+            incr failures
+            continue
+        }
+        set sndr [format %.2f [dict get $result sndr_db]]
+        lappend rows [list $name [format %.2f [dict get $result tone_dbfs]] $sndr \
+            [format %.4f [dict get $run y1_peak_v]] [format %.4f [dict get $run y2_peak_v]] ok]
+        dict set figures sine_${name}_sndr_db $sndr
+    }
+    write_table [file join $work sine_$sine_points.txt] {loop tone_dbfs sndr_db y1_peak_v y2_peak_v result} $rows
+
     # dc overload of 0.9 of full scale, then the input back to zero
     set step_cycle [expr {$warmup + $dc_count}]
     set settings [dict create x_dc 0.9 step_cycle $step_cycle x_step 0.0 cycles [expr {$step_cycle + $dc_count}]]
@@ -284,7 +327,8 @@ proc main {} {
         lappend lines [list [string tolower $name] [params::setting $name]]
     }
     lappend lines [list date [clock format $started -format %Y-%m-%d -gmt 1]]
-    foreach name {rate band seed warmup dc_count recovery_window recovery_band short_points short_tone long_points long_tone} {
+    foreach name {rate band seed warmup dc_count recovery_window recovery_band short_points short_tone long_points long_tone
+            sine_points sine_warmup sine_tone} {
         lappend lines [list $name [set $name]]
     }
     write_table [file join $work run.txt] {name value} $lines
