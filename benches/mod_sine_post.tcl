@@ -50,12 +50,21 @@ proc cycle_levels {path cycles} {
 
 if {[catch {
     set folder $env(SIGNOFF_DIR)
+    file delete [file join $folder spectrum.txt]
     set levels [cycle_levels [file join $folder dout.txt] [expr {$warmup + $count}]]
     set bits [lrange [measure::decisions $levels $env(SIGNOFF_VDD)] $warmup end]
     set channel [open [file join $folder decisions.txt] w]
     puts $channel [join $bits \n]
     close $channel
     set result [spectrum::sndr $bits $rate $band $tone $count]
+
+    # written last, so that a run whose SNDR cannot be read leaves no spectrum for make sine
+    set channel [open [file join $folder spectrum.txt] w]
+    puts $channel "frequency_hz level_dbfs"
+    foreach row [spectrum::levels $bits $rate] {
+        puts $channel [join $row " "]
+    }
+    close $channel
 } message]} {
     puts stderr "error: $message"
     exit 1
