@@ -4,7 +4,7 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1
 BENCH ?= bias_start
 CORNER ?= tt
 
-.PHONY: all netlists layout test signoff sim crossings records plots clean
+.PHONY: all netlists layout test signoff sim crossings sine records plots clean
 
 all: netlists signoff
 
@@ -49,12 +49,24 @@ crossings: netlists build/ota.gds
 	tclsh tools/crossings.tcl crossings/crossings.toml build/crossings/spec/values.csv > doc/crossings.rst.new
 	mv doc/crossings.rst.new doc/crossings.rst
 
+# the whole modulator on transistors with a sine, about 2.7 hours of one core
+# it runs only while its spectrum is missing, and mod_sine_post.tcl writes that last,
+# so remove build/sine to run it again
+SINE_SPECTRUM := build/sine/spec/mod_sine/tt/spectrum.txt
+
+sine: $(SINE_SPECTRUM)
+
+$(SINE_SPECTRUM): | netlists build/ota.gds
+	rm -rf build/sine
+	signoff sim records/records.toml mod_sine --samples 0 --out build/sine
+	@test -s $@
+
 # long records of the model and the data for the plots, outside CI
 # the old document goes first, so a run that fails leaves no stale table
-records: netlists build/ota.gds
+records: netlists build/ota.gds $(SINE_SPECTRUM)
 	rm -rf build/records doc/records.rst
 	-signoff sim records/records.toml records ota_bode integ_step -j 2 --samples 0 --out build/records
-	tclsh tools/records_doc.tcl build/records > doc/records.rst.new || { rm -f doc/records.rst.new; exit 1; }
+	tclsh tools/records_doc.tcl build/records build/sine > doc/records.rst.new || { rm -f doc/records.rst.new; exit 1; }
 	mv doc/records.rst.new doc/records.rst
 
 # numpy and matplotlib are installed by pip into a venv under build

@@ -358,6 +358,7 @@ file delete -force $work
 
 source [file join [file dirname [file normalize [info script]]] spectrum.test]
 source [file join [file dirname [file normalize [info script]]] model.test]
+source [file join [file dirname [file normalize [info script]]] records.test]
 
 set failed [expr {$tcltest::numTests(Failed)}]
 set passed [expr {$tcltest::numTests(Passed)}]

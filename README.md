@@ -43,7 +43,7 @@ The figures come from the whole sign-off run `signoff run signoff/modulator.toml
 
 The drawn ota has its own configuration, `signoff run signoff/ota.toml`, which ended SIGNOFF PASS in the same session: DRC clean in the kit's KLayout deck and in Magic, LVS matched, and the gain of the ota alone from ideal sources 50.9 dB at ss_hot (at least 45 dB), with its planted layout slip caught by LVS.
 
-Three planted faults of signoff/modulator.toml are caught in the same run: the bias cell's start-up device disconnected (bias_start reads the whole 20 us window), the resonator wired straight (resonator_g reads -0.0044), and the same straight wiring seen by the model (model_sndr falls below 60 dB). The open items, each with its reason, are listed in signoff/pending, and CI prints them. doc/crossings.rst gives the shortest benches at the crossings of the ranges and doc/records.rst the model's long records (`make crossings`, `make records`, both outside CI).
+Three planted faults of signoff/modulator.toml are caught in the same run: the bias cell's start-up device disconnected (bias_start reads the whole 20 us window), the resonator wired straight (resonator_g reads -0.0044), and the same straight wiring seen by the model (model_sndr falls below 60 dB). The open items, each with its reason, are listed in signoff/pending, and CI prints them. doc/crossings.rst gives the shortest benches at the crossings of the ranges and doc/records.rst the model's long records beside one transistor record of the whole modulator (`make crossings`, `make sine`, `make records`, all outside CI). `make sine` takes about 2.7 hours of one core and runs again only once build/sine is removed.
 
 ## Use
 
