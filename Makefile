@@ -75,7 +75,7 @@ plots: records
 	test -x build/venv/bin/python || python3 -m venv build/venv
 	build/venv/bin/python -c 'import numpy, matplotlib' 2>/dev/null || build/venv/bin/pip install numpy matplotlib
 	@mkdir -p doc/plots
-	build/venv/bin/python tools/plots.py build/records doc/plots
+	build/venv/bin/python tools/plots.py build/records build/sine doc/plots
 
 clean:
 	rm -rf build

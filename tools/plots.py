@@ -2,6 +2,7 @@ import glob
 import os
 import re
 import sys
+import time
 
 import matplotlib
 
@@ -61,7 +62,7 @@ def new_figure():
 
 def finish(figure, caption, path):
     figure.text(0.01, 0.01, caption, fontsize=7, color="0.35", ha="left", va="bottom")
-    figure.tight_layout(rect=(0, 0.04, 1, 1))
+    figure.tight_layout(rect=(0, 0.04 * (caption.count("\n") + 1), 1, 1))
     figure.savefig(path, dpi=DPI)
     plt.close(figure)
 
@@ -81,6 +82,33 @@ def plot_spectrum(folder, run, figures, caption, out):
     axes.set_xlabel("Frequency (Hz)")
     axes.set_ylabel("Level (dBFS)")
     axes.set_title("Model output spectrum, -6 dBFS tone, %s points" % run["long_points"])
+    axes.grid(True, which="both", linewidth=0.3)
+    axes.legend(loc="lower right", fontsize=8)
+    finish(figure, caption, out)
+
+
+def plot_sine_spectrum(records, sine, run, figures, caption, out):
+    points = run["sine_points"]
+    transistor = np.loadtxt(os.path.join(sine, "spectrum.txt"), skiprows=1)
+    model = np.loadtxt(os.path.join(records, "spectrum_model_%s.txt" % points), skiprows=1)
+    if transistor.shape != model.shape:
+        raise ValueError("the transistor and model spectra have %d and %d bins" % (len(transistor), len(model)))
+    transistor_sndr = log_figure(os.path.join(sine, "post.log"), "sndr_db")
+    if transistor_sndr is None:
+        raise ValueError("no sndr_db in %s" % os.path.join(sine, "post.log"))
+    band_khz = float(run["band"]) / 1e3
+    figure = new_figure()
+    axes = figure.add_subplot()
+    axes.semilogx(model[1:, 0], model[1:, 1], linewidth=0.6, color="tab:orange",
+                  label="model, SNDR %s dB" % figures.get("sine_model_sndr_db", "no value"))
+    axes.semilogx(transistor[1:, 0], transistor[1:, 1], linewidth=0.6, color="tab:blue",
+                  label="transistors, SNDR %.2f dB" % transistor_sndr)
+    axes.axvline(band_khz * 1e3, color="tab:red", linestyle="--", linewidth=0.8, label="%g kHz band edge" % band_khz)
+    axes.set_xlim(model[1, 0], model[-1, 0])
+    axes.set_ylim(-140, 5)
+    axes.set_xlabel("Frequency (Hz)")
+    axes.set_ylabel("Level (dBFS)")
+    axes.set_title("Transistor and model spectra, -6 dBFS tone, %s points" % points)
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(loc="lower right", fontsize=8)
     finish(figure, caption, out)
@@ -180,7 +208,7 @@ def single_folder(pattern):
     return folders[0]
 
 
-def main(build, out):
+def main(build, sine_build, out):
     records = single_folder(os.path.join(build, "spec", "records", "*"))
     run = read_pairs(os.path.join(records, "run.txt"))
     figures = read_pairs(os.path.join(records, "figures.txt"))
@@ -189,10 +217,18 @@ def main(build, out):
     model = "make records: real-number model, parameters from the block benches at the %s" % where
     bench = "make records: %%s bench at the %s, drawn OTA extracted" % where
 
+    # the transistor run is dated by its decisions, written once the transient has finished
+    sine = os.path.join(sine_build, "spec", "mod_sine", corner)
+    decisions = os.path.join(sine, "decisions.txt")
+    sine_date = time.strftime("%Y-%m-%d", time.gmtime(os.path.getmtime(decisions))) if os.path.exists(decisions) else "no date"
+    both = ("make sine: mod_sine on transistors at the %s corner, run of %s\n"
+            "make records: real-number model, parameters from the block benches at the %s") % (corner, sine_date, where)
+
     bode = os.path.join(build, "spec", "ota_bode", corner)
     step = os.path.join(build, "spec", "integ_step", corner)
     plots = [
         ("spectrum", lambda path: plot_spectrum(records, run, figures, model, path)),
+        ("sine_spectrum", lambda path: plot_sine_spectrum(records, sine, run, figures, both, path)),
         ("sndr_amplitude", lambda path: plot_sndr(records, run, model, path)),
         ("dc_error", lambda path: plot_dc_error(records, run, model, path)),
         ("ota_bode", lambda path: plot_bode(bode, bench % "ota_bode", path)),
@@ -208,10 +244,13 @@ def main(build, out):
         except FileNotFoundError as error:
             print("error: %s.png not drawn, missing %s" % (name, error.filename or error), file=sys.stderr)
             missing += 1
+        except ValueError as error:
+            print("error: %s.png not drawn, %s" % (name, error), file=sys.stderr)
+            missing += 1
     return missing
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
-        sys.exit("usage: plots.py BUILD_FOLDER OUT_FOLDER")
-    sys.exit(1 if main(sys.argv[1], sys.argv[2]) else 0)
+    if len(sys.argv) != 4:
+        sys.exit("usage: plots.py BUILD_FOLDER SINE_FOLDER OUT_FOLDER")
+    sys.exit(1 if main(sys.argv[1], sys.argv[2], sys.argv[3]) else 0)
