@@ -359,6 +359,7 @@ file delete -force $work
 source [file join [file dirname [file normalize [info script]]] spectrum.test]
 source [file join [file dirname [file normalize [info script]]] model.test]
 source [file join [file dirname [file normalize [info script]]] records.test]
+source [file join [file dirname [file normalize [info script]]] loop.test]
 
 set failed [expr {$tcltest::numTests(Failed)}]
 set passed [expr {$tcltest::numTests(Passed)}]
