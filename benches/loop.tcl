@@ -118,7 +118,7 @@ proc loop::driving_point {closed grounded} {
 
 # first fall of |T| through one, interpolated in log frequency and log gain;
 # the phase is unwrapped from the lowest frequency
-proc loop::margin {frequencies ratio} {
+proc loop::margin {frequencies ratio {check_sign 1}} {
     if {[llength $frequencies] != [llength $ratio] || [llength $frequencies] < 2} {
         error "frequencies and loop gain differ in length"
     }
@@ -149,7 +149,7 @@ proc loop::margin {frequencies ratio} {
         error "loop gain below one at [lindex $frequencies 0] Hz"
     }
     # at most one integration at the lowest frequency, so beyond 135 deg the sign is wrong
-    if {abs([lindex $phase 0]) > 0.75 * $pi} {
+    if {$check_sign && abs([lindex $phase 0]) > 0.75 * $pi} {
         error "positive feedback at [lindex $frequencies 0] Hz"
     }
     for {set index 1} {$index < [llength $gain]} {incr index} {
@@ -161,7 +161,8 @@ proc loop::margin {frequencies ratio} {
             set high [lindex $frequencies $index]
             set crossing [expr {$low * pow($high / $low, $fraction)}]
             set angle [expr {[lindex $phase $index-1] + $fraction * ([lindex $phase $index] - [lindex $phase $index-1])}]
-            return [dict create crossover_hz $crossing pm_deg [expr {180.0 + $angle * 180.0 / $pi}]]
+            return [dict create crossover_hz $crossing pm_deg [expr {180.0 + $angle * 180.0 / $pi}] \
+                start_phase_deg [expr {[lindex $phase 0] * 180.0 / $pi}]]
         }
     }
     error "no unity-gain crossing up to [lindex $frequencies end] Hz"
