@@ -52,6 +52,26 @@ On the extracted core
 
 The derivation above uses the schematic at k0 = 0.48. The drawn core puts about 50 fF of wiring and extra drain junction on node C, because every finger is its own device, and the hold margin fell to 53.8 deg at tt. The design therefore moved to k = 0.41 (shunt 8.6/2 um), which raises the diode current and with it f_C, and its clamp diodes were widened to 4/1 um, whose current at rest raises f_C a little more. In the whole sign-off run of 2026-12-22 on the extracted core, ota_loop reads 56.3 deg at its lowest corner (ss_cold) and 55.9 deg over 10 mismatch samples at tt, and ota_ac 50.8 dB of gain and 41.4 dB at 1.1 V of output at ss_hot. A lower k buys margin at the cost of the gain over the swing: k = 0.36 gave 56.2 deg but 40.5 dB at ss_hot.
 
+Reading the loop gain
+---------------------
+
+ota_loop reads the differential loop gain of each configuration as a return ratio by Middlebrook's double injection. The loop is broken between the virtual grounds and the ota's gates, so that the ota's input capacitance stays on the gate side (benches/loop_break.spice). One AC sweep injects a series voltage and gives tv, a second injects a shunt current and gives ti, and the post script forms T = (tv ti - 1) / (tv + ti + 2) (benches/loop.tcl). Both injections are zero at DC, so the operating point is the bench's own. tests/loop.test runs the same break and the same script on a behavioural two-pole loop (tests/cases/two_pole_loop.spice) whose margin is known in closed form: double injection reads 84.10 deg against the closed form's 84.11 deg, and the driving-point ratio reads 72.68 deg.
+
+The bench used to read T = i(loop closed) / i(outputs grounded) - 1 with the virtual grounds driven through 1 F. That driving-point ratio keeps the feedforward through Ci and reads the margin 8 to 14 deg low, with a crossover 11 to 18% low. Every margin quoted in the sections above was read that way. The bench still prints it under its own names (dp_pm_deg and dp_pm_*), and the table gives both readings of the extracted core at tt from ``signoff sim signoff/modulator.toml ota_loop --corner tt --samples 0``.
+
+=================== ============== ========= ============== =========
+Configuration       Return ratio   Crossover Driving point  Crossover
+=================== ============== ========= ============== =========
+integ1 in ph2       70.96 deg      55.3 MHz  57.37 deg      45.1 MHz
+integ1 in its hold  70.09 deg      56.0 MHz  56.63 deg      45.7 MHz
+integ2 in ph2       67.91 deg      62.6 MHz  59.52 deg      55.7 MHz
+integ2 in its hold  71.29 deg      53.4 MHz  63.68 deg      47.8 MHz
+=================== ============== ========= ============== =========
+
+The lowest configuration is now integ2 in ph2 (pm_deg = 67.91 deg), where the driving-point reading put integ1's hold lowest at 56.63 deg.
+
+The CMFB loop closes inside the ota cell, from the outputs through C1 and C2 to cmfb and back through M17 and M18. Every node of that loop is a node of the extracted netlist with devices on both sides, so no break can be placed in it without changing the cell, and no return ratio of it can be read. cmfb_pm therefore keeps the old driving-point ratio at cmfb (cm_pm_deg, also printed as cm_dp_pm_deg), with cmfb driven through 1 F and the virtual grounds shorted differentially but free in common mode. The same run gives 85.01, 83.00, 82.76 and 82.44 deg in the order of the table, so cm_pm_deg = 82.44 deg. In both holds this ratio starts near -175 deg at 10 kHz, because the output common mode returns to the ota's inputs through Ci while the virtual grounds float. The old bench read the phase only at the crossover and passed over it. The bench prints the starting phase of each configuration (cm_dp_start_phase_*) beside its margin.
+
 Phase margin before the hold fix
 --------------------------------
 
