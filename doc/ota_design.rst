@@ -72,6 +72,19 @@ The lowest configuration is now integ2 in ph2 (pm_deg = 67.91 deg), where the dr
 
 The CMFB loop closes inside the ota cell, from the outputs through C1 and C2 to cmfb and back through M17 and M18. Every node of that loop is a node of the extracted netlist with devices on both sides, so no break can be placed in it without changing the cell, and no return ratio of it can be read. cmfb_pm therefore keeps the old driving-point ratio at cmfb (cm_pm_deg, also printed as cm_dp_pm_deg), with cmfb driven through 1 F and the virtual grounds shorted differentially but free in common mode. The same run gives 85.01, 83.00, 82.76 and 82.44 deg in the order of the table, so cm_pm_deg = 82.44 deg. In both holds this ratio starts near -175 deg at 10 kHz, because the output common mode returns to the ota's inputs through Ci while the virtual grounds float. The old bench read the phase only at the crossover and passed over it. The bench prints the starting phase of each configuration (cm_dp_start_phase_*) beside its margin.
 
+k, hold load and clamp on the return ratio
+------------------------------------------
+
+Read as a return ratio, the lowest differential margin of the extracted core is 67.9 deg at tt, 69.1 deg at ss_hot, 70.0 deg at ss_cold and 68.9 deg at ff_cold, and 67.5 deg over 10 mismatch samples at tt (``signoff sim`` of ota_loop at each corner). The 55 deg limit therefore leaves about 12 deg, where the driving-point reading left about 1 deg. The three choices that were judged on the old figure change as follows.
+
+k stays at the size of the shunt (8.6/2 um). The derivation of the limit on k above holds with the return ratio's crossover, which is 10 to 20% higher than the driving-point crossover, and with 12 deg in hand the node-C pole could take a larger k. A larger k is the first means of reaching the 55 dB stretch gain and is left for the work on margin, where it is weighed against the gain over the swing (gain_swing_db falls with k, 41.4 dB at ss_hot now against its 40 dB).
+
+The hold loads stay. Without the second integrator's hold load its hold would read 59.6 deg at tt and 56.6 deg at ss_cold as a return ratio, which the limit allows with little to spare over mismatch. The load no longer disturbs the decision, because the comparator now decides at the end of ph2, before ph1 connects it (doc/failures.rst, R19).
+
+The node-C clamp (R15) is not changed by the new figure. Its two active attempts failed in the clamp's own loop (too slow, or oscillating at about 170 MHz), not on the OTA's margin, and the passive attempt failed on gain. It stays listed in signoff/pending.
+
+The currents of the schematic's comments come from an operating point at tt with the kit's hsa compatibility mode of ngspice, as the sign-off runs it: 42 uA in each side of the pair and 18.7 uA in each shunt, so k = 0.45 by current. The figure k = 0.41 above is the ratio of the schematic's currents without that mode (19.8 of 48 uA).
+
 Phase margin before the hold fix
 --------------------------------
 
