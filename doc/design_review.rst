@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before and during the first circuit work, by working concrete cases through it at the worst corner. The table keeps each finding with its state in this tree. Runs are named by the bench and corner of ``signoff sim`` or by the whole ``signoff run signoff/modulator.toml``.
+The plan was reviewed twice before and during the first circuit work, and the landed design once more (R19 to R30), by working concrete cases through it at the worst corner. The table keeps each finding with its state in this tree. Runs are named by the bench and corner of ``signoff sim`` or by the whole ``signoff run signoff/modulator.toml``.
 
 ==== ================================================= ======== ==================================================== ================================ ==========
 Case Failing case                                      Severity Fix                                                  Covered by                       State
@@ -12,30 +12,57 @@ R2   settling does not close at ss                     blocker  600 ohm low-thre
                                                                 60 deg margin with the real switches                 ss_cold
 R3   large steps starve the mirror diode               major    clamp diodes widened to 4/1 um, which stop node C    integ_step (0.5 V step)          open, see R15
                                                                 near 1 V at ss_cold; no clamp of one diode drop
-R4   margin checked only in ph2                        major    ota_loop runs both integrators in both phases, hold  ota_pm, ota_pm_mismatch,         fixed
-                                                                load of 0.6 pF, k limit derived in ota_design.rst    cmfb_pm
-R5   DC error budget leaves out finite gain            major    gain above 50 dB at every corner, Cg 1.25 um square  dc_mean, dc_mean_mismatch        fixed at the
-                                                                                                                                                      corners
+R4   margin checked only in ph2                        major    ota_loop runs both integrators in both phases, hold  ota_pm, ota_pm_mismatch, cmfb_pm fixed
+                                                                load of 0.6 pF, k limit derived in ota_design.rst
+R5   DC error budget leaves out finite gain            major    gain above 50 dB at every corner, Cg 1.25 um square  dc_mean, dc_mean_mismatch        fixed at the corners
 R6   CPU budget optimistic                             major    one 288-cycle run measured at tt and ss_cold         README                           fixed
 R7   settling bench measures the ph1 kick              minor    settling searched up to ph2 falling, hold_err_pct    tests/all.tcl (settle-kick,      fixed
                                                                 apart                                                post-integ-step-kick)
 R8   dead bias reads ready at once                     major    compare with a forced copy, dead-start fault planted bias_start, fault                fixed
                                                                                                                      bias_dead_start
-R9   reversed or missing resonator passes every row    major    resp wired to integ2's outn and resn to its outp     integ_coef (resonator_g, fault   fixed, model
-                                                                                                                     cg_straight); model_sndr         not built
+R9   reversed or missing resonator passes every row    major    resp wired to integ2's outn and resn to its outp     integ_coef (resonator_g, fault   fixed
+                                                                                                                     cg_straight); model_sndr (fault
+                                                                                                                     cg_straight_model)
 R10  settling judged against an unsettled value        major    ph2 held 100 ns in the measured cycle of integ_step  integ_step, post-integ-step      fixed
-R11  OTA gain read only at zero output                 major    gain_swing_db at +-0.55 and +-1.1 V, a row of its    gain_swing; model not built      fixed, model
-                                                                own, wider class-AB pull-down                                                         not built
+R11  OTA gain read only at zero output                 major    gain_swing_db at +-0.55 and +-1.1 V, a row of its    gain_swing; the model takes gain fixed
+                                                                own, wider class-AB pull-down                        as a function of output
 R12  standard-threshold switches nearly off at 0.9 V   blocker  nfet 40/0.15 and pfet 48/0.35 low-threshold gate     tgate_dc, tgate_resistance       fixed
 R13  hold crosses over with 26 to 35 deg               major    as R4                                                ota_pm                           fixed
 R14  OTA benches fed from an ideal 10 uA source        major    every OTA and integrator bench takes ib from the     ota_ac, ota_loop, integ_step     fixed
                                                                 bias cell
 R15  node-C clamp never acts                           major    not repaired after three attempts (Failures, R15)    integ_step                       open
 R16  pair short of saturation margin at ss_cold        major    vcmi moved to the ladder's 0.9 V tap                 ota_ac at vcmi +- 50 mV, ss_cold fixed
-R17  offset sigma above 1.3 mV                         major    pair at 48/1 um with the diode at 26 uA, offset      ota_offset (20 samples)          fixed
+R17  offset sigma above 1.3 mV                         major    pair at 48/1 um with the diode at 26 uA, offset      ota_offset (20 samples)          open, ota_offset pending at 2.10 mV
                                                                 printed as in_diff_mv, a row of the project's
 R18  ota_ac common-mode check cannot fail              minor    deck checks the cmfb gate voltage against cmref,     ota_ac                           fixed
                                                                 low-threshold cmfb switches
+R19  comparator decides on a kicked input: integ2's    blocker  comparator clocked by ph2b, so it decides at the end comp from integ2                 fixed
+     hold load reconnects at the ph1 edge that clocked          of ph2 before ph1 switches anything onto y2          (comp_input_settled,
+     it                                                                                                              comp_decide); sine record on
+                                                                                                                     transistors
+R20  ota_loop reads a driving-point ratio, 11 to 13    major    Middlebrook's double injection between virtual       ota_pm, ota_pm_mismatch,         fixed, CMFB reading open
+     deg below the return ratio                                 grounds and OTA gates, tested on a two-pole loop of  tests/loop.test; cmfb_pm
+                                                                known margin; the CMFB loop closes inside the
+                                                                extracted cell and keeps the old reading
+R21  model settles with tau from ota_ac's UGF, not     major    tau fitted so that the model's law meets             model_sndr, model_agree,         fixed
+     from integ_step                                            integ_step's 0.5% time, slew from its steepest rise; tests/model.test
+                                                                runners fail beyond 10% apart
+R22  comp_decide reads the earlier of q and qb         minor    the later of the two                                 comp                             fixed
+R23  a mid-supply decision level counts as a decision  minor    a level more than 10% of the supply from both rails  tests/all.tcl (decisions-        fixed
+                                                                fails the run                                        midrail, decisions-band)
+R24  n half takes the far track of every channel, so   major    per-row choice of the near end, stub lengths printed extraction of the core           open
+     node C, outputs and inputs differ in wiring
+R25  clamp diodes at opposite ends of the pair rows,   major    M26 mirrors M27's place, rows aligned                extraction of the core           open
+     rows out of column
+R26  metal-3 spines of the halves adjacent, cmref      major    mirror-symmetric spines with grounded shields, cmref extraction of the core           open
+     beside cb                                                  away from node C
+R27  no finger shares its diffusion                    major    shared source and drain                              extraction of the core; ota_pm   open
+R28  class-AB, cross mirrors and CMFB pull-downs not   minor    two fingers each in ABBA order                       ota_offset                       open
+     common-centroid
+R29  review table, comments and datasheet lag the tree minor    table states from this tree, ota.sch currents at tt, reading                          fixed
+                                                                datasheet on the loop's SNDR ceiling
+R30  CI takes 53 to 55 min against the 30 min aimed at major    whole-modulator runs made faster without changing    README run times; CI log         open
+                                                                what they measure
 ==== ================================================= ======== ==================================================== ================================ ==========
 
 Findings that held
@@ -43,7 +70,7 @@ Findings that held
 
 The second reading of the plan raised three cases, each worked on the circuit.
 
-The resonator is switched like the input capacitor, so its path does not invert. Wired straight, it adds g x2 to x1 and puts the noise zeros on the real axis, while every DC row still passes. sdm.spice now takes resp from integ2's outn and resn from its outp. integ_coef runs both integrators as sdm.spice wires them and reads a1 = 0.499, b1 = 0.498 and g = +0.0040 at tt (signoff sim integ_coef), and the row resonator_g holds g between 0.002 and 0.006 at every corner. A planted straight wiring (tests/faults/cg_straight.patch) must fail that row. The model that takes these coefficients is not built yet.
+The resonator is switched like the input capacitor, so its path does not invert. Wired straight, it adds g x2 to x1 and puts the noise zeros on the real axis, while every DC row still passes. sdm.spice now takes resp from integ2's outn and resn from its outp. integ_coef runs both integrators as sdm.spice wires them and reads a1 = 0.499, b1 = 0.498 and g = +0.0040 at tt (signoff sim integ_coef), and the row resonator_g holds g between 0.002 and 0.006 at every corner. A planted straight wiring (tests/faults/cg_straight.patch) must fail that row. The model takes these coefficients from integ_coef at each corner, and the straight wiring moves model_sndr below its limit (fault cg_straight_model).
 
 A settling figure judged against the value at the end of a normal ph2 hides a slow pole. integ_step holds ph2 for 100 ns in its measured cycle and takes the final value at its end. The post script is tested on a 4 ns exponential, with and without a kick in the next ph1.
 
