@@ -114,3 +114,5 @@ ff_cold  0.38 ns    0.16 mV
 ======== ========== ==================
 
 The change of y2 from the end of ph2 to the decision is held by the row comp_input_settled (at most 10 mV at every corner).
+
+The earlier decision has one side effect. The new decision reaches the dac select about 0.5 ns after ph2 falls, while ph2d still holds the bottom-plate switches for about 0.7 ns, so when the decision changes, the select of the new decision pulses on the free plates of the feedback capacitors after their top plates have opened. The pulse moves no charge into the integrators, because their virtual grounds are already cut off, but it draws charge from the references. In a 288-cycle run of mod_dc at tt and x = +0.5 (the sign-off's deck, run by hand on copies of the circuit), the supply current rose from 509.8 to 543.6 uA and each reference current from about 12 to 22 uA, and the weighted mean error was 0.25% against 0.48% before.
