@@ -64,7 +64,9 @@ The unity-gain frequencies come from the ota_ac runs of the same sign-off run (1
 Noise
 -----
 
-ngspice's devices are silent in transient, so the noise in the model is an estimate from .noise. At tt the OTA's input-referred density is 12.9 nV/rtHz white and 52.9 nV/rtHz averaged over 0 to 200 kHz, where flicker noise dominates (.noise estimates, doc/records.rst). The model adds them with the kT/C noise of both integrators at the corner's temperature. The model's in-band SNDR of 62.6 dB at -6 dBFS over 2^16 points (doc/records.rst) is limited by this in-band OTA noise, whose floor lies near -90 dBFS per bin in the spectrum below.
+ngspice's devices are silent in transient, so the noise in the model is an estimate from .noise. At tt the OTA's input-referred density is 12.9 nV/rtHz white and 52.9 nV/rtHz averaged over 0 to 200 kHz, where flicker noise dominates (.noise estimates, doc/records.rst). The model adds them with the kT/C noise of both integrators at the corner's temperature.
+
+Quantization noise sets most of the model's in-band SNDR. The ideal difference equations of a second-order single-bit loop at an oversampling ratio of 40 reach at most 63.3 dB at -6 dBFS over every scaling tried (a1 of 0.25 or 0.5, a2 of 0.5 or 1, b2 from a2 to 2 a2, g from 0 to 0.004), and with this design's coefficients they give 63.2 dB (design review, third round). The model's figures lie within about 1 dB of that ceiling, so the circuit's noise and settling cost little, and the 66 dB stretch row is out of reach for this loop whatever the circuit.
 
 Power
 -----
