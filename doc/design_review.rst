@@ -88,3 +88,10 @@ vcmi         Tail margin Pair margin Gain
 0.90 V       70 mV       124 mV      52.0 dB
 0.95 V       110 mV      81 mV       51.6 dB
 ============ =========== =========== =======
+
+Third round
+-----------
+
+The landed design was read again with its benches, its model and its layout script, and R19 to R30 are the result. The loop on transistors did not match the loop that the model and the benches described. The comparator decided while the second integrator's hold load reconnected (R19), and the phase margin was read from a driving-point ratio (R20), so both were repaired before any layout work. R24 to R28 concern the drawn core and R30 the run time of CI, and they are still open.
+
+The review also bounds the stretch SNDR row. The ideal difference equations of this second-order single-bit loop at an oversampling ratio of 40, with every scaling tried (a1 of 0.25 or 0.5, a2 of 0.5 or 1, b2 from a2 to 2 a2, g from 0 to 0.004), give at most 63.3 dB at -6 dBFS, and 63.2 dB with this design's coefficients. The 66 dB stretch row is therefore out of reach for this loop whatever the circuit, and it is printed as unmet.
