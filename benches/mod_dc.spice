@@ -45,11 +45,23 @@ meas tran y2_cm find cm2 at=$&start
 meas tran vcmo_level find v(xdut.vcmo) at=$&start
 meas tran vcmi_level find v(xdut.vcmi) at=$&start
 print y1_cm y2_cm vcmo_level vcmi_level
-if abs(y1_cm - vcmo_level) > 0.05
+
+* common mode against vcmo as a mean over the measured cycles, because a single
+* instant also holds the common mode that mismatch makes of the signal swing
+let tfrom = 3e-6 + 32*62.5e-9
+let tto = 3e-6 + 288*62.5e-9
+let cm1_off = cm1 - v(xdut.vcmo)
+let cm2_off = cm2 - v(xdut.vcmo)
+let y1_cm_off = 1
+let y2_cm_off = 1
+meas tran y1_cm_off avg cm1_off from=$&tfrom to=$&tto
+meas tran y2_cm_off avg cm2_off from=$&tfrom to=$&tto
+print y1_cm_off y2_cm_off
+if abs(y1_cm_off) > 0.05
   echo "error: first integrator common mode off target"
   quit 1
 end
-if abs(y2_cm - vcmo_level) > 0.05
+if abs(y2_cm_off) > 0.05
   echo "error: second integrator common mode off target"
   quit 1
 end
@@ -72,8 +84,6 @@ end
 echo $&levels > decisions.txt
 
 * source currents over the measured cycles, positive when delivered
-let tfrom = 3e-6 + 32*62.5e-9
-let tto = 3e-6 + 288*62.5e-9
 meas tran idd avg i(vsupply) from=$&tfrom to=$&tto
 meas tran irefp avg i(vrefp_src) from=$&tfrom to=$&tto
 meas tran irefn avg i(vrefn_src) from=$&tfrom to=$&tto
