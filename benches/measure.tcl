@@ -91,14 +91,21 @@ proc measure::step_settling {times values edges} {
         error "expected three edges, found [llength $edges]"
     }
     lassign [measure::numbers $edges] ph2_rise ph2_fall ph1_fall
+
+    # the final value is read 1 ns before ph2 falls through half the supply, because at
+    # ff_cold the falling edge already kicks the output by 0.6% of the step at that crossing
+    set end [expr {$ph2_fall - 1e-9}]
+    if {$end <= $ph2_rise} {
+        error "ph2 falls within 1 ns of its rise"
+    }
     set before [measure::value_at $times $values $ph2_rise]
-    set final [measure::value_at $times $values $ph2_fall]
+    set final [measure::value_at $times $values $end]
     set held [measure::value_at $times $values $ph1_fall]
     set step [expr {$final - $before}]
     if {abs($step) < 0.1} {
         error "the output moved only $step V in the long ph2"
     }
-    set settle [measure::settle_time $times $values $ph2_rise $ph2_fall 0.005 $step]
+    set settle [measure::settle_time $times $values $ph2_rise $end 0.005 $step]
     return [dict create ph2_rise $ph2_rise ph2_fall $ph2_fall before $before final $final held $held \
                 step $step settle $settle]
 }

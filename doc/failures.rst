@@ -121,3 +121,8 @@ Common-mode check of the whole-modulator run
 --------------------------------------------
 
 mod_dc compared each integrator's output common mode with vcmo at one instant, the end of ph2 before the measured cycles, and failed beyond 50 mV. In the first whole sign-off run after the comparator's clock moved to ph2b, mismatch sample 1 at tt and x = +0.5 read the first integrator 50.3 mV above vcmo at that instant, and the run failed. At a single instant the common mode also holds the part of the signal swing that mismatch turns into common mode, and vcmo itself carries the kick of the bottom-plate switches. The deck now compares the mean of each common mode less vcmo over the 256 measured cycles with the same 50 mV, and still prints the levels at the instant. The same sample, run again from the sign-off's own deck with the new check (ngspice on a copy of its run folder), reads a mean of 2.3 mV for the first integrator and 38.4 mV for the second.
+
+Settling read against a kicked final value at ff_cold
+-----------------------------------------------------
+
+integ_step took its final value where ph2 falls through half the supply. At ff_cold, with the fastest edges, the falling edge has already kicked the output by 0.6% of the step at that crossing, so the output entered the 0.5% band around that value only at the end of the long ph2 and settle_ns read 98.94 ns. The row integ_settle is judged only at ss_hot and ss_cold and did not see it, but the model's settling fit did: model_sndr and model_agree failed their 10% check at ff_cold in the first whole sign-off run after the fit was added (the model's law reached only 86.04 ns). The final value is now read 1 ns before that crossing. On the same waveforms of that run, settle_ns reads 13.24 ns at ff_cold (98.94 before), 15.38 ns at tt (15.48) and is unchanged at ss_hot (15.61 ns) and ss_cold (24.93 ns).

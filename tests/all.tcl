@@ -186,12 +186,12 @@ test post-mod-dc-missing {no decisions file fails the script} -setup {
     lindex [run_post mod_dc_post.tcl $work 0.5] 0
 } -result 1
 
-proc write_step {directory tau kick} {
+proc write_step {directory tau kick {kicked 110e-9}} {
     set lines {}
     for {set index 0} {$index <= 1500} {incr index} {
         set time [expr {$index * 0.1e-9}]
         set value [expr {$time < 10e-9 ? 0.0 : 0.5 * (1.0 - exp(-($time - 10e-9) / $tau))}]
-        if {$time > 110e-9} {
+        if {$time > $kicked} {
             set value [expr {$value - $kick}]
         }
         lappend lines "$time $value"
@@ -216,6 +216,15 @@ test post-integ-step-kick {a kick in the next ph1 moves the hold error, not the 
     regexp {hold_err_pct = (\S+)} $output -> hold
     list $code [format %.1f $settle] [format %.1f $hold]
 } -result {0 21.2 -2.0}
+
+test post-integ-step-edge {a kick of 0.6% from 0.5 ns before ph2 falls moves neither the final value nor the settling} -setup {
+    write_step $work 4e-9 0.003 109.5e-9
+} -body {
+    lassign [run_post integ_step_post.tcl $work 0] code output
+    regexp {settle_ns = (\S+)} $output -> settle
+    regexp {step_v = (\S+)} $output -> step
+    list $code [format %.1f $settle] [format %.4f $step]
+} -result {0 21.2 0.5000}
 
 test post-integ-step-flat {an output that does not move fails the script} -setup {
     write_step $work 1e-3 0.0
