@@ -27,16 +27,18 @@ build/ota.gds: layout/ota.tcl
 layout: build/ota.gds
 	$(PYTHON_EXE) tools/layout_png.py build/ota.gds doc/ota_layout.png
 
+# twelve jobs on 8 cores start the long whole-modulator runs earlier, so that they
+# do not all wait for the short benches and leave cores idle at the end
 test: netlists build/ota.gds
 	tclsh tests/all.tcl
 	signoff run signoff/ota.toml
-	signoff run signoff/modulator.toml
+	signoff run -j 12 signoff/modulator.toml
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 
 signoff: netlists build/ota.gds
 	signoff run signoff/ota.toml
-	signoff run signoff/modulator.toml
+	signoff run -j 12 signoff/modulator.toml
 
 sim: netlists build/ota.gds
 	signoff sim signoff/modulator.toml $(BENCH) --corner $(CORNER)
