@@ -38,7 +38,7 @@ The corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C, resistors and capacitors
 Performance
 -----------
 
-Every figure below is from the whole sign-off run `signoff run signoff/modulator.toml` of 2026-12-22, except where the source names another run. Min and max are over the corners of the row, typ is tt. "Extracted" means the ota from the netlist extracted from its layout, "transistors" the whole modulator with the extracted ota and every other cell from its schematic, and "model" the real-number model with its parameters from the block benches at the same corner.
+Every figure below is from the whole sign-off run `signoff run signoff/modulator.toml` of 2026-12-23 (the CI run on a clean clone), except where the source names another run. Min and max are over the corners of the row, typ is tt. "Extracted" means the ota from the netlist extracted from its layout, "transistors" the whole modulator with the extracted ota and every other cell from its schematic, and "model" the real-number model with its parameters from the block benches at the same corner.
 
 ================================ ========= ========= ========= =============== ================
 Figure                           Min       Typ       Max       Limit           Source
@@ -46,20 +46,26 @@ Figure                           Min       Typ       Max       Limit           S
 OTA DC gain                      50.8 dB   51.4 dB   51.9 dB   at least 45 dB  extracted
 OTA gain at 1.1 V output         41.4 dB   46.3 dB   47.8 dB   at least 40 dB  extracted
 OTA unity-gain frequency         107 MHz   123 MHz   141 MHz                   extracted
-Phase margin, worst of 4 cases   56.3 deg  56.6 deg  58.1 deg  at least 55 deg extracted
-CMFB phase margin                81.4 deg  82.5 deg  83.5 deg  at least 45 deg extracted
-Integrator settling, 0.5 V step  15.6 ns             24.9 ns   at most 25 ns   extracted, ss
-Comparator decision, 10 mV       0.73 ns             1.02 ns   at most 3 ns    schematic, ss
-Bias start-up                    0 us      0.05 us   0.19 us   at most 2 us    schematic
-Weighted mean error at +-0.5     0.31%     0.48%     0.73%     at most 2%      transistors
-Power                                      0.93 mW             at most 2.4 mW  transistors, tt
-In-band SNDR at -6 dBFS          62.0 dB   63.9 dB   64.5 dB   at least 60 dB  model
-Model against transistors        0.01%     0.15%     0.24%     at most 1%      model, transistors
-Switch on-resistance             106 ohm   169 ohm   474 ohm   at most 600 ohm schematic
-Resonator coefficient g          0.0034    0.0039    0.0044    0.002 to 0.006  schematic, extracted
+Phase margin, return ratio       67.9 deg  67.9 deg  70.0 deg  at least 55 deg  extracted
+CMFB phase margin (see text)     81.4 deg  82.4 deg  83.4 deg  at least 45 deg  extracted
+Integrator settling, 0.5 V step  15.6 ns             24.9 ns   at most 25 ns    extracted, ss
+Comparator decision, 10 mV       0.66 ns             0.70 ns   at most 3 ns     schematic, ss
+y2 change before the decision    0.03 mV   0.03 mV   0.16 mV   at most 10 mV    schematic
+Bias start-up                    0 us      0.05 us   0.19 us   at most 2 us     schematic
+Weighted mean error at +-0.5     0.23%     0.25%     0.42%     at most 2%       transistors
+Power                                      0.94 mW             at most 2.4 mW   transistors, tt
+In-band SNDR at -6 dBFS          62.7 dB   62.8 dB   62.8 dB   at least 60 dB   model
+Model against transistors        0.00%     0.10%     0.31%     at most 1%       model, transistors
+Switch on-resistance             106 ohm   169 ohm   474 ohm   at most 600 ohm  schematic
+Resonator coefficient g          0.0018    0.0039    0.0044    0.002 to 0.006   schematic, extracted
 ================================ ========= ========= ========= =============== ================
 
-The unity-gain frequencies come from the ota_ac runs of the same sign-off run (107 MHz at ss_cold, 141 MHz at ff_cold). Over mismatch at tt, the gain stays at 51.2 dB or more and the phase margin at 55.9 deg or more (10 samples), and the weighted mean error at 1.20% or less (5 samples, untrimmed). The OTA's input offset sigma is 2.10 mV over 20 samples, against the project's own budget of 1.3 mV, and is listed as open. The settling row is met with 0.07 ns to spare at ss_cold.
+The phase margins are return ratios of the four configurations (both integrators in ph2 and in their ph1 hold), read by Middlebrook's double injection between the virtual grounds and the OTA's gates. The CMFB loop closes inside the extracted cell, where no break fits, so its figure is a driving-point ratio. The comparator is driven from the second integrator as the modulator wires it, and its decision time runs from its clock (ph2b) to the later of q and qb. The model rows at ff_cold did not run in that sign-off run, because integ_step's settling read there was wrong until it was repaired (doc/failures.rst). Over mismatch at tt, the gain stays at 51.1 dB or more and the phase margin at 67.5 deg or more (10 samples), and the weighted mean error at 0.99% or less (5 samples at each of +-0.5, untrimmed, one of them from a run of its own after the repair of mod_dc's common-mode check). The OTA's input offset sigma is 2.10 mV over 20 samples, against the project's own budget of 1.3 mV, and g at ff_cold is 0.0018 against its 0.002, and both are listed as open. The settling row is met with 0.07 ns to spare at ss_cold.
+
+Timing
+------
+
+The comparator decides at the end of ph2, clocked by ph2b, before ph1 switches the second integrator's hold load onto y2, and its SR latch holds the decision through ph1 until the feedback capacitors take their reference in the next ph2. dout therefore changes about 0.5 ns after ph2 falls and is stable through the next ph2. Because ph2d still holds the bottom-plate switches for about 0.7 ns after ph2 falls, the select of a changed decision pulses on the feedback capacitors' free plates once their top plates are open. That pulse moves no charge into the integrators, but it draws about 10 uA more from each reference and 34 uA more from the supply at tt.
 
 Noise
 -----

@@ -14,32 +14,37 @@ Every block is transistors and kit devices. The leaf cells (ota, comparator, clo
 
 ## Results
 
-The figures come from the whole sign-off run `signoff run signoff/modulator.toml` of 2026-12-22 (SIGNOFF OPEN, 17 of 18 items met, with only ota_offset open), unless marked. The ota's rows are on the netlist extracted from its layout ("extracted"), the other cells on their schematics, the model rows from the real-number model ("model"). The typical figure is at tt (1.8 V, 27 C). The worst figure is the lowest or highest over the corners of the row (tt, ss_hot, ss_cold, ff_cold, or those that the row names), and over the samples for a mismatch row.
+The figures come from the whole sign-off run `signoff run signoff/modulator.toml` of 2026-12-23, made by `bash .ci/run` on a clean clone with an empty HOME, unless marked. That run ended SIGNOFF FAIL, 13 of 19 items met, on three faults that were repaired after it and are described in doc/failures.rst: the common-mode check of one mismatch sample of mod_dc, the settling read of integ_step at ff_cold, which the model's 10% check then refused, and the unit check of the new row comp_input_settled. A fourth item, resonator_g at ff_cold, is missed and stands in signoff/pending. The ota's rows are on the netlist extracted from its layout ("extracted"), the other cells on their schematics, the model rows from the real-number model ("model"). The typical figure is at tt (1.8 V, 27 C). The worst figure is the lowest or highest over the corners of the row (tt, ss_hot, ss_cold, ff_cold, or those that the row names), and over the samples for a mismatch row.
 
 | Row | Limit | Source | Typical | Worst (corner) | Margin | State |
 |---|---|---|---|---|---|---|
 | OTA DC gain | at least 45 dB | extracted | 51.4 dB | 50.8 dB (ss_hot) | 5.8 dB | met |
-| OTA DC gain over 10 mismatch samples | at least 45 dB | extracted | | 51.2 dB (tt) | 6.2 dB | met |
+| OTA DC gain over 10 mismatch samples | at least 45 dB | extracted | | 51.1 dB (tt) | 6.1 dB | met |
 | OTA DC gain, stretch | at least 55 dB | extracted | 51.4 dB | 50.8 dB (ss_hot) | -4.2 dB | missed, gates nothing |
-| Phase margin, both integrators in both phases | at least 55 deg | extracted | 56.6 deg | 56.3 deg (ss_cold) | 1.3 deg | met |
-| Phase margin over 10 mismatch samples | at least 55 deg | extracted | | 55.9 deg (tt) | 0.9 deg | met |
-| CMFB phase margin | at least 45 deg | extracted | 82.5 deg | 81.4 deg (ss_hot) | 36.4 deg | met |
+| Phase margin, return ratio, both integrators in both phases | at least 55 deg | extracted | 67.9 deg | 67.9 deg (tt) | 12.9 deg | met |
+| Phase margin over 10 mismatch samples | at least 55 deg | extracted | | 67.5 deg (tt) | 12.5 deg | met |
+| CMFB phase margin (driving-point ratio, see below) | at least 45 deg | extracted | 82.4 deg | 81.4 deg (ss_hot) | 36.4 deg | met |
 | First integrator settling, 0.5 V step | at most 25 ns | extracted | | 24.93 ns (ss_cold) | 0.07 ns | met |
-| Comparator decision at 10 mV | at most 3 ns | schematic | | 1.02 ns (ss_cold) | 1.98 ns | met |
+| Comparator decision at 10 mV, driven from integ2 | at most 3 ns | schematic | | 0.70 ns (ss_cold) | 2.30 ns | met |
 | Bias start-up after the supply ramp | at most 2 us | schematic | 0.05 us | 0.19 us (ss_cold, 1 us ramp) | 1.81 us | met |
-| Weighted mean error at +-0.5 | at most 2% | transistors | 0.48% | 0.73% (ff_cold, +0.5) | 1.27% | met |
-| Weighted mean error, typical | at most 2% | transistors | 0.48% | 0.48% (tt, +0.5) | 1.52% | met |
-| Weighted mean error over 5 mismatch samples | at most 2% | transistors | | 1.20% (tt, -0.5) | 0.80% | met |
-| Power at tt | at most 2.4 mW | transistors | 0.93 mW | | 1.47 mW | met |
-| Model SNDR at -6 dBFS | at least 60 dB | model | 63.9 dB | 62.0 dB (ss_hot) | 2.0 dB | met |
-| Model SNDR, stretch | at least 66 dB | model | 63.9 dB | 62.0 dB (ss_hot) | -4.0 dB | missed, gates nothing |
-| Model against transistors | at most 1% | model, transistors | 0.17% | 0.24% (ss_cold, -0.5) | 0.76% | met |
+| Weighted mean error at +-0.5 | at most 2% | transistors | 0.25% | 0.42% (ff_cold, +0.5) | 1.58% | met |
+| Weighted mean error, typical | at most 2% | transistors | 0.25% | 0.25% (tt, +0.5) | 1.75% | met |
+| Weighted mean error over 5 mismatch samples | at most 2% | transistors | | 0.99% (tt, -0.5) | 1.01% | met in 9 of 10 runs, the tenth 0.98% in a run of its own |
+| Power at tt | at most 2.4 mW | transistors | 0.94 mW | | 1.46 mW | met |
+| Model SNDR at -6 dBFS | at least 60 dB | model | 62.8 dB | 62.7 dB (ss_hot) | 2.7 dB | met at three corners, ff_cold in a run of its own |
+| Model SNDR, stretch | at least 66 dB | model | 62.8 dB | 62.7 dB (ss_hot) | -3.3 dB | missed, gates nothing |
+| Model against transistors | at most 1% | model, transistors | 0.10% | 0.31% (ss_cold, -0.5) | 0.69% | met at three corners, ff_cold not run |
+| y2 change from the end of ph2 to the decision (own row) | at most 10 mV | schematic, extracted | 0.03 mV | 0.16 mV (ff_cold) | 9.84 mV | met |
 | Switch on-resistance, 0.2 to 1.4 V (own row) | at most 600 ohm | schematic | 169 ohm | 474 ohm (ss_cold) | 126 ohm | met |
 | OTA gain at +-1.1 V output (own row) | at least 40 dB | extracted | 46.3 dB | 41.4 dB (ss_hot) | 1.4 dB | met |
-| Resonator coefficient g with its sign (own row) | 0.002 to 0.006 | schematic and extracted | 0.0039 | 0.0034 (ff_cold) | 0.0014 | met |
+| Resonator coefficient g with its sign (own row) | 0.002 to 0.006 | schematic and extracted | 0.0039 | 0.0018 (ff_cold) | -0.0002 | missed, pending |
 | OTA offset sigma, 20 mismatch samples (own row) | at most 1.3 mV | extracted | | 2.10 mV (tt) | -0.80 mV | missed, pending |
 
-"Transistors" is the whole modulator with the extracted ota and the other cells' schematics. The noise figures inside the model rows are .noise estimates. The settling row has almost no margin, and the offset row is missed; doc/failures.rst gives both analyses.
+"Transistors" is the whole modulator with the extracted ota and the other cells' schematics. The noise figures inside the model rows are .noise estimates. The comparator now decides at the end of ph2 (R19 in doc/design_review.rst), and its bench drives it from the second integrator as sdm wires it. The phase margins are return ratios by Middlebrook's double injection (doc/ota_design.rst), which read 11 to 13 deg above the driving-point ratio of earlier runs. The CMFB loop closes inside the extracted cell, so its margin is still the driving-point ratio, and that reading is listed as open. The tenth mismatch run of dc_mean_mismatch (tt, +0.5, sample 1) and model_sndr at ff_cold were run again by themselves after the repairs, as noted in doc/failures.rst.
+
+### The modulator's SNDR on transistors
+
+`make sine` runs sdm on transistors at tt for 32 + 4096 cycles with a -6 dBFS sine on bin 10 (39.06 kHz), and doc/records.rst gives its in-band SNDR beside the model's and the ideal loop's in the same measurement. SINE_RESULT
 
 The drawn ota has its own configuration, `signoff run signoff/ota.toml`, which ended SIGNOFF PASS in the same session: DRC clean in the kit's KLayout deck and in Magic, LVS matched, and the gain of the ota alone from ideal sources 50.9 dB at ss_hot (at least 45 dB), with its planted layout slip caught by LVS.
 
@@ -53,6 +58,6 @@ The tools needed are xschem, ngspice, Magic with the kit's tech files, Icarus Ve
 
 ## Run time
 
-One 288-cycle run of the whole modulator (mod_dc, 1 us supply ramp, 3 us held clock, 32 + 256 cycles) took 314 s at tt, 333 s at ss_cold and 805 s at ff_cold on one thread in the sign-off run above, with up to eleven runs side by side on 8 cores (217 s, 240 s and 528 s when eight ran). model_agree repeats that run beside the model at three inputs and four corners, after deriving the model's parameters from the block benches (about 210 s, mostly integ_coef and integ_step), so one of its runs took 600 s at tt and 1125 s at ff_cold. model_sndr takes about 220 s, nearly all of it the derivation.
+The machine of the last runs has 8 cores at 2.0 GHz. A job's speed there falls as more jobs share it: one 288-cycle run of the whole modulator (mod_dc, 1 us supply ramp, 3 us held clock, 32 + 256 cycles) took 521 s of CPU at tt and 1189 s at ff_cold with five to seven other runs on the machine, and 930 to 1100 s at tt and 2241 to 2309 s at ff_cold inside the whole sign-off run, where eight of its runs and up to two long records shared the cores. The deck uses ngspice's device bypass, which took 16% off a run at tt (618 against 521 s, with weighted means 0.05% of full scale apart). model_agree repeats that run beside the model at three inputs and four corners, after deriving the model's parameters from the block benches (about 13 min in the sign-off run, mostly integ_coef and integ_step), and model_sndr takes about 13 min, nearly all of it the derivation. Each long bench's allowance in signoff/modulator.toml is at least twice its slowest run there (mod_dc 90, model_sndr 40, model_agree 120 minutes).
 
-The whole sign-off run of signoff/modulator.toml took 55 min of wall time on 8 cores, 46 min in the rows and 8 min in the three planted faults, while other work shared the machine. The 30 transistor runs of the whole modulator (18 for dc_mean, its mismatch and power, 12 for model_agree) take most of it, and ff_cold's four model_agree and mod_dc runs set its end. The whole CI run, `bash .ci/run` on a clean clone with an empty HOME, took 55 min of wall time on 8 cores: the tests and signoff/ota.toml under a minute, the rows of signoff/modulator.toml 44 min and its planted faults 8 min. That is above the 30 minutes that CI aims at and inside its 120-minute limit.
+The whole CI run, `bash .ci/run` on a clean clone with an empty HOME, took CI_WALL of wall time, with two long records of `make sine` sharing the machine for most of it: the tests and signoff/ota.toml about 3 min, the rows of signoff/modulator.toml 109 min and its planted faults FAULT_WALL. The 30 transistor runs of the whole modulator (18 for dc_mean, its mismatch and power, 12 for model_agree) take about 85% of the work. That is far above the 30 minutes that CI aims at, and close to its 120-minute limit: in that run the three model_agree runs at ff_cold stopped early on the settling check, so a run that completes them takes longer still. Making the whole-modulator runs faster without changing what they measure is the next step (R30 in doc/design_review.rst).
