@@ -39,7 +39,7 @@ xload vcmo vcmo vrefp vrefn y2n y2p vcmo vcmo vcmi vcmi vcmo vcmi
 + ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db selp selpb seln selnb vdd 0 integ1_net
 
 * comparator and dac select, clocked as sdm clocks them, closing the loop of the second integrator
-xcmp y2p y2n ph2b dout qb vdd_comp 0 comparator
+xcmp y2p y2n ph2db dout qb vdd_comp 0 comparator
 xdac dout qb ph2d ph2db selp selpb seln selnb vdd 0 dacsel
 cdout dout 0 50f
 
@@ -107,7 +107,7 @@ let tfrom = ph2end6 - 1e-9
 let tclk = -1
 let tq = -1
 let tqb = -1
-meas tran tclk when v(ph2b)=$&vhalf rise=1 td=$&tfrom
+meas tran tclk when v(ph2db)=$&vhalf rise=1 td=$&tfrom
 meas tran tq when v(dout)=$&vhalf rise=1 td=$&tclk
 meas tran tqb when v(qb)=$&vhalf fall=1 td=$&tclk
 if tclk lt 0

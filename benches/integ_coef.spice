@@ -47,7 +47,7 @@ rinn inn_src inn 500
 * both integrators, loaded by the comparator
 xloop inp inn vrefp vrefn y1p y1n y2p y2n vcmo vcmi ib1 ib2
 + ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db selp selpb seln selnb vdd 0 loopfilter
-xcmp y2p y2n ph2b dout doutb vdd 0 comparator
+xcmp y2p y2n ph2db dout doutb vdd 0 comparator
 cdout dout 0 50f
 
 * the virtual grounds are floating nodes, so the run starts them at vcmi
