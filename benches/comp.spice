@@ -54,7 +54,7 @@ cdout dout 0 50f
 
 .control
 set num_threads=1
-save v(clk) v(ph1) v(ph2) v(ph2b) v(dout) v(qb) v(y2p) v(y2n) i(vcomp)
+save v(clk) v(ph1) v(ph2) v(ph2db) v(dout) v(qb) v(y2p) v(y2n) i(vcomp)
 
 * ph2 of cycle k ends at fall k + 1, since ph2 is high in the operating point
 let step5 = -0.38

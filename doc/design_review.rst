@@ -36,10 +36,10 @@ R17  offset sigma above 1.3 mV                         major    pair at 48/1 um 
                                                                 printed as in_diff_mv, a row of the project's
 R18  ota_ac common-mode check cannot fail              minor    deck checks the cmfb gate voltage against cmref,     ota_ac                           fixed
                                                                 low-threshold cmfb switches
-R19  comparator decides on a kicked input: integ2's    blocker  comparator clocked by ph2b, so it decides at the end comp from integ2                 fixed
-     hold load reconnects at the ph1 edge that clocked          of ph2 before ph1 switches anything onto y2          (comp_input_settled,
-     it                                                                                                              comp_decide); sine record on
-                                                                                                                     transistors
+R19  comparator decides on a kicked input: integ2's    blocker  comparator clocked by ph2db: it decides after every  comp from integ2                 fixed
+     hold load reconnects at the ph1 edge that clocked          ph2 switch has opened and before ph1 switches        (comp_input_settled,
+     it                                                         anything onto y2 (ph2b first, which left its kick in comp_decide); sine record on
+                                                                the held y2)                                         transistors
 R20  ota_loop reads a driving-point ratio, 11 to 13    major    Middlebrook's double injection between virtual       ota_pm, ota_pm_mismatch,         fixed, CMFB reading open
      deg below the return ratio                                 grounds and OTA gates, tested on a two-pole loop of  tests/loop.test; cmfb_pm
                                                                 known margin; the CMFB loop closes inside the
