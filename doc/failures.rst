@@ -102,7 +102,7 @@ Comparator deciding on a kicked input (R19)
 
 The comparator was clocked by ph1, whose rising edge also connects the second integrator's hold load. That load's free plate had followed the output through ph2, so its reconnection to vcmo drags y2 back by a large part of the last cycle's change while the comparator decides. The comp bench now drives the comparator from integ2 with its network, phases, hold load and dac select, and steps y2 by 0.5 V in the measured ph2 to end at +10 mV. On the circuit with the ph1 clock (`signoff sim signoff/modulator.toml comp --corner tt`, extracted ota), y2 had moved by -186 mV 1 ns after ph1 rose and the comparator decided -1 on the settled +10 mV, so no decide_ns could be read. The old bench drove the comparator from an estimated 2 kohm and 0.3 pF and read 1.02 ns at ss_cold.
 
-The comparator is now clocked by ph2b, so it decides at the end of ph2, before ph1 switches anything onto y2, and the SR latch holds the decision until the feedback capacitors take their reference in the next ph2. The hold load stays, because it sets the margin of the second integrator's hold. The same bench reads the following.
+The first repair clocked the comparator by ph2b, so that it decided at the end of ph2, before ph1 switches anything onto y2, with the SR latch holding the decision until the feedback capacitors take their reference in the next ph2. The same bench read the following with it.
 
 ======== ========== ==================
 Corner   decide_ns  Change of y2
@@ -113,9 +113,20 @@ ss_cold  0.70 ns    0.03 mV
 ff_cold  0.38 ns    0.16 mV
 ======== ========== ==================
 
-The change of y2 from the end of ph2 to the decision is held by the row comp_input_settled (at most 10 mV at every corner).
+That clock had two side effects, which the first whole sign-off run after it showed. The comparator's kick arrived while the second integrator's top-plate switch was opening, and part of it stayed in the held y2, so the resonator capacitor sampled a y2 that was moved by an amount with the decision's sign. integ_coef read g = 0.00179 at ff_cold against 0.00344 with the same tree clocked by ph1 (resonator_g asks for 0.002 to 0.006), while tt and the slow corners were unchanged. Also, the new decision reached the dac select while ph2d still held the bottom-plate switches for about 0.7 ns, so the select pulsed on the feedback capacitors' free plates and drew about 10 uA more from each reference and 34 uA more from the supply at tt (mod_dc at x = +0.5, 543.6 against 509.8 uA).
 
-The earlier decision has one side effect. The new decision reaches the dac select about 0.5 ns after ph2 falls, while ph2d still holds the bottom-plate switches for about 0.7 ns, so when the decision changes, the select of the new decision pulses on the free plates of the feedback capacitors after their top plates have opened. The pulse moves no charge into the integrators, because their virtual grounds are already cut off, but it draws charge from the references. In a 288-cycle run of mod_dc at tt and x = +0.5 (the sign-off's deck, run by hand on copies of the circuit), the supply current rose from 509.8 to 543.6 uA and each reference current from about 12 to 22 uA, and the weighted mean error was 0.25% against 0.48% before.
+The comparator is now clocked by ph2db, which rises once ph2d has fallen, so every switch of ph2 is open before the comparator kicks y2, the held y2 is restored by its amplifier, and the decision reaches the select only after ph2d has closed it. The decision must still complete before ph1 rises, and the comp bench reads the following with ph2db (`signoff sim` at each corner).
+
+======== ========== ==================
+Corner   decide_ns  Change of y2
+======== ========== ==================
+tt       0.48 ns    0.34 mV
+ss_hot   0.67 ns    0.07 mV
+ss_cold  0.73 ns    0.10 mV
+ff_cold  0.37 ns    0.35 mV
+======== ========== ==================
+
+integ_coef reads g = 0.00319 at ff_cold with ph2db. The margin to ph1 is now the gap less the delay of ph2d and the decision, about 0.15 ns at ff_cold, and the row comp_input_settled holds the change of y2 up to the decision at every corner.
 
 Common-mode check of the whole-modulator run
 --------------------------------------------
