@@ -60,12 +60,12 @@ Switch on-resistance             106 ohm   169 ohm   474 ohm   at most 600 ohm  
 Resonator coefficient g          0.0018    0.0039    0.0044    0.002 to 0.006   schematic, extracted
 ================================ ========= ========= ========= =============== ================
 
-The phase margins are return ratios of the four configurations (both integrators in ph2 and in their ph1 hold), read by Middlebrook's double injection between the virtual grounds and the OTA's gates. The CMFB loop closes inside the extracted cell, where no break fits, so its figure is a driving-point ratio. The comparator is driven from the second integrator as the modulator wires it, and its decision time runs from its clock (ph2b) to the later of q and qb. The model rows at ff_cold did not run in that sign-off run, because integ_step's settling read there was wrong until it was repaired (doc/failures.rst). Over mismatch at tt, the gain stays at 51.1 dB or more and the phase margin at 67.5 deg or more (10 samples), and the weighted mean error at 0.99% or less (5 samples at each of +-0.5, untrimmed, one of them from a run of its own after the repair of mod_dc's common-mode check). The OTA's input offset sigma is 2.10 mV over 20 samples, against the project's own budget of 1.3 mV, and g at ff_cold is 0.0018 against its 0.002, and both are listed as open. The settling row is met with 0.07 ns to spare at ss_cold.
+The phase margins are return ratios of the four configurations (both integrators in ph2 and in their ph1 hold), read by Middlebrook's double injection between the virtual grounds and the OTA's gates. The CMFB loop closes inside the extracted cell, where no break fits, so its figure is a driving-point ratio. The comparator is driven from the second integrator as the modulator wires it, and its decision time runs from its clock to the later of q and qb. The model rows at ff_cold did not run in that sign-off run, because integ_step's settling read there was wrong until it was repaired (doc/failures.rst). Over mismatch at tt, the gain stays at 51.1 dB or more and the phase margin at 67.5 deg or more (10 samples), and the weighted mean error at 0.99% or less (5 samples at each of +-0.5, untrimmed, one of them from a run of its own after the repair of mod_dc's common-mode check). The OTA's input offset sigma is 2.10 mV over 20 samples, against the project's own budget of 1.3 mV, and g at ff_cold is 0.0018 against its 0.002, and both are listed as open. The settling row is met with 0.07 ns to spare at ss_cold.
 
 Timing
 ------
 
-The comparator decides at the end of ph2, clocked by ph2b, before ph1 switches the second integrator's hold load onto y2, and its SR latch holds the decision through ph1 until the feedback capacitors take their reference in the next ph2. dout therefore changes about 0.5 ns after ph2 falls and is stable through the next ph2. Because ph2d still holds the bottom-plate switches for about 0.7 ns after ph2 falls, the select of a changed decision pulses on the feedback capacitors' free plates once their top plates are open. That pulse moves no charge into the integrators, but it draws about 10 uA more from each reference and 34 uA more from the supply at tt.
+The comparator is clocked by ph2db. It decides once ph2d has fallen, so every switch of ph2 is open, and before ph1 switches the second integrator's hold load onto y2. Its SR latch holds the decision through ph1 until the feedback capacitors take their reference in the next ph2, so dout changes about 1 to 1.5 ns after ph2 falls and is stable through the next ph2. The decision completes about 0.15 ns before ph1 rises at ff_cold, the corner with the shortest gap.
 
 Noise
 -----

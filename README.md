@@ -14,7 +14,7 @@ Every block is transistors and kit devices. The leaf cells (ota, comparator, clo
 
 ## Results
 
-The figures come from the whole sign-off run `signoff run signoff/modulator.toml` of 2026-12-23, made by `bash .ci/run` on a clean clone with an empty HOME, unless marked. That run ended SIGNOFF FAIL, 13 of 19 items met, on three faults that were repaired after it and are described in doc/failures.rst: the common-mode check of one mismatch sample of mod_dc, the settling read of integ_step at ff_cold, which the model's 10% check then refused, and the unit check of the new row comp_input_settled. A fourth item, resonator_g at ff_cold, is missed and stands in signoff/pending. The ota's rows are on the netlist extracted from its layout ("extracted"), the other cells on their schematics, the model rows from the real-number model ("model"). The typical figure is at tt (1.8 V, 27 C). The worst figure is the lowest or highest over the corners of the row (tt, ss_hot, ss_cold, ff_cold, or those that the row names), and over the samples for a mismatch row.
+The comparator's clock moved from ph2b to ph2db after the whole sign-off run `signoff run signoff/modulator.toml` of 2026-12-23, which `bash .ci/run` made on a clean clone with an empty HOME (doc/failures.rst, R19). The table gives that run's figures, on the circuit with ph2b, unless marked "final", which means a run of `signoff sim` on the final circuit at the corners named. That run ended SIGNOFF FAIL, 13 of 19 items met. Its failures were repaired after it, each checked at the corners where it failed and described in doc/failures.rst: the common-mode check of one mismatch sample of mod_dc, the settling read of integ_step at ff_cold, which the model's 10% check then refused, the unit check of the new row comp_input_settled, and resonator_g at ff_cold, which the ph2b clock had moved to 0.0018 and which reads 0.0032 with ph2db. The planted faults cg_straight and cg_straight_model could not be judged in that run, because their rows failed without them. No whole sign-off run of the final circuit was made. On the final circuit, mod_dc at x = +0.5 reads 0.35% at tt and 0.57% at ff_cold, and model_sndr 63.5 dB at ff_cold (`signoff sim`). The ota's rows are on the netlist extracted from its layout ("extracted"), the other cells on their schematics, the model rows from the real-number model ("model"). The typical figure is at tt (1.8 V, 27 C). The worst figure is the lowest or highest over the corners of the row (tt, ss_hot, ss_cold, ff_cold, or those that the row names), and over the samples for a mismatch row.
 
 | Row | Limit | Source | Typical | Worst (corner) | Margin | State |
 |---|---|---|---|---|---|---|
@@ -25,26 +25,26 @@ The figures come from the whole sign-off run `signoff run signoff/modulator.toml
 | Phase margin over 10 mismatch samples | at least 55 deg | extracted | | 67.5 deg (tt) | 12.5 deg | met |
 | CMFB phase margin (driving-point ratio, see below) | at least 45 deg | extracted | 82.4 deg | 81.4 deg (ss_hot) | 36.4 deg | met |
 | First integrator settling, 0.5 V step | at most 25 ns | extracted | | 24.93 ns (ss_cold) | 0.07 ns | met |
-| Comparator decision at 10 mV, driven from integ2 | at most 3 ns | schematic | | 0.70 ns (ss_cold) | 2.30 ns | met |
+| Comparator decision at 10 mV, driven from integ2 (final) | at most 3 ns | schematic | | 0.73 ns (ss_cold) | 2.27 ns | met |
 | Bias start-up after the supply ramp | at most 2 us | schematic | 0.05 us | 0.19 us (ss_cold, 1 us ramp) | 1.81 us | met |
 | Weighted mean error at +-0.5 | at most 2% | transistors | 0.25% | 0.42% (ff_cold, +0.5) | 1.58% | met |
-| Weighted mean error, typical | at most 2% | transistors | 0.25% | 0.25% (tt, +0.5) | 1.75% | met |
+| Weighted mean error, typical (final, +0.5 only) | at most 2% | transistors | 0.35% | 0.35% (tt, +0.5) | 1.65% | met |
 | Weighted mean error over 5 mismatch samples | at most 2% | transistors | | 0.99% (tt, -0.5) | 1.01% | met in 9 of 10 runs, the tenth 0.98% in a run of its own |
-| Power at tt | at most 2.4 mW | transistors | 0.94 mW | | 1.46 mW | met |
+| Power at tt (final, +0.5 only) | at most 2.4 mW | transistors | 0.93 mW | | 1.47 mW | met |
 | Model SNDR at -6 dBFS | at least 60 dB | model | 62.8 dB | 62.7 dB (ss_hot) | 2.7 dB | met at three corners, ff_cold in a run of its own |
 | Model SNDR, stretch | at least 66 dB | model | 62.8 dB | 62.7 dB (ss_hot) | -3.3 dB | missed, gates nothing |
 | Model against transistors | at most 1% | model, transistors | 0.10% | 0.31% (ss_cold, -0.5) | 0.69% | met at three corners, ff_cold not run |
-| y2 change from the end of ph2 to the decision (own row) | at most 10 mV | schematic, extracted | 0.03 mV | 0.16 mV (ff_cold) | 9.84 mV | met |
+| y2 change from the end of ph2 to the decision (own row, final) | at most 10 mV | schematic, extracted | 0.34 mV | 0.35 mV (ff_cold) | 9.65 mV | met |
 | Switch on-resistance, 0.2 to 1.4 V (own row) | at most 600 ohm | schematic | 169 ohm | 474 ohm (ss_cold) | 126 ohm | met |
 | OTA gain at +-1.1 V output (own row) | at least 40 dB | extracted | 46.3 dB | 41.4 dB (ss_hot) | 1.4 dB | met |
-| Resonator coefficient g with its sign (own row) | 0.002 to 0.006 | schematic and extracted | 0.0039 | 0.0018 (ff_cold) | -0.0002 | missed, pending |
+| Resonator coefficient g with its sign (own row) | 0.002 to 0.006 | schematic and extracted | 0.0039 | 0.0018 (ff_cold); final 0.0032 (ff_cold), 0.0039 (tt) | -0.0002; final 0.0012 | missed with ph2b, met with ph2db at tt and ff_cold |
 | OTA offset sigma, 20 mismatch samples (own row) | at most 1.3 mV | extracted | | 2.10 mV (tt) | -0.80 mV | missed, pending |
 
-"Transistors" is the whole modulator with the extracted ota and the other cells' schematics. The noise figures inside the model rows are .noise estimates. The comparator now decides at the end of ph2 (R19 in doc/design_review.rst), and its bench drives it from the second integrator as sdm wires it. The phase margins are return ratios by Middlebrook's double injection (doc/ota_design.rst), which read 11 to 13 deg above the driving-point ratio of earlier runs. The CMFB loop closes inside the extracted cell, so its margin is still the driving-point ratio, and that reading is listed as open. The tenth mismatch run of dc_mean_mismatch (tt, +0.5, sample 1) and model_sndr at ff_cold were run again by themselves after the repairs, as noted in doc/failures.rst.
+"Transistors" is the whole modulator with the extracted ota and the other cells' schematics. The noise figures inside the model rows are .noise estimates. The comparator now decides after ph2d falls and before ph1 rises (R19 in doc/design_review.rst), and its bench drives it from the second integrator as sdm wires it. The phase margins are return ratios by Middlebrook's double injection (doc/ota_design.rst), which read 11 to 13 deg above the driving-point ratio of earlier runs. The CMFB loop closes inside the extracted cell, so its margin is still the driving-point ratio, and that reading is listed as open. The tenth mismatch run of dc_mean_mismatch (tt, +0.5, sample 1) and model_sndr at ff_cold were run again by themselves after the repairs, as noted in doc/failures.rst.
 
 ### The modulator's SNDR on transistors
 
-`make sine` runs sdm on transistors at tt for 32 + 4096 cycles with a -6 dBFS sine on bin 10 (39.06 kHz), and doc/records.rst gives its in-band SNDR beside the model's and the ideal loop's in the same measurement. SINE_RESULT
+`make sine` runs sdm on transistors at tt for 32 + 4096 cycles with a -6 dBFS sine on bin 10 (39.06 kHz), and doc/records.rst gives its in-band SNDR beside the model's and the ideal loop's in the same measurement. The run on the circuit before the comparator's repair was stopped by its first allowance of 180 minutes after 140 minutes of CPU, and the run on the circuit with the first repair (ph2b) was still running when these figures were written, so no transistor SNDR is recorded yet and doc/records.rst is not regenerated. The review of the landed design gives 58.7 dB for the circuit before the repair in the same kind of run, against 61.3 dB for the ideal loop.
 
 The drawn ota has its own configuration, `signoff run signoff/ota.toml`, which ended SIGNOFF PASS in the same session: DRC clean in the kit's KLayout deck and in Magic, LVS matched, and the gain of the ota alone from ideal sources 50.9 dB at ss_hot (at least 45 dB), with its planted layout slip caught by LVS.
 
@@ -60,4 +60,4 @@ The tools needed are xschem, ngspice, Magic with the kit's tech files, Icarus Ve
 
 The machine of the last runs has 8 cores at 2.0 GHz. A job's speed there falls as more jobs share it: one 288-cycle run of the whole modulator (mod_dc, 1 us supply ramp, 3 us held clock, 32 + 256 cycles) took 521 s of CPU at tt and 1189 s at ff_cold with five to seven other runs on the machine, and 930 to 1100 s at tt and 2241 to 2309 s at ff_cold inside the whole sign-off run, where eight of its runs and up to two long records shared the cores. The deck uses ngspice's device bypass, which took 16% off a run at tt (618 against 521 s, with weighted means 0.05% of full scale apart). model_agree repeats that run beside the model at three inputs and four corners, after deriving the model's parameters from the block benches (about 13 min in the sign-off run, mostly integ_coef and integ_step), and model_sndr takes about 13 min, nearly all of it the derivation. Each long bench's allowance in signoff/modulator.toml is at least twice its slowest run there (mod_dc 90, model_sndr 40, model_agree 120 minutes).
 
-The whole CI run, `bash .ci/run` on a clean clone with an empty HOME, took CI_WALL of wall time, with two long records of `make sine` sharing the machine for most of it: the tests and signoff/ota.toml about 3 min, the rows of signoff/modulator.toml 109 min and its planted faults FAULT_WALL. The 30 transistor runs of the whole modulator (18 for dc_mean, its mismatch and power, 12 for model_agree) take about 85% of the work. That is far above the 30 minutes that CI aims at, and close to its 120-minute limit: in that run the three model_agree runs at ff_cold stopped early on the settling check, so a run that completes them takes longer still. Making the whole-modulator runs faster without changing what they measure is the next step (R30 in doc/design_review.rst).
+The whole CI run, `bash .ci/run` on a clean clone with an empty HOME, took 126 min of wall time, with two long records of `make sine` sharing the machine for most of it: the tests and signoff/ota.toml about 3 min, the rows of signoff/modulator.toml 109 min and its planted faults 17 min. The 30 transistor runs of the whole modulator (18 for dc_mean, its mismatch and power, 12 for model_agree) take about 85% of the work. That is far above the 30 minutes that CI aims at, and close to its 120-minute limit: in that run the three model_agree runs at ff_cold stopped early on the settling check, so a run that completes them takes longer still. Making the whole-modulator runs faster without changing what they measure is the next step (R30 in doc/design_review.rst).
