@@ -115,7 +115,7 @@ cgnd ongd 0 1
 
 .include $ROOT/spice/integ1.spice
 .include $ROOT/spice/integ2.spice
-.include $ROOT/benches/loop_break.spice
+.include $ROOT/benches/parts/loop_break.spice
 
 * the switched-capacitor nodes of the held phases float in DC; a tera-ohm
 * to ground lets the operating point converge on every mismatch sample

@@ -55,7 +55,7 @@ The derivation above uses the schematic at k0 = 0.48. The drawn core puts about 
 Reading the loop gain
 ---------------------
 
-ota_loop reads the differential loop gain of each configuration as a return ratio by Middlebrook's double injection. The loop is broken between the virtual grounds and the ota's gates, so that the ota's input capacitance stays on the gate side (benches/loop_break.spice). One AC sweep injects a series voltage and gives tv, a second injects a shunt current and gives ti, and the post script forms T = (tv ti - 1) / (tv + ti + 2) (benches/loop.tcl). Both injections are zero at DC, so the operating point is the bench's own. tests/loop.test runs the same break and the same script on a behavioural two-pole loop (tests/cases/two_pole_loop.spice) whose margin is known in closed form: double injection reads 84.10 deg against the closed form's 84.11 deg, and the driving-point ratio reads 72.68 deg.
+ota_loop reads the differential loop gain of each configuration as a return ratio by Middlebrook's double injection. The loop is broken between the virtual grounds and the ota's gates, so that the ota's input capacitance stays on the gate side (benches/parts/loop_break.spice). One AC sweep injects a series voltage and gives tv, a second injects a shunt current and gives ti, and the post script forms T = (tv ti - 1) / (tv + ti + 2) (benches/loop.tcl). Both injections are zero at DC, so the operating point is the bench's own. tests/loop.test runs the same break and the same script on a behavioural two-pole loop (tests/cases/two_pole_loop.spice) whose margin is known in closed form: double injection reads 84.10 deg against the closed form's 84.11 deg, and the driving-point ratio reads 72.68 deg.
 
 The bench used to read T = i(loop closed) / i(outputs grounded) - 1 with the virtual grounds driven through 1 F. That driving-point ratio keeps the feedforward through Ci and reads the margin 8 to 14 deg low, with a crossover 11 to 18% low. Every margin quoted in the sections above was read that way. The bench still prints it under its own names (dp_pm_deg and dp_pm_*), and the table gives both readings of the extracted core at tt from ``signoff sim signoff/modulator.toml ota_loop --corner tt --samples 0``.
 

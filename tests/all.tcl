@@ -365,6 +365,27 @@ test crossings-missing {a missing values file is an error} -body {
 
 file delete -force $work
 
+# the clock that each deck gives the comparator on y2
+proc comparator_clock {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    if {![regexp -nocase -line {^x\w+\s+y2p\s+y2n\s+(\S+)\s.*\scomparator\s*$} $text -> clock]} {
+        error "no comparator on y2 in $path"
+    }
+    return $clock
+}
+
+test comparator-clock {the comparator and integ_coef benches clock the comparator as sdm does} -body {
+    set root [file join [file dirname [file normalize [info script]]] ..]
+    set clock [comparator_clock [file join $root spice sdm.spice]]
+    list $clock [comparator_clock [file join $root benches comp.spice]] [comparator_clock [file join $root benches integ_coef.spice]]
+} -result {ph2db ph2db ph2db}
+
+test comparator-clock-missing {a deck without the comparator is an error} -body {
+    comparator_clock [file join [file dirname [file normalize [info script]]] cases two_pole_loop.spice]
+} -returnCodes error -match glob -result "no comparator on y2*"
+
 source [file join [file dirname [file normalize [info script]]] spectrum.test]
 source [file join [file dirname [file normalize [info script]]] model.test]
 source [file join [file dirname [file normalize [info script]]] records.test]

@@ -35,7 +35,7 @@ xgrounded inv ini opg ong stage
 cgop opg 0 1
 cgon ong 0 1
 
-.include ../../benches/loop_break.spice
+.include ../../benches/parts/loop_break.spice
 
 * the virtual grounds float in DC
 .option rshunt=1e12
