@@ -238,3 +238,98 @@ proc measure::coefficients {rows} {
     lassign [math::linearalgebra::leastSquaresSVD $matrix $steps] a2 b2
     return [dict create a1 $a1 b1 $b1 g $g a2 $a2 b2 $b2]
 }
+
+# falling crossings of a level between two times, interpolated between samples
+proc measure::falling_edges {times values level from to} {
+    measure::numbers $times
+    measure::numbers $values
+    if {[llength $times] != [llength $values]} {
+        error "times and values differ in length"
+    }
+    set edges {}
+    set previous_time {}
+    foreach time $times value $values {
+        if {$previous_time ne {} && $previous_value > $level && $value <= $level} {
+            set edge [expr {$previous_time + ($previous_value - $level) * ($time - $previous_time) / ($previous_value - $value)}]
+            if {$edge >= $from && $edge <= $to} {
+                lappend edges $edge
+            }
+        }
+        set previous_time $time
+        set previous_value $value
+    }
+    return $edges
+}
+
+proc measure::interpolate {times values at} {
+    set previous_time {}
+    foreach time $times value $values {
+        if {$time >= $at} {
+            if {$previous_time eq {}} {
+                if {$time == $at} {
+                    return $value
+                }
+                break
+            }
+            if {$time == $previous_time} {
+                return $value
+            }
+            return [expr {$previous_value + ($value - $previous_value) * ($at - $previous_time) / ($time - $previous_time)}]
+        }
+        set previous_time $time
+        set previous_value $value
+    }
+    error "no samples around $at"
+}
+
+# the largest abs(common mode - vcmo) of either integrator, 1 ns before each ph2 falls
+# a waveform file holds time, both offsets from vcmo in volts and ph2, one row a time point
+proc measure::common_mode_deviation {path vdd from to count} {
+    set words [measure::read_numbers $path]
+    if {[llength $words] % 4 != 0 || [llength $words] < 8} {
+        error "not a four-column waveform: $path"
+    }
+    set times {}
+    set first {}
+    set second {}
+    set clock {}
+    foreach {time offset1 offset2 ph2} $words {
+        lappend times $time
+        lappend first $offset1
+        lappend second $offset2
+        lappend clock $ph2
+    }
+    set edges [measure::falling_edges $times $clock [expr {$vdd / 2.0}] $from $to]
+    if {[llength $edges] != $count} {
+        error "[llength $edges] ends of ph2 between $from and $to, expected $count"
+    }
+    set largest 0.0
+    foreach edge $edges {
+        set at [expr {$edge - 1e-9}]
+        foreach offsets [list $first $second] {
+            set deviation [expr {abs([measure::interpolate $times $offsets $at])}]
+            set largest [expr {max($largest, $deviation)}]
+        }
+    }
+    return [expr {1e3 * $largest}]
+}
+
+# the figures of one mod_dc run on transistors, from the files that its deck writes
+proc measure::modulator_figures {folder xin vdd vrefp vrefn} {
+    set warmup 32
+    set count 256
+    set period 62.5e-9
+    set start 3e-6
+    set levels [measure::read_numbers [file join $folder decisions.txt]]
+    set mean [measure::weighted_mean [measure::decisions $levels $vdd] $warmup $count]
+    set currents [measure::read_numbers [file join $folder currents.txt]]
+    if {[llength $currents] != 3} {
+        error "expected three source currents, found [llength $currents]"
+    }
+    lassign $currents idd_ua irefp_ua irefn_ua
+    set power [measure::power_mw $vdd $idd_ua $vrefp $irefp_ua $vrefn $irefn_ua]
+    set from [expr {$start + $warmup * $period}]
+    set to [expr {$start + ($warmup + $count) * $period}]
+    set deviation [measure::common_mode_deviation [file join $folder common_mode.txt] $vdd $from $to $count]
+    return [dict create mean $mean err_pct [measure::error_pct $mean $xin] power_mw $power cm_dev_mv $deviation]
+}

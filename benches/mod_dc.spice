@@ -32,7 +32,7 @@ cdout dout 0 50f
 
 .control
 set num_threads=1
-save v(dout) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n) v(xdut.vcmo) v(xdut.vcmi)
+save v(dout) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n) v(xdut.vcmo) v(xdut.vcmi) v(xdut.ph2)
 + i(vsupply) i(vrefp_src) i(vrefn_src)
 tran 1n 21.05u
 
@@ -46,25 +46,19 @@ meas tran vcmo_level find v(xdut.vcmo) at=$&start
 meas tran vcmi_level find v(xdut.vcmi) at=$&start
 print y1_cm y2_cm vcmo_level vcmi_level
 
-* common mode against vcmo as a mean over the measured cycles, because a single
-* instant also holds the common mode that mismatch makes of the signal swing
+* common mode of each integrator against vcmo, read at every end of ph2 by mod_dc.tcl
+* the mean over the measured cycles is printed beside it
 let tfrom = 3e-6 + 32*62.5e-9
 let tto = 3e-6 + 288*62.5e-9
 let cm1_off = cm1 - v(xdut.vcmo)
 let cm2_off = cm2 - v(xdut.vcmo)
-let y1_cm_off = 1
-let y2_cm_off = 1
-meas tran y1_cm_off avg cm1_off from=$&tfrom to=$&tto
-meas tran y2_cm_off avg cm2_off from=$&tfrom to=$&tto
-print y1_cm_off y2_cm_off
-if abs(y1_cm_off) > 0.05
-  echo "error: first integrator common mode off target"
-  quit 1
-end
-if abs(y2_cm_off) > 0.05
-  echo "error: second integrator common mode off target"
-  quit 1
-end
+let y1_cm_mean = 1
+let y2_cm_mean = 1
+meas tran y1_cm_mean avg cm1_off from=$&tfrom to=$&tto
+meas tran y2_cm_mean avg cm2_off from=$&tfrom to=$&tto
+print y1_cm_mean y2_cm_mean
+set wr_singlescale
+wrdata common_mode.txt cm1_off cm2_off v(xdut.ph2)
 
 * one decision a cycle, read late in ph2
 * lev starts far below any level, so a failed measure cannot pass for a decision
@@ -92,6 +86,7 @@ let irefp_ua = -irefp*1e6
 let irefn_ua = -irefn*1e6
 print idd_ua irefp_ua irefn_ua
 echo $&idd_ua $&irefp_ua $&irefn_ua > currents.txt
+rusage all
 quit 0
 .endc
 .end

@@ -157,34 +157,94 @@ proc write_file {path text} {
 set work [file join [tcltest::temporaryDirectory] post_cases]
 file mkdir $work
 
-test post-mod-dc {a density of 0.75 at x = 0.5 reads no error, and the power comes from all three sources} -setup {
+# ph2 high from 2 to 30 ns of each 62.5 ns cycle, edges 1 ns long, both common modes
+# at their offsets all through, and a spike of one integrator 1 ns before one chosen ph2 end
+proc write_common_mode {path cycles offset1 offset2 {spike 0.0} {spike_cycle -1}} {
+    set lines {}
+    for {set cycle 0} {$cycle < $cycles} {incr cycle} {
+        set base [expr {3e-6 + $cycle * 62.5e-9}]
+        foreach {at ph2} {0 0.0 2e-9 0.0 3e-9 1.8 27.5e-9 1.8 29e-9 1.8 29.5e-9 1.8 30e-9 1.8 31e-9 0.0} {
+            set time [expr {$base + $at}]
+            set first $offset1
+            if {$cycle == $spike_cycle && ($at == 29e-9 || $at == 29.5e-9)} {
+                set first [expr {$offset1 + $spike}]
+            }
+            lappend lines "$time $first $offset2 $ph2"
+        }
+    }
+    write_file $path [join $lines \n]
+}
+
+proc write_run {directory bits {currents "500 10 -10"}} {
     set levels {}
-    foreach bit [stream {1 1 1 -1} 288] {
+    foreach bit $bits {
         lappend levels [expr {$bit > 0 ? 1.79 : 0.01}]
     }
-    write_file [file join $work decisions.txt] $levels
-    write_file [file join $work currents.txt] "500 10 -10"
+    write_file [file join $directory decisions.txt] $levels
+    write_file [file join $directory currents.txt] $currents
+    write_common_mode [file join $directory common_mode.txt] 290 0.002 -0.003
+}
+
+test mod-dc-figures {a density of 0.75 at x = 0.5 reads no error, and the power comes from all three sources} -setup {
+    write_run $work [stream {1 1 1 -1} 288]
 } -body {
-    lassign [run_post mod_dc_post.tcl $work 0.5] code output
-    list $code [regexp -inline {err_pct = \S+} $output] [regexp -inline {power_mw = \S+} $output]
-} -result {0 {{err_pct = 0.0}} {{power_mw = 0.908}}}
+    set figures [measure::modulator_figures $work 0.5 1.8 1.2 0.4]
+    list [dict get $figures err_pct] [dict get $figures power_mw] [format %.2f [dict get $figures cm_dev_mv]]
+} -result {0.0 0.908 3.00}
 
-test post-mod-dc-sign {the same stream against x = -0.5 is 100% off} -body {
-    lassign [run_post mod_dc_post.tcl $work -0.5] code output
-    list $code [regexp -inline {err_pct = \S+} $output]
-} -result {0 {{err_pct = 100.0}}}
+test mod-dc-sign {the same stream against x = -0.5 is 100% off} -body {
+    dict get [measure::modulator_figures $work -0.5 1.8 1.2 0.4] err_pct
+} -result 100.0
 
-test post-mod-dc-currents {two currents instead of three fail the script} -setup {
+test mod-dc-currents {two currents instead of three are an error} -setup {
     file copy -force [file join $cases currents_short.txt] [file join $work currents.txt]
 } -body {
-    lindex [run_post mod_dc_post.tcl $work 0.5] 0
-} -result 1
+    measure::modulator_figures $work 0.5 1.8 1.2 0.4
+} -returnCodes error -match glob -result "expected three source currents*"
 
-test post-mod-dc-missing {no decisions file fails the script} -setup {
+test mod-dc-missing {no decisions file is an error} -setup {
     file delete [file join $work decisions.txt]
 } -body {
-    lindex [run_post mod_dc_post.tcl $work 0.5] 0
-} -result 1
+    measure::modulator_figures $work 0.5 1.8 1.2 0.4
+} -returnCodes error -match glob -result "cannot read*"
+
+test cm-spike {a 60 mV excursion 1 ns before one end of ph2 reads 60 mV, though its mean is small} -setup {
+    write_common_mode [file join $work cm.txt] 290 0.002 -0.003 0.058 100
+} -body {
+    format %.2f [measure::common_mode_deviation [file join $work cm.txt] 1.8 5e-6 21e-6 256]
+} -result 60.00
+
+test cm-spike-second {the larger of the two integrators is read, whichever it is} -setup {
+    write_common_mode [file join $work cm.txt] 290 -0.004 0.020
+} -body {
+    format %.2f [measure::common_mode_deviation [file join $work cm.txt] 1.8 5e-6 21e-6 256]
+} -result 20.00
+
+test cm-spike-outside {an excursion in a warm-up cycle is not read} -setup {
+    write_common_mode [file join $work cm.txt] 290 0.002 -0.003 0.058 10
+} -body {
+    format %.2f [measure::common_mode_deviation [file join $work cm.txt] 1.8 5e-6 21e-6 256]
+} -result 3.00
+
+test cm-edges {too few ends of ph2 in the window are an error} -setup {
+    write_common_mode [file join $work cm.txt] 200 0.002 -0.003
+} -body {
+    measure::common_mode_deviation [file join $work cm.txt] 1.8 5e-6 21e-6 256
+} -returnCodes error -match glob -result "*ends of ph2*expected 256"
+
+test cm-garbled {a three-column file is an error} -setup {
+    write_file [file join $work cm.txt] "0 0.1 0.2\n1 0.1 0.2\n2 0.1 0.2"
+} -body {
+    measure::common_mode_deviation [file join $work cm.txt] 1.8 0 3 1
+} -returnCodes error -match glob -result "not a four-column waveform*"
+
+test interpolate-between {a value between two samples is interpolated} -body {
+    list [measure::interpolate {0 1 2} {0 10 30} 1.5] [measure::interpolate {0 1 2} {0 10 30} 0.25]
+} -result {20.0 2.5}
+
+test interpolate-outside {a time after the last sample is an error} -body {
+    measure::interpolate {0 1 2} {0 10 30} 3
+} -returnCodes error -match glob -result "no samples*"
 
 proc write_step {directory tau kick {kicked 110e-9}} {
     set lines {}
