@@ -446,6 +446,68 @@ test comparator-clock-missing {a deck without the comparator is an error} -body 
     comparator_clock [file join [file dirname [file normalize [info script]]] cases two_pole_loop.spice]
 } -returnCodes error -match glob -result "no comparator on y2*"
 
+# the gates of every switch that connects a capacitor to y2, the resonator's in integ1
+# (through resp and resn) and the hold load's in integ2 (a plate whose other side is y2)
+proc y2_switch_gates {path subckt nets} {
+    set channel [open $path]
+    set text [regsub -all {\n\+} [read $channel] { }]
+    close $channel
+    set lines {}
+    set inside 0
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[lindex $words 0] eq ".subckt"} {
+            set inside [expr {[lindex $words 1] eq $subckt}]
+        } elseif {[lindex $words 0] eq ".ends"} {
+            set inside 0
+        } elseif {$inside} {
+            lappend lines $words
+        }
+    }
+    if {[llength $lines] == 0} {
+        error "no subcircuit $subckt in $path"
+    }
+    set plates {}
+    foreach words $lines {
+        if {[lindex $words 3] eq "sky130_fd_pr__cap_mim_m3_1"} {
+            lassign $words name a b
+            if {$a in $nets && ![string match vg* $b]} {
+                lappend plates $b
+            } elseif {$b in $nets && ![string match vg* $a]} {
+                lappend plates $a
+            }
+        }
+    }
+    set gates {}
+    foreach words $lines {
+        if {[lindex $words end] eq "tgate"} {
+            lassign $words name a b on
+            if {$a in $nets || $b in $nets || $a in $plates || $b in $plates} {
+                lappend gates $on
+            }
+        }
+    }
+    if {[llength $gates] == 0} {
+        error "no switch on [join $nets { or }] in $subckt"
+    }
+    return [lsort -unique $gates]
+}
+
+test y2-switches {nothing switches onto y2 before ph1d} -body {
+    set root [file join [file dirname [file normalize [info script]]] ..]
+    list [y2_switch_gates [file join $root spice integ1.spice] integ1_net {resp resn}] \
+        [y2_switch_gates [file join $root spice integ2.spice] integ2_net {outp outn}]
+} -result {ph1d ph1d}
+
+test y2-switches-ph1 {a hold load switched on ph1 is seen} -body {
+    y2_switch_gates [file join $cases hold_on_ph1.spice] net {outp outn}
+} -result {ph1}
+
+test y2-switches-missing {a subcircuit that is not there is an error} -body {
+    set root [file join [file dirname [file normalize [info script]]] ..]
+    y2_switch_gates [file join $root spice integ2.spice] integ9_net {outp outn}
+} -returnCodes error -match glob -result "no subcircuit*"
+
 source [file join [file dirname [file normalize [info script]]] spectrum.test]
 source [file join [file dirname [file normalize [info script]]] model.test]
 source [file join [file dirname [file normalize [info script]]] records.test]
