@@ -53,5 +53,6 @@ else
   echo "ready_us not reached in the window"
 end
 print ready_us window_us
+rusage all
 .endc
 .end

@@ -171,6 +171,7 @@ end
 let idd_ua = -iavg*1e6
 
 print decide_ns y2_shift_mv idd_ua
+rusage all
 quit 0
 .endc
 .end

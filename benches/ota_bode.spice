@@ -113,6 +113,7 @@ print gain_db ugf_mhz
 set wr_singlescale
 set wr_vecnames
 wrdata bode.txt gain phase
+rusage all
 quit 0
 .endc
 .end

@@ -180,6 +180,7 @@ foreach cfg a b c d
   let grounded_$cfg = 1/i(v.xg{$cfg}.vcm)
 end
 wrdata loop_cm.txt closed_a grounded_a closed_b grounded_b closed_c grounded_c closed_d grounded_d
+rusage all
 quit 0
 .endc
 .end

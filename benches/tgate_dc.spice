@@ -122,6 +122,7 @@ if measured < 3
   quit 1
 end
 print cg_on_ff cg_onb_ff
+rusage all
 quit 0
 .endc
 .end
