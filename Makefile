@@ -4,7 +4,7 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1
 BENCH ?= bias_start
 CORNER ?= tt
 
-.PHONY: all netlists layout test signoff sim crossings sine records plots clean
+.PHONY: all netlists layout test signoff sim crossings sine records cpu plots clean
 
 all: netlists signoff
 
@@ -64,12 +64,19 @@ $(SINE_SPECTRUM): | netlists build/ota.gds
 	@test -s $@
 
 # long records of the model and the data for the plots, outside CI
-# the old document goes first, so a run that fails leaves no stale table
+# the old document is moved aside first, so a run that fails leaves no stale table,
+# and the new one keeps its CPU section from there
 records: netlists build/ota.gds $(SINE_SPECTRUM)
-	rm -rf build/records doc/records.rst
+	rm -rf build/records
+	test ! -f doc/records.rst || mv doc/records.rst build/records.rst.old
 	-signoff sim records/records.toml records ota_bode integ_step -j 2 --samples 0 --out build/records
-	tclsh tools/records_doc.tcl build/records build/sine > doc/records.rst.new || { rm -f doc/records.rst.new; exit 1; }
+	tclsh tools/records_doc.tcl build/records build/sine build/records.rst.old > doc/records.rst.new || { rm -f doc/records.rst.new; exit 1; }
 	mv doc/records.rst.new doc/records.rst
+
+# CPU time of the last whole sign-off run, outside CI
+# it reads the folders that make test leaves and rewrites its own section of doc/records.rst
+cpu:
+	tclsh tools/cpu_table.tcl --into doc/records.rst build/signoff/modulator build/signoff/ota
 
 # numpy and matplotlib are installed by pip into a venv under build
 plots: records

@@ -1,4 +1,4 @@
-source [file join [file dirname [file normalize [info script]]] crossings.tcl]
+source [file join [file dirname [file normalize [info script]]] cpu_table.tcl]
 
 # a header line, then rows whose last column takes the rest of the line
 proc read_table {path} {
@@ -131,11 +131,11 @@ set parameter_rows {
 }
 
 if {[info script] eq $::argv0} {
-    if {[llength $argv] != 2} {
-        puts stderr "usage: tclsh tools/records_doc.tcl BUILD_FOLDER SINE_FOLDER"
+    if {[llength $argv] < 2 || [llength $argv] > 3} {
+        puts stderr "usage: tclsh tools/records_doc.tcl BUILD_FOLDER SINE_FOLDER ?OLD_DOCUMENT?"
         exit 2
     }
-    lassign $argv build sine_build
+    lassign $argv build sine_build old_document
 
     if {[catch {
         set folders [glob -nocomplain -type d [file join $build spec records *]]
@@ -155,6 +155,14 @@ if {[info script] eq $::argv0} {
         set bode [log_figures [file join $build spec ota_bode $corner run.log] {gain_db ugf_mhz}]
         set step [log_figures [file join $build spec integ_step $corner post.log] {step_v settle_ns hold_err_pct}]
         set transistor [transistor_record $sine_build $corner]
+
+        # make cpu writes its own section, which a new document keeps
+        set cpu_section {}
+        if {$old_document ne {} && [file exists $old_document]} {
+            set channel [open $old_document]
+            set cpu_section [cpu::section_of [read $channel]]
+            close $channel
+        }
     } message]} {
         puts stderr "error: $message"
         exit 1
@@ -292,4 +300,8 @@ if {[info script] eq $::argv0} {
     puts "--------"
     puts ""
     puts "Deriving the parameters took [figure $figures derive_s %s s], and the model runs took [figure $figures model_s %s s]."
+    if {$cpu_section ne {}} {
+        puts ""
+        puts $cpu_section
+    }
 }
