@@ -133,7 +133,36 @@ Common-mode check of the whole-modulator run
 
 mod_dc compared each integrator's output common mode with vcmo at one instant, the end of ph2 before the measured cycles, and failed beyond 50 mV. In the first whole sign-off run after the comparator's clock moved to ph2b, mismatch sample 1 at tt and x = +0.5 read the first integrator 50.3 mV above vcmo at that instant, and the run failed. At a single instant the common mode also holds the part of the signal swing that mismatch turns into common mode, and vcmo itself carries the kick of the bottom-plate switches. The deck now compares the mean of each common mode less vcmo over the 256 measured cycles with the same 50 mV, and still prints the levels at the instant. The same sample, run again from the sign-off's own deck with the new check (ngspice on a copy of its run folder), reads a mean of 2.3 mV for the first integrator and 38.4 mV for the second.
 
+The mean hid what it was meant to check, because the signal-dependent common mode at the sampling instants is what takes the output swing. mod_dc now reads cm_dev_mv, the largest abs(common mode - vcmo) of either integrator 1 ns before every fall of ph2 in the 256 measured cycles, and prints the mean (cm_mean_mv) beside it. The rows cm_dev (every corner) and cm_dev_mismatch (5 samples at tt) hold cm_dev_mv to 50 mV at x = -0.5 and +0.5 and share the runs of dc_mean and dc_mean_mismatch. The first run of the new reading (`signoff sim signoff/modulator.toml mod_dc --corner tt --at xin=0.5 --samples 0`) gives 35.7 mV at the ends of ph2 against a mean of 22.3 mV.
+
 Settling read against a kicked final value at ff_cold
 -----------------------------------------------------
 
 integ_step took its final value where ph2 falls through half the supply. At ff_cold, with the fastest edges, the falling edge has already kicked the output by 0.6% of the step at that crossing, so the output entered the 0.5% band around that value only at the end of the long ph2 and settle_ns read 98.94 ns. The row integ_settle is judged only at ss_hot and ss_cold and did not see it, but the model's settling fit did: model_sndr and model_agree failed their 10% check at ff_cold in the first whole sign-off run after the fit was added (the model's law reached only 86.04 ns). The final value is now read 1 ns before that crossing. On the same waveforms of that run, settle_ns reads 13.24 ns at ff_cold (98.94 before), 15.38 ns at tt (15.48) and is unchanged at ss_hot (15.61 ns) and ss_cold (24.93 ns).
+
+Decision after the hold load at ss_cold
+---------------------------------------
+
+Clocked by ph2db, the comparator must resolve before the first switch that loads y2. In the circuit that was landed that was integ2's hold load, switched on ph1. comp was extended to drive the comparator at +0.1 and -0.1 mV after a 0.5 V step of y2 against the decision before, and to print the change of y2 from the end of ph2 to the later output's crossing and the time from that crossing to the first switch onto y2. The tuning of y2 holds each level within 0.07 mV, because at ff_cold y2 at the end of ph2 jumps by about 0.12 mV between neighbouring input steps. On that circuit (`signoff sim` of comp at each corner, with the hold load on ph1):
+
+======== ================== =============== ==================
+Corner   Decision at +-0.1  Margin to ph1   Change of y2
+======== ================== =============== ==================
+tt       0.56, 0.53 ns      0.12, 0.14 ns   0.59, 0.63 mV
+ss_hot   0.85, 0.83 ns      0.03, 0.05 ns   0.06, 0.19 mV
+ss_cold  1.04, 1.09 ns      -0.16, -0.21 ns 144, 185 mV
+ff_cold  0.43, 0.41 ns      0.10, 0.12 ns   0.62, 0.63 mV
+======== ================== =============== ==================
+
+At ss_cold the later output crossed 0.16 and 0.21 ns after the hold load was connected, and y2 had moved by up to 185 mV by then. The decision still followed y2, because the latch was already leaning, but below about 0.1 mV it would follow the kick. integ2's hold-load switches (S8p, S8n) now close on ph1d, which rises about 0.7 ns after ph1 and is also the phase on which Cg samples y2, so nothing loads y2 before ph1d. The hold load keeps its purpose in ph1. After the change (same runs, margin to ph1d):
+
+======== ================== =============== ==================
+Corner   Decision at +-0.1  Margin to ph1d  Change of y2
+======== ================== =============== ==================
+tt       0.56, 0.54 ns      0.87, 0.89 ns   0.59, 0.63 mV
+ss_hot   0.85, 0.83 ns      0.95, 0.97 ns   0.41, 0.24 mV
+ss_cold  1.05, 1.09 ns      0.93, 0.89 ns   0.36, 0.06 mV
+ff_cold  0.42, 0.41 ns      0.70, 0.71 ns   0.61, 0.64 mV
+======== ================== =============== ==================
+
+comp_input_settled now reads the larger change at +-0.1 mV, and the row comp_window holds the margin at or above zero. A test of the netlists checks that every switch onto y2 in integ1 and integ2 closes on ph1d.
