@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before and during the first circuit work, and the landed design once more (R19 to R30), by working concrete cases through it at the worst corner. The table keeps each finding with its state in this tree. Runs are named by the bench and corner of ``signoff sim`` or by the whole ``signoff run signoff/modulator.toml``.
+The plan was reviewed twice before and during the first circuit work, and the landed design twice more (R19 to R30 and R36 to R40), by working concrete cases through it at the worst corner. The table keeps each finding with its state in this tree. Runs are named by the bench and corner of ``signoff sim`` or by the whole ``signoff run signoff/modulator.toml``.
 
 ==== ================================================= ======== ==================================================== ================================ ==========
 Case Failing case                                      Severity Fix                                                  Covered by                       State
@@ -63,6 +63,17 @@ R29  review table, comments and datasheet lag the tree minor    table states fro
                                                                 datasheet on the loop's SNDR ceiling
 R30  CI takes 53 to 55 min against the 30 min aimed at major    whole-modulator runs made faster without changing    README run times; CI log         open
                                                                 what they measure
+R36  at ss_cold the comparator resolves after ph1      major    integ2's hold load switches on ph1d, after the       comp_input_settled and           fixed
+     connects integ2's hold load                                decision at 0.1 mV in both directions                comp_window at every corner
+R37  mod_dc's common-mode check became a mean          major    cm_dev_mv read 1 ns before every fall of ph2,        cm_dev, cm_dev_mismatch          fixed
+                                                                rows at every corner and over mismatch
+R38  the model's settling check compares the fit       major    sdm.sv runs integ_step's step itself, compared       model_sndr and mod_dc runners    open
+     with itself                                                with the transistors' waveform
+R39  CI costs too much CPU                             blocker  one mod_dc run serves dc_mean, power and             CPU table of a sign-off run;     open
+                                                                model_agree, the derivation shortened, ff_cold       README
+                                                                iterations read
+R40  lesser: datasheet, comp_offset's drive,           minor    datasheet from the last whole run; the rest not      reading                          open
+     integ2's tau, ota_loop's comparator clock                  changed yet
 ==== ================================================= ======== ==================================================== ================================ ==========
 
 Findings that held
