@@ -144,6 +144,7 @@ if missing > 0
   quit 1
 end
 print ph1_ns ph2_ns gap_min_ns gap_max_ns delay_min_ns delay_max_ns skew_ns edge_ns sel_gap_ns idd_ua
+rusage all
 quit 0
 .endc
 .end

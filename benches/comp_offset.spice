@@ -108,6 +108,7 @@ end
 * a noiseless run can still change more than once near the threshold, so the middle of the band is taken
 let offset_v = (vin_low + vin_high)/2
 print first_high last_low changes offset_v
+rusage all
 quit 0
 .endc
 .end

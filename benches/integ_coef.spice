@@ -110,6 +110,7 @@ while cycle < 49
   echo $&cycle $&y1_at $&y2_at $&vin_at $&vref_at >> samples.txt
   let cycle = cycle + 1
 end
+rusage all
 quit 0
 .endc
 .end

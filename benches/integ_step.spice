@@ -104,6 +104,7 @@ echo $&ph2_rise $&ph2_fall $&ph1_fall > edges.txt
 linearize v(y1p) v(y1n)
 let out = v(y1p) - v(y1n)
 wrdata step.txt out
+rusage all
 quit 0
 .endc
 .end

@@ -136,6 +136,7 @@ if slot < 4
   quit 1
 end
 print gain_m110_db gain_m055_db gain_p055_db gain_p110_db gain_swing_db
+rusage all
 quit 0
 .endc
 .end

@@ -121,6 +121,7 @@ if inband_total le 0
 end
 let ota_noise_inband_vrthz = inband_total/sqrt(200e3 - 1e3)
 print ota_noise_inband_vrthz
+rusage all
 quit 0
 .endc
 .end
