@@ -35,10 +35,13 @@ cselnb selnb 0 0.2p
 
 .control
 set num_threads=1
+save v(ph1) v(ph1b) v(ph1d) v(ph1db) v(ph2) v(ph2b) v(ph2d) v(ph2db) v(selp) v(selpb) v(seln) v(selnb) i(vsupply)
 let period = 62.5e-9
 let start = 5e-9
-* keep the step limit at 10 ps, at 20 ps the run stops with a timestep too small error at a clk edge
-tran 10p 420n 0 10p
+* keep the step limit at 10 ps: at 20 ps the run stops with a timestep too small error at a clk edge,
+* and at 25 to 100 ps ph2_ns moves by 0.4 to 34 ps
+* the last edge read is ph2 falling at the end of cycle 5, near 382 ns
+tran 10p 395n 0 10p
 
 let half = supply/2
 let low = 0.1*supply
