@@ -54,7 +54,7 @@ cdout q 0 50f
 set num_threads=1
 save v(q) v(qb) v(inp) v(inn)
 let tstop = tfirst + steps*tper
-* at a 0.2 ns step limit some evaluations at ff_cold 20 mV past the threshold come out wrong, so keep 0.1 ns
+* at a 0.2 ns step limit evaluations at ff_cold up to 15 mV from the threshold come out wrong, so 0.1 ns
 tran 50p $&tstop 0 100p
 
 * decision of evaluation k on q just before the next clk edge, input at its own edge
