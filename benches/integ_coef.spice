@@ -65,6 +65,7 @@ set num_threads=1
 save v(y1p) v(y1n) v(y2p) v(y2n) v(inp) v(inn) v(vrefp) v(vrefn) v(vcmo) v(vcmi)
 + v(xloop.xint1.vgp) v(xloop.xint1.vgn)
 let tstop = tfirst + 49*tper + 5e-9
+* keep the step limit at 0.2 ns, because at 0.3 ns a1 and b2 at tt move beyond their spread at finer steps
 tran 0.2n $&tstop 0 0.2n
 
 * levels at rest after the warm-up

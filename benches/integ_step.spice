@@ -59,6 +59,7 @@ cy2n y2n 0 20f
 set num_threads=1
 save v(y1p) v(y1n) v(ph2) v(ph1) v(vcmo) v(vcmi) v(xint1.vgp) v(xint1.vgn)
 let tstop = tlong_fall + 45e-9
+* keep the step limit at 0.1 ns, because at 0.15 ns settle_ns at ss_cold reads 25.02 ns against 24.93 ns
 tran 0.1n $&tstop 0 0.1n
 
 * levels at rest, just before the step cycle
