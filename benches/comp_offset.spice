@@ -54,8 +54,8 @@ cdout q 0 50f
 set num_threads=1
 save v(q) v(qb) v(inp) v(inn)
 let tstop = tfirst + steps*tper
-* at a 0.2 ns step limit some evaluations 20 mV past the threshold come out wrong, so keep 50 ps
-tran 50p $&tstop 0 50p
+* at a 0.2 ns step limit evaluations at ff_cold up to 15 mV from the threshold come out wrong, so 0.1 ns
+tran 50p $&tstop 0 100p
 
 * decision of evaluation k on q just before the next clk edge, input at its own edge
 let vin = v(inp) - v(inn)
@@ -108,6 +108,7 @@ end
 * a noiseless run can still change more than once near the threshold, so the middle of the band is taken
 let offset_v = (vin_low + vin_high)/2
 print first_high last_low changes offset_v
+rusage all
 quit 0
 .endc
 .end
