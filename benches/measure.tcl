@@ -106,7 +106,7 @@ proc measure::step_settling {times values edges} {
         error "the output moved only $step V in the long ph2"
     }
     set settle [measure::settle_time $times $values $ph2_rise $end 0.005 $step]
-    return [dict create ph2_rise $ph2_rise ph2_fall $ph2_fall before $before final $final held $held \
+    return [dict create ph2_rise $ph2_rise ph2_fall $ph2_fall end $end before $before final $final held $held \
                 step $step settle $settle]
 }
 

@@ -11,7 +11,7 @@ if {[catch {
 
     # model parameters from the block benches at this corner
     set parameters [params::derive [file join $work blocks]]
-    params::check_settling [dict get $parameters model_settle_ns] [dict get $parameters settle_ns]
+    set settling [params::check_settling [file join $work blocks] $parameters]
 
     # the modulator on transistors
     set folder [file join $work transistors]
@@ -40,7 +40,8 @@ puts "err_pct = [dict get $transistors err_pct]"
 puts "power_mw = [dict get $transistors power_mw]"
 puts "cm_dev_mv = [dict get $transistors cm_dev_mv]"
 puts "cm_mean_mv = $cm_mean"
-puts "settle_ns = [dict get $parameters settle_ns]"
-puts "model_settle_ns = [dict get $parameters model_settle_ns]"
+dict for {name value} $settling {
+    puts "$name = $value"
+}
 puts "mean_model = $model"
 puts "diff_pct = [expr {100.0 * abs($model - [dict get $transistors mean])}]"

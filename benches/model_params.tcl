@@ -1,11 +1,12 @@
 source [file join [file dirname [info script]] measure.tcl]
+source [file join [file dirname [info script]] .. model model.tcl]
 
 namespace eval params {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable names {
         vref a1 b1 g a2 b2 gain_m110_db gain_m055_db gain_db gain_p055_db gain_p110_db
         csum1 ci1 csum2 ci2 beta1 beta2 ugf_hz slew_vps tau1_s tau2_s tphase_s temp_k
-        cnoise1_f cnoise2_f ota_noise_vrthz ota_noise_inband_vrthz voffset settle_ns model_settle_ns
+        cnoise1_f cnoise2_f ota_noise_vrthz ota_noise_inband_vrthz voffset
     }
 }
 
@@ -129,22 +130,6 @@ proc params::slew_rate {times values start end step} {
     return $best
 }
 
-# the part of a step still to settle after a time in ph2, the same law as unsettled in model/sdm.sv
-proc params::unsettled {step slew tau time} {
-    set size [expr {abs($step)}]
-    set linear_limit [expr {$slew * $tau}]
-    if {$size <= $linear_limit} {
-        return [expr {$step * exp(-$time / $tau)}]
-    }
-    set slew_time [expr {($size - $linear_limit) / $slew}]
-    if {$slew_time >= $time} {
-        set size [expr {$size - $slew * $time}]
-    } else {
-        set size [expr {$linear_limit * exp(-($time - $slew_time) / $tau)}]
-    }
-    return [expr {$step < 0 ? -$size : $size}]
-}
-
 # time for that law to bring a step within a fraction of its size
 proc params::law_settle_time {step slew tau fraction} {
     set size [expr {abs($step)}]
@@ -191,33 +176,55 @@ proc params::fit_settling {times values edges} {
     }
     set tau [expr {($low + $high) / 2.0}]
 
-    # the model's own 0.5% time, measured on the law's step as integ_step_post measures the transistors
-    set modelled {}
-    foreach time $times {
-        if {$time < $ph2_rise} {
-            lappend modelled $before
-        } else {
-            lappend modelled [expr {$before + $step - [unsettled $step $slew $tau [expr {$time - $ph2_rise}]]}]
-        }
-    }
-    set model_settle [measure::settle_time $times $modelled $ph2_rise $ph2_fall 0.005 $step]
-    return [dict create slew_vps $slew tau_s $tau settle_ns [expr {$settle * 1e9}] \
-                model_settle_ns [expr {$model_settle * 1e9}]]
+    return [dict create slew_vps $slew tau_s $tau]
 }
 
-# the runners stop when the model's 0.5% time is more than 10% from integ_step's
-proc params::check_settling {model_ns measured_ns {tolerance 0.1}} {
-    number $model_ns "the model's settling time"
-    number $measured_ns "integ_step's settling time"
-    if {!($measured_ns > 0.0)} {
-        error "integ_step's settling time is not positive: $measured_ns"
+# integ_step's own waveform against the model's step mode, at the same step and phase time
+# the settling times must agree within 10%, and the residuals at the end of a normal ph2 within
+# 10% of the 0.5% band, because that residual is what the loop carries into the next cycle
+proc params::compare_settling {settle_ns model_settle_ns residual_mv model_residual_mv step_v {tolerance 0.1}} {
+    number $settle_ns "integ_step's settling time"
+    number $model_settle_ns "the model's settling time"
+    number $residual_mv "integ_step's residual"
+    number $model_residual_mv "the model's residual"
+    number $step_v "integ_step's step"
+    if {!($settle_ns > 0.0)} {
+        error "integ_step's settling time is not positive: $settle_ns"
     }
-    set difference [expr {abs($model_ns - $measured_ns) / $measured_ns}]
+    set difference [expr {abs($model_settle_ns - $settle_ns) / $settle_ns}]
     if {!($difference <= $tolerance)} {
         error [format "the model settles to 0.5%% in %.2f ns and integ_step in %.2f ns, %.1f%% apart (at most %.0f%%)" \
-                   $model_ns $measured_ns [expr {100.0 * $difference}] [expr {100.0 * $tolerance}]]
+                   $model_settle_ns $settle_ns [expr {100.0 * $difference}] [expr {100.0 * $tolerance}]]
     }
-    return $difference
+    set bound [expr {$tolerance * 0.005 * abs($step_v) * 1e3}]
+    set apart [expr {abs($model_residual_mv - $residual_mv)}]
+    if {!($apart <= $bound)} {
+        error [format "at the end of a normal ph2 the model is %.3f mV from its final value and integ_step %.3f mV, %.3f mV apart (at most %.3f mV, %.0f%% of the 0.5%% band)" \
+                   $model_residual_mv $residual_mv $apart $bound [expr {100.0 * $tolerance}]]
+    }
+    return [dict create settle_ns $settle_ns model_settle_ns $model_settle_ns \
+                residual_mv $residual_mv model_residual_mv $model_residual_mv]
+}
+
+# the model's step mode on integ_step's step, in the derivation's folder
+proc params::check_settling {workdir parameters} {
+    set folder [file join $workdir integ_step]
+    lassign [measure::read_waveform [file join $folder step.txt]] times values
+    set measured [measure::step_settling $times $values [measure::read_numbers [file join $folder edges.txt]]]
+    dict with measured {}
+    foreach name {slew_vps tau1_s tphase_s} {
+        if {![dict exists $parameters $name]} {
+            error "parameter $name is missing"
+        }
+        set $name [number [dict get $parameters $name] $name]
+    }
+    set residual [expr {[measure::interpolate $times $values [expr {$ph2_rise + $tphase_s}]] - $final}]
+
+    set run [dict create step_test_v $step step_length_s [expr {$end - $ph2_rise}] \
+                 slew_vps $slew_vps tau1_s $tau1_s tphase_s $tphase_s]
+    set model [model::step [file join $workdir model_step] $run]
+    return [compare_settling [expr {$settle * 1e9}] [dict get $model model_settle_ns] \
+                [expr {$residual * 1e3}] [expr {[dict get $model model_residual_v] * 1e3}] $step]
 }
 
 proc params::farads {value} {
@@ -362,8 +369,6 @@ proc params::derive {workdir} {
     set settling [fit_settling $times $values [measure::read_numbers [file join $folder edges.txt]]]
     dict set result slew_vps [dict get $settling slew_vps]
     dict set result tau1_s [dict get $settling tau_s]
-    dict set result settle_ns [dict get $settling settle_ns]
-    dict set result model_settle_ns [dict get $settling model_settle_ns]
 
     # phase time
     set bench clock

@@ -15,7 +15,7 @@ set seed 17
 if {[catch {
     set work [file normalize [params::setting DIR]]
     set parameters [params::derive [file join $work blocks]]
-    params::check_settling [dict get $parameters model_settle_ns] [dict get $parameters settle_ns]
+    set settling [params::check_settling [file join $work blocks] $parameters]
 
     set run $parameters
     dict set run seed $seed
@@ -39,6 +39,9 @@ foreach name [dict keys $parameters] {
         set label noise_estimate_$name
     }
     puts "$label = [dict get $parameters $name]"
+}
+dict for {name value} $settling {
+    puts "$name = $value"
 }
 puts "tone_hz = [dict get $result tone_hz]"
 puts "tone_dbfs = [dict get $result tone_dbfs]"

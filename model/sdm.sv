@@ -126,19 +126,19 @@ module sdm;
     return (1.0 + gain) / (1.0 + gain + csum / ci);
   endfunction
 
-  // unsettled part of a step, slewing first while the step exceeds slew_vps tau
-  // params::unsettled in benches/model_params.tcl fits tau with the same law, so change both together
-  function automatic real unsettled(input real step, input real tau);
+  // unsettled part of a step after a time in ph2, slewing first while the step exceeds slew_vps tau
+  // the fit in benches/model_params.tcl finds tau for this law, so change both together
+  function automatic real unsettled(input real step, input real tau, input real time_s);
     real size, linear_limit, slew_time;
     size = (step < 0.0) ? -step : step;
     linear_limit = slew_vps * tau;
     if (size <= linear_limit)
-      return step * $exp(-tphase_s / tau);
+      return step * $exp(-time_s / tau);
     slew_time = (size - linear_limit) / slew_vps;
-    if (slew_time >= tphase_s)
-      size = size - slew_vps * tphase_s;
+    if (slew_time >= time_s)
+      size = size - slew_vps * time_s;
     else
-      size = linear_limit * $exp(-(tphase_s - slew_time) / tau);
+      size = linear_limit * $exp(-(time_s - slew_time) / tau);
     return (step < 0.0) ? -size : size;
   endfunction
 
@@ -175,9 +175,49 @@ module sdm;
     return $sqrt(ktc + ota);
   endfunction
 
+  // integ_step's long ph2, on a 10 ps grid
+  // the settling time is the last entry into 0.5% of the step around the value at the end, as
+  // measure::settle_time reads the transistors, and the residual is taken one normal ph2 after the start
+  task automatic step_test();
+    real step, length_s, final_value, band, value, entry, residual;
+    integer points, n;
+    bit outside, was_outside;
+    step = real_arg("step_test_v");
+    length_s = positive("step_length_s", real_arg("step_length_s"));
+    slew_vps = positive("slew_vps", real_arg("slew_vps"));
+    tau1_s = positive("tau1_s", real_arg("tau1_s"));
+    tphase_s = positive("tphase_s", real_arg("tphase_s"));
+    if (step == 0.0)
+      $fatal(1, "error: parameter step_test_v must not be zero");
+    if (length_s <= tphase_s)
+      $fatal(1, "error: the long ph2 (%g s) must outlast a normal one (%g s)", length_s, tphase_s);
+
+    final_value = step - unsettled(step, tau1_s, length_s);
+    band = 0.005 * ((final_value < 0.0) ? -final_value : final_value);
+    points = $rtoi(length_s / 10e-12);
+    entry = 0.0;
+    was_outside = 0;
+    for (n = 0; n <= points; n++) begin
+      value = step - unsettled(step, tau1_s, length_s * n / points);
+      outside = (value - final_value > band) || (final_value - value > band);
+      if (was_outside && !outside)
+        entry = length_s * n / points;
+      was_outside = outside;
+    end
+    residual = (step - unsettled(step, tau1_s, tphase_s)) - final_value;
+
+    $display("model_settle_ns = %.4f", entry * 1e9);
+    $display("model_residual_v = %.6e", residual);
+  endtask
+
   // parameters
 
   initial begin
+    if ($test$plusargs("step_test_v=")) begin
+      step_test();
+      $finish(0);
+    end
+
     vref = real_arg("vref");
     a1 = real_arg("a1");
     b1 = real_arg("b1");
@@ -270,8 +310,8 @@ module sdm;
     target1 = pole(y1, csum1, ci1) * y1 + a1 * vin - b1 * decision * vref - g * y2;
     target2 = pole(y2, csum2, ci2) * y2 + a2 * y1 - b2 * decision * vref;
 
-    y1 <= target1 - unsettled(target1 - y1, tau1_s) + sigma1 * normal();
-    y2 <= target2 - unsettled(target2 - y2, tau2_s) + sigma2 * normal();
+    y1 <= target1 - unsettled(target1 - y1, tau1_s, tphase_s) + sigma1 * normal();
+    y2 <= target2 - unsettled(target2 - y2, tau2_s, tphase_s) + sigma2 * normal();
 
     $fdisplay(out_file, "%0d", decision);
     count = count + 1;
