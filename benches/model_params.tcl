@@ -5,7 +5,7 @@ namespace eval params {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable names {
         vref a1 b1 g a2 b2 gain_m110_db gain_m055_db gain_db gain_p055_db gain_p110_db
-        csum1 ci1 csum2 ci2 beta1 beta2 ugf_hz slew_vps tau1_s tau2_s tphase_s temp_k
+        csum1 ci1 csum2 ci2 beta1 beta2 ugf_hz slew_vps tau1_s tau2_s delay_s overshoot tphase_s temp_k
         cnoise1_f cnoise2_f ota_noise_vrthz ota_noise_inband_vrthz voffset
     }
 }
@@ -130,7 +130,7 @@ proc params::slew_rate {times values start end step} {
     return $best
 }
 
-# time for that law to bring a step within a fraction of its size
+# time for the first-order law, slewing and then one pole, to bring a step within a fraction of its size
 proc params::law_settle_time {step slew tau fraction} {
     set size [expr {abs($step)}]
     set band [expr {$fraction * $size}]
@@ -144,20 +144,8 @@ proc params::law_settle_time {step slew tau fraction} {
     return [expr {($size - $linear_limit) / $slew + $tau * log($linear_limit / $band)}]
 }
 
-# slew from the steepest part of integ_step's step, and tau so that the law settles to 0.5% when the transistors do
-# The transistors kick against the step at ph2 rising and then ring past the final value, so the tail after
-# slewing is not one exponential. A fit to that tail alone moves with the window and misses the 0.5% time.
-proc params::fit_settling {times values edges} {
-    set measured [measure::step_settling $times $values $edges]
-    dict with measured {}
-    set slew [slew_rate $times $values $ph2_rise $ph2_fall $step]
-    set fastest [law_settle_time $step $slew 0.0 0.005]
-    if {$settle <= $fastest} {
-        error [format "the step settles in %.3g ns, sooner than slewing at %.3g V/us allows (%.3g ns)" \
-                   [expr {$settle * 1e9}] [expr {$slew * 1e-6}] [expr {$fastest * 1e9}]]
-    }
-
-    # the law's time rises with tau, so bisect
+# the pole that settles a slewed step to 0.5% in the given time
+proc params::single_pole {step slew settle} {
     set low 0.0
     set high 1e-9
     while {[law_settle_time $step $slew $high 0.005] < $settle} {
@@ -174,9 +162,126 @@ proc params::fit_settling {times values edges} {
             set high $middle
         }
     }
-    set tau [expr {($low + $high) / 2.0}]
+    return [expr {($low + $high) / 2.0}]
+}
 
-    return [dict create slew_vps $slew tau_s $tau]
+# the first swing past the final value: its largest excess in the step direction and the time of it after start
+proc params::first_swing {times values start end final step} {
+    set direction [expr {$step > 0 ? 1.0 : -1.0}]
+    set swing {}
+    foreach time $times value $values {
+        if {$time < $start || $time > $end} {
+            continue
+        }
+        set excess [expr {$direction * ($value - $final)}]
+        if {$excess > 0.0} {
+            if {$swing eq {} || $excess > [lindex $swing 0]} {
+                set swing [list $excess [expr {$time - $start}]]
+            }
+        } elseif {$swing ne {}} {
+            break
+        }
+    }
+    return $swing
+}
+
+# bisection between two points where a command's sign differs
+proc params::root {command low high} {
+    set sign [expr {[{*}$command $low] > 0.0}]
+    for {set round 0} {$round < 100} {incr round} {
+        set middle [expr {($low + $high) / 2.0}]
+        if {([{*}$command $middle] > 0.0) == $sign} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return [expr {($low + $high) / 2.0}]
+}
+
+proc params::tail_excess {knee overshoot band direction x} {
+    expr {$direction * $knee * exp(-$x) * (1.0 - $overshoot * $x) - $band}
+}
+
+# the tail of unsettled in model/sdm.sv with its swing past the final value as large as the transistors' peak
+# It returns the tail's time constant, its knee and the time from that peak to the law's last entry into
+# the band, after the peak when the peak leaves the band and before it otherwise.
+proc params::tail_shape {slew peak band overshoot} {
+    set crest [expr {(1.0 + $overshoot) / $overshoot}]
+    set knee [expr {$peak * exp($crest) / $overshoot}]
+    set tau [expr {$knee * (1.0 + $overshoot) / $slew}]
+    if {$peak > $band} {
+        set entry [root [list params::tail_excess $knee $overshoot $band -1.0] $crest [expr {$crest + 200.0}]]
+        set apart [expr {$tau * ($entry - $crest)}]
+    } elseif {$band < $knee} {
+        set entry [root [list params::tail_excess $knee $overshoot $band 1.0] 0.0 [expr {1.0 / $overshoot}]]
+        set apart [expr {$tau * ($entry - $crest)}]
+    } else {
+        set apart [expr {($knee - $band) / $slew - $tau * $crest}]
+    }
+    return [list $tau $knee $apart]
+}
+
+# the overshoot is searched on a log scale
+proc params::knee_margin {size peak band slew level} {
+    lassign [tail_shape $slew $peak $band [expr {exp($level)}]] tau knee
+    expr {$size - $knee}
+}
+
+proc params::apart_margin {peak band slew apart level} {
+    lassign [tail_shape $slew $peak $band [expr {exp($level)}]] tau knee law_apart
+    expr {abs($law_apart) - abs($apart)}
+}
+
+# slew from the steepest part of integ_step's step, and the tail from its first swing past the final value
+# The transistors kick against the step at ph2 rising and swing past the final value after slewing, which
+# one pole from ph2 rising cannot follow into the end of ph2. The overshoot and time constant give the law
+# the transistors' peak and the same time from that peak to the 0.5% band, and the delay puts the peak at
+# the transistors' time. A step that never passes its final value gets one pole from ph2 rising.
+proc params::fit_settling {times values edges} {
+    set measured [measure::step_settling $times $values $edges]
+    dict with measured {}
+    set slew [slew_rate $times $values $ph2_rise $ph2_fall $step]
+    set fastest [law_settle_time $step $slew 0.0 0.005]
+    if {$settle <= $fastest} {
+        error [format "the step settles in %.3g ns, sooner than slewing at %.3g V/us allows (%.3g ns)" \
+                   [expr {$settle * 1e9}] [expr {$slew * 1e-6}] [expr {$fastest * 1e9}]]
+    }
+
+    set swing [first_swing $times $values $ph2_rise $end $final $step]
+    if {$swing eq {}} {
+        return [dict create slew_vps $slew tau_s [single_pole $step $slew $settle] delay_s 0.0 overshoot 0.0]
+    }
+    lassign $swing peak peak_time
+    set size [expr {abs($step)}]
+    set band [expr {0.005 * $size}]
+    set apart [expr {$settle - $peak_time}]
+    if {($peak > $band) != ($apart > 0.0)} {
+        error [format "integ_step's 0.5%% time of %.2f ns and its first swing of %.3f mV at %.2f ns do not fit one swing" \
+                   [expr {$settle * 1e9}] [expr {$peak * 1e3}] [expr {$peak_time * 1e9}]]
+    }
+
+    # a larger overshoot lowers the knee and brings the 0.5% time nearer the peak,
+    # and the knee must stay below the step
+    set lowest [expr {log(1e-2)}]
+    set highest [expr {log(1e3)}]
+    if {[knee_margin $size $peak $band $slew $lowest] <= 0.0} {
+        set lowest [expr {[root [list params::knee_margin $size $peak $band $slew] $lowest $highest] + 1e-9}]
+    }
+    if {[knee_margin $size $peak $band $slew $lowest] <= 0.0
+            || [apart_margin $peak $band $slew $apart $lowest] < 0.0
+            || [apart_margin $peak $band $slew $apart $highest] > 0.0} {
+        error [format "no overshoot puts the law's 0.5%% time %.2f ns from a peak of %.3f mV, as integ_step has it" \
+                   [expr {$apart * 1e9}] [expr {$peak * 1e3}]]
+    }
+    set overshoot [expr {exp([root [list params::apart_margin $peak $band $slew $apart] $lowest $highest])}]
+    lassign [tail_shape $slew $peak $band $overshoot] tau knee
+    set delay [expr {$peak_time - ($size - $knee) / $slew - $tau * (1.0 + $overshoot) / $overshoot}]
+    if {$delay < 0.0} {
+        error [format "the law would start %.2f ns before ph2 rises to reach integ_step's peak at %.2f ns" \
+                   [expr {-$delay * 1e9}] [expr {$peak_time * 1e9}]]
+    }
+    return [dict create slew_vps $slew tau_s $tau delay_s $delay overshoot $overshoot]
 }
 
 # integ_step's own waveform against the model's step mode, at the same step and phase time
@@ -212,7 +317,7 @@ proc params::check_settling {workdir parameters} {
     lassign [measure::read_waveform [file join $folder step.txt]] times values
     set measured [measure::step_settling $times $values [measure::read_numbers [file join $folder edges.txt]]]
     dict with measured {}
-    foreach name {slew_vps tau1_s tphase_s} {
+    foreach name {slew_vps tau1_s delay_s overshoot tphase_s} {
         if {![dict exists $parameters $name]} {
             error "parameter $name is missing"
         }
@@ -221,7 +326,7 @@ proc params::check_settling {workdir parameters} {
     set residual [expr {[measure::interpolate $times $values [expr {$ph2_rise + $tphase_s}]] - $final}]
 
     set run [dict create step_test_v $step step_length_s [expr {$end - $ph2_rise}] \
-                 slew_vps $slew_vps tau1_s $tau1_s tphase_s $tphase_s]
+                 slew_vps $slew_vps tau1_s $tau1_s delay_s $delay_s overshoot $overshoot tphase_s $tphase_s]
     set model [model::step [file join $workdir model_step] $run]
     return [compare_settling [expr {$settle * 1e9}] [dict get $model model_settle_ns] \
                 [expr {$residual * 1e3}] [expr {[dict get $model model_residual_v] * 1e3}] $step]
@@ -369,6 +474,8 @@ proc params::derive {workdir} {
     set settling [fit_settling $times $values [measure::read_numbers [file join $folder edges.txt]]]
     dict set result slew_vps [dict get $settling slew_vps]
     dict set result tau1_s [dict get $settling tau_s]
+    dict set result delay_s [dict get $settling delay_s]
+    dict set result overshoot [dict get $settling overshoot]
 
     # phase time
     set bench clock

@@ -9,7 +9,7 @@ module sdm;
   real vref, a1, b1, g, a2, b2;
   real gain_m110_db, gain_m055_db, gain_db, gain_p055_db, gain_p110_db;
   real csum1, ci1, csum2, ci2, beta1, beta2;
-  real ugf_hz, slew_vps, tau1_s, tau2_s, tphase_s;
+  real ugf_hz, slew_vps, tau1_s, tau2_s, delay_s, overshoot, tphase_s;
   real temp_k, cnoise1_f, cnoise2_f, ota_noise_vrthz, ota_noise_inband_vrthz;
   real voffset, x_dc, amplitude, freq_hz, fs_hz, x_step;
   integer seed, cycles, step_cycle;
@@ -101,6 +101,12 @@ module sdm;
     return value;
   endfunction
 
+  function automatic real non_negative(input string name, input real value);
+    if (!(value >= 0.0))
+      $fatal(1, "error: parameter %s must not be negative, not %g", name, value);
+    return value;
+  endfunction
+
   // loop elements
 
   // ota gain in dB over the output, held flat beyond 1.1 V
@@ -126,19 +132,30 @@ module sdm;
     return (1.0 + gain) / (1.0 + gain + csum / ci);
   endfunction
 
-  // unsettled part of a step after a time in ph2, slewing first while the step exceeds slew_vps tau
-  // the fit in benches/model_params.tcl finds tau for this law, so change both together
+  // unsettled part of a step after a time in ph2
+  // The output rests for delay_s, slews down to the knee at slew_vps tau / (1 + overshoot) and then
+  // follows a double pole, knee e^-x (1 - overshoot x) with x the time since the knee over tau. The tail
+  // leaves the knee at the slew rate and swings past the final value once, as integ_step does. A step
+  // within the knee takes the same tail from its own size. The fit in benches/model_params.tcl solves
+  // this law for its parameters, so change both together.
   function automatic real unsettled(input real step, input real tau, input real time_s);
-    real size, linear_limit, slew_time;
+    real size, knee, elapsed, slew_time, x;
+    if (time_s <= delay_s)
+      return step;
     size = (step < 0.0) ? -step : step;
-    linear_limit = slew_vps * tau;
-    if (size <= linear_limit)
-      return step * $exp(-time_s / tau);
-    slew_time = (size - linear_limit) / slew_vps;
-    if (slew_time >= time_s)
-      size = size - slew_vps * time_s;
-    else
-      size = linear_limit * $exp(-(time_s - slew_time) / tau);
+    elapsed = time_s - delay_s;
+    knee = slew_vps * tau / (1.0 + overshoot);
+    if (size > knee) begin
+      slew_time = (size - knee) / slew_vps;
+      if (elapsed <= slew_time) begin
+        size = size - slew_vps * elapsed;
+        return (step < 0.0) ? -size : size;
+      end
+      elapsed = elapsed - slew_time;
+      size = knee;
+    end
+    x = elapsed / tau;
+    size = size * $exp(-x) * (1.0 - overshoot * x);
     return (step < 0.0) ? -size : size;
   endfunction
 
@@ -186,6 +203,8 @@ module sdm;
     length_s = positive("step_length_s", real_arg("step_length_s"));
     slew_vps = positive("slew_vps", real_arg("slew_vps"));
     tau1_s = positive("tau1_s", real_arg("tau1_s"));
+    delay_s = non_negative("delay_s", real_arg("delay_s"));
+    overshoot = non_negative("overshoot", real_arg("overshoot"));
     tphase_s = positive("tphase_s", real_arg("tphase_s"));
     if (step == 0.0)
       $fatal(1, "error: parameter step_test_v must not be zero");
@@ -239,6 +258,8 @@ module sdm;
     slew_vps = positive("slew_vps", real_arg("slew_vps"));
     tau1_s = positive("tau1_s", real_arg("tau1_s"));
     tau2_s = positive("tau2_s", real_arg("tau2_s"));
+    delay_s = non_negative("delay_s", real_arg("delay_s"));
+    overshoot = non_negative("overshoot", real_arg("overshoot"));
     tphase_s = positive("tphase_s", real_arg("tphase_s"));
     temp_k = positive("temp_k", real_arg("temp_k"));
     cnoise1_f = positive("cnoise1_f", real_arg("cnoise1_f"));

@@ -119,6 +119,8 @@ set parameter_rows {
     slew_vps V/s "First integrator slew rate"
     tau1_s s "First integrator, settling time constant fitted to integ_step"
     tau2_s s "Second integrator, settling time constant, tau1_s scaled by beta1 / beta2"
+    delay_s s "Both integrators, time from ph2 rising to the start of slewing, fitted to integ_step"
+    overshoot {} "Both integrators, swing of the settling tail past the final value, fitted to integ_step"
     tphase_s s "Length of ph2"
     temp_k K "Temperature"
     cnoise1_f F "First integrator, sampled-noise capacitance"
@@ -126,8 +128,6 @@ set parameter_rows {
     ota_noise_vrthz V/rtHz "OTA input noise, white density (.noise estimate)"
     ota_noise_inband_vrthz V/rtHz "OTA input noise, average over 0 to 200 kHz (.noise estimate)"
     voffset V "Comparator offset, added to y2 before the decision"
-    settle_ns ns "First integrator, 0.5% settling of integ_step's 0.5 V step"
-    model_settle_ns ns "0.5% settling of the same step by the model's law"
 }
 
 if {[info script] eq $::argv0} {
