@@ -44,9 +44,11 @@ R20  ota_loop reads a driving-point ratio, 11 to 13    major    Middlebrook's do
      deg below the return ratio                                 grounds and OTA gates, tested on a two-pole loop of  tests/loop.test; cmfb_pm
                                                                 known margin; the CMFB loop closes inside the
                                                                 extracted cell and keeps the old reading
-R21  model settles with tau from ota_ac's UGF, not     major    tau fitted so that the model's law meets             model_sndr, model_agree,         fixed
-     from integ_step                                            integ_step's 0.5% time, slew from its steepest rise; tests/model.test
-                                                                runners fail beyond 10% apart
+R21  model settles with tau from ota_ac's UGF, not     major    law fitted to integ_step's waveform (slew, delay,    model_sndr, model_agree,         fixed
+     from integ_step                                            swing past the final value); sdm.sv runs the step,   tests/model.test
+                                                                and the runners fail when its 0.5% time is 10% off
+                                                                or its residual at the end of ph2 is off by 10% of
+                                                                the 0.5% band
 R22  comp_decide reads the earlier of q and qb         minor    the later of the two                                 comp                             fixed
 R23  a mid-supply decision level counts as a decision  minor    a level more than 10% of the supply from both rails  tests/all.tcl (decisions-        fixed
                                                                 fails the run                                        midrail, decisions-band)

@@ -137,3 +137,21 @@ Settling read against a kicked final value at ff_cold
 -----------------------------------------------------
 
 integ_step took its final value where ph2 falls through half the supply. At ff_cold, with the fastest edges, the falling edge has already kicked the output by 0.6% of the step at that crossing, so the output entered the 0.5% band around that value only at the end of the long ph2 and settle_ns read 98.94 ns. The row integ_settle is judged only at ss_hot and ss_cold and did not see it, but the model's settling fit did: model_sndr and model_agree failed their 10% check at ff_cold in the first whole sign-off run after the fit was added (the model's law reached only 86.04 ns). The final value is now read 1 ns before that crossing. On the same waveforms of that run, settle_ns reads 13.24 ns at ff_cold (98.94 before), 15.38 ns at tt (15.48) and is unchanged at ss_hot (15.61 ns) and ss_cold (24.93 ns).
+
+The model's residual at the end of ph2
+--------------------------------------
+
+The model settled with one pole after slewing, and the fit bisected its time constant until that law reached the 0.5% band at integ_step's settle_ns. sdm.sv now runs integ_step's step in a step mode of its own and prints its 0.5% time and its residual one normal ph2 after ph2 rises, and model_sndr and mod_dc compare both with integ_step's waveform (within 10%, and within 10% of the 0.5% band). With the one-pole law, `signoff sim signoff/modulator.toml model_sndr --corner ss_cold --samples 0` failed on the residual. The law was still 0.94 mV short of its final value at the end of ph2, while the transistors had swung 15.2 mV past it and come back to 0.25 mV above it, and the bound there is 0.25 mV. The other three corners passed.
+
+The law now waits for a delay, slews down to a knee and then follows a double pole that leaves the knee at the slew rate and swings past the final value once. Its overshoot and time constant are fitted so that the swing's peak and the time from that peak to the 0.5% time are the transistors', and the delay so that the peak falls when theirs does. The residual is not fitted. mod_dc makes the same check before its transistor run and was not run with either law. The table gives `signoff sim signoff/modulator.toml model_sndr --corner C --samples 0` at each corner.
+
+======= ========== =============== =========== ================= ======== ========= ======= ========
+Corner  settle_ns  model_settle_ns residual_mv model_residual_mv delay_s  overshoot tau1_s  sndr_db
+======= ========== =============== =========== ================= ======== ========= ======= ========
+tt      15.48      15.48           -0.012      0.001             6.00 ns  0.553     1.47 ns 61.76
+ss_hot  15.61      15.62           -0.059      0.010             7.20 ns  0.399     1.68 ns 62.08
+ss_cold 25.04      25.05           0.254       0.267             9.59 ns  2.121     1.62 ns 63.46
+ff_cold 13.25      13.25           -0.024      0.000             4.85 ns  0.606     1.24 ns 63.30
+======= ========== =============== =========== ================= ======== ========= ======= ========
+
+Before the change the same command gave 62.72 dB at tt, 62.31 dB at ss_hot, 64.37 dB at ss_cold and 63.49 dB at ff_cold. At tt both laws leave less than 0.04 mV of any first-integrator step up to 0.7 V, so the change in sndr_db is the spread between records. The model run by hand on the tt parameters of those runs with seeds 1 to 10 gives a mean of 63.32 dB with the one-pole law, 63.22 dB with the new one and 63.14 dB with instant settling, and single records differ by up to 2 dB.
