@@ -504,7 +504,7 @@ proc params::derive {workdir} {
     }
 
     # the second integrator has no step bench, so its tau is the first one's scaled by beta1 / beta2, as
-    # 1 / (2 pi ugf beta) would scale it, with the same slew and the loads taken as equal
+    # 1 / (2 pi ugf beta) would scale it, with the same slew, delay and overshoot and the loads taken as equal
     dict set result tau2_s [expr {[dict get $result tau1_s] * [dict get $result beta1] / [dict get $result beta2]}]
 
     set ordered [dict create]
