@@ -9,7 +9,7 @@ module sdm;
   real vref, a1, b1, g, a2, b2;
   real gain_m110_db, gain_m055_db, gain_db, gain_p055_db, gain_p110_db;
   real csum1, ci1, csum2, ci2, beta1, beta2;
-  real ugf_hz, slew_vps, tau1_s, tau2_s, tphase_s;
+  real ugf_hz, slew_vps, tau1_s, tau2_s, delay_s, overshoot, tphase_s;
   real temp_k, cnoise1_f, cnoise2_f, ota_noise_vrthz, ota_noise_inband_vrthz;
   real voffset, x_dc, amplitude, freq_hz, fs_hz, x_step;
   integer seed, cycles, step_cycle;
@@ -101,6 +101,12 @@ module sdm;
     return value;
   endfunction
 
+  function automatic real non_negative(input string name, input real value);
+    if (!(value >= 0.0))
+      $fatal(1, "error: parameter %s must not be negative, not %g", name, value);
+    return value;
+  endfunction
+
   // loop elements
 
   // ota gain in dB over the output, held flat beyond 1.1 V
@@ -126,19 +132,30 @@ module sdm;
     return (1.0 + gain) / (1.0 + gain + csum / ci);
   endfunction
 
-  // unsettled part of a step, slewing first while the step exceeds slew_vps tau
-  // params::unsettled in benches/model_params.tcl fits tau with the same law, so change both together
-  function automatic real unsettled(input real step, input real tau);
-    real size, linear_limit, slew_time;
+  // unsettled part of a step after a time in ph2
+  // The output rests for delay_s, slews down to the knee at slew_vps tau / (1 + overshoot) and then
+  // follows a double pole, knee e^-x (1 - overshoot x) with x the time since the knee over tau. The tail
+  // leaves the knee at the slew rate and swings past the final value once, as integ_step does. A step
+  // within the knee takes the same tail from its own size. The fit in benches/model_params.tcl solves
+  // this law for its parameters, so change both together.
+  function automatic real unsettled(input real step, input real tau, input real time_s);
+    real size, knee, elapsed, slew_time, x;
+    if (time_s <= delay_s)
+      return step;
     size = (step < 0.0) ? -step : step;
-    linear_limit = slew_vps * tau;
-    if (size <= linear_limit)
-      return step * $exp(-tphase_s / tau);
-    slew_time = (size - linear_limit) / slew_vps;
-    if (slew_time >= tphase_s)
-      size = size - slew_vps * tphase_s;
-    else
-      size = linear_limit * $exp(-(tphase_s - slew_time) / tau);
+    elapsed = time_s - delay_s;
+    knee = slew_vps * tau / (1.0 + overshoot);
+    if (size > knee) begin
+      slew_time = (size - knee) / slew_vps;
+      if (elapsed <= slew_time) begin
+        size = size - slew_vps * elapsed;
+        return (step < 0.0) ? -size : size;
+      end
+      elapsed = elapsed - slew_time;
+      size = knee;
+    end
+    x = elapsed / tau;
+    size = size * $exp(-x) * (1.0 - overshoot * x);
     return (step < 0.0) ? -size : size;
   endfunction
 
@@ -175,9 +192,51 @@ module sdm;
     return $sqrt(ktc + ota);
   endfunction
 
+  // integ_step's long ph2, on a 10 ps grid
+  // the settling time is the last entry into 0.5% of the step around the value at the end, as
+  // measure::settle_time reads the transistors, and the residual is taken one normal ph2 after the start
+  task automatic step_test();
+    real step, length_s, final_value, band, value, entry, residual;
+    integer points, n;
+    bit outside, was_outside;
+    step = real_arg("step_test_v");
+    length_s = positive("step_length_s", real_arg("step_length_s"));
+    slew_vps = positive("slew_vps", real_arg("slew_vps"));
+    tau1_s = positive("tau1_s", real_arg("tau1_s"));
+    delay_s = non_negative("delay_s", real_arg("delay_s"));
+    overshoot = non_negative("overshoot", real_arg("overshoot"));
+    tphase_s = positive("tphase_s", real_arg("tphase_s"));
+    if (step == 0.0)
+      $fatal(1, "error: parameter step_test_v must not be zero");
+    if (length_s <= tphase_s)
+      $fatal(1, "error: the long ph2 (%g s) must outlast a normal one (%g s)", length_s, tphase_s);
+
+    final_value = step - unsettled(step, tau1_s, length_s);
+    band = 0.005 * ((final_value < 0.0) ? -final_value : final_value);
+    points = $rtoi(length_s / 10e-12);
+    entry = 0.0;
+    was_outside = 0;
+    for (n = 0; n <= points; n++) begin
+      value = step - unsettled(step, tau1_s, length_s * n / points);
+      outside = (value - final_value > band) || (final_value - value > band);
+      if (was_outside && !outside)
+        entry = length_s * n / points;
+      was_outside = outside;
+    end
+    residual = (step - unsettled(step, tau1_s, tphase_s)) - final_value;
+
+    $display("model_settle_ns = %.4f", entry * 1e9);
+    $display("model_residual_v = %.6e", residual);
+  endtask
+
   // parameters
 
   initial begin
+    if ($test$plusargs("step_test_v=")) begin
+      step_test();
+      $finish(0);
+    end
+
     vref = real_arg("vref");
     a1 = real_arg("a1");
     b1 = real_arg("b1");
@@ -199,6 +258,8 @@ module sdm;
     slew_vps = positive("slew_vps", real_arg("slew_vps"));
     tau1_s = positive("tau1_s", real_arg("tau1_s"));
     tau2_s = positive("tau2_s", real_arg("tau2_s"));
+    delay_s = non_negative("delay_s", real_arg("delay_s"));
+    overshoot = non_negative("overshoot", real_arg("overshoot"));
     tphase_s = positive("tphase_s", real_arg("tphase_s"));
     temp_k = positive("temp_k", real_arg("temp_k"));
     cnoise1_f = positive("cnoise1_f", real_arg("cnoise1_f"));
@@ -270,8 +331,8 @@ module sdm;
     target1 = pole(y1, csum1, ci1) * y1 + a1 * vin - b1 * decision * vref - g * y2;
     target2 = pole(y2, csum2, ci2) * y2 + a2 * y1 - b2 * decision * vref;
 
-    y1 <= target1 - unsettled(target1 - y1, tau1_s) + sigma1 * normal();
-    y2 <= target2 - unsettled(target2 - y2, tau2_s) + sigma2 * normal();
+    y1 <= target1 - unsettled(target1 - y1, tau1_s, tphase_s) + sigma1 * normal();
+    y2 <= target2 - unsettled(target2 - y2, tau2_s, tphase_s) + sigma2 * normal();
 
     $fdisplay(out_file, "%0d", decision);
     count = count + 1;
