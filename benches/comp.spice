@@ -60,7 +60,7 @@ set num_threads=1
 save v(clk) v(ph1) v(ph1d) v(ph2) v(ph2db) v(dout) v(qb) v(y2p) v(y2n) i(vcomp)
 
 * three cases, each a 0.5 V step of y2 in the measured ph2 against the decision before it
-* 10 mV for the decision time, then +0.1 and -0.1 mV for the window before ph1d loads y2
+* 10 mV for the decision time, then +0.1 and -0.1 mV for the window before ph1 loads y2
 let targets5 = vector(3)
 let targets6 = vector(3)
 let tolerances = vector(3)
@@ -182,14 +182,14 @@ while case lt 3
   end
   let decides[case] = (tdecide - tclk)*1e9
 
-  * y2 from the end of ph2 to the decision, and the time left before ph1d switches
-  * the hold load and the resonator capacitor onto y2
+  * y2 from the end of ph2 to the decision, and the time left before ph1 switches
+  * integ2's hold load onto y2, the first switch that loads it
   let ldecide = -10
   meas tran ldecide find y2 at=$&tdecide
   let shifts[case] = abs(ldecide - lend6)*1e3
-  meas tran tload when v(ph1d)=$&vhalf rise=1 td=$&tclk
+  meas tran tload when v(ph1)=$&vhalf rise=1 td=$&tclk
   if tload lt tclk
-    echo "error: no ph1d after the comparator clock"
+    echo "error: no ph1 after the comparator clock"
     quit 1
   end
   let margins[case] = (tload - tdecide)*1e9

@@ -65,8 +65,8 @@ R29  review table, comments and datasheet lag the tree minor    table states fro
                                                                 datasheet on the loop's SNDR ceiling
 R30  CI takes 53 to 55 min against the 30 min aimed at major    whole-modulator runs made faster without changing    README run times; CI log         open
                                                                 what they measure
-R36  at ss_cold the comparator resolves after ph1      major    integ2's hold load switches on ph1d, after the       comp_input_settled and           fixed
-     connects integ2's hold load                                decision at 0.1 mV in both directions                comp_window at every corner
+R36  at ss_cold the comparator resolves after ph1      major    hold load on ph1d met both rows, but took            comp_input_settled and           open
+     connects integ2's hold load                                integ_settle to 25.04 ns, so it was taken back       comp_window at every corner
 R37  mod_dc's common-mode check became a mean          major    cm_dev_mv read 1 ns before every fall of ph2,        cm_dev, cm_dev_mismatch          fixed
                                                                 rows at every corner and over mismatch
 R38  the model's settling check compares the fit       major    sdm.sv runs integ_step's step itself, compared       model_sndr and mod_dc runners    open

@@ -165,7 +165,7 @@ ss_cold  1.05, 1.09 ns      0.93, 0.89 ns   0.36, 0.06 mV
 ff_cold  0.42, 0.41 ns      0.70, 0.71 ns   0.61, 0.64 mV
 ======== ================== =============== ==================
 
-comp_input_settled now reads the larger change at +-0.1 mV, and the row comp_window holds the margin at or above zero. A test of the netlists checks that every switch onto y2 in integ1 and integ2 closes on ph1d.
+The repair cost the first integrator its settling margin. integ_step at ss_cold read 25.04 ns with the hold load on ph1d against 24.93 ns with it on ph1 (`signoff sim signoff/modulator.toml integ_step --corner ss_cold`, both circuits), above the 25 ns of integ_settle. The hold-load switch now opens on ph1d's fall, 0.7 ns before ph2 rises instead of 1.4 ns, and its charge on vcmo is then still settling when integ1's bottom plates join vcmo in ph2. The change was taken back, so the circuit is again the one of the first table, and comp_input_settled (now read at +-0.1 mV) and comp_window fail at ss_cold and stand in signoff/pending. A repair that keeps both rows needs the hold load to close late and open early (a phase that rises with ph1d and falls with ph1, which the clock generator does not make), a wider gap from ph2 to ph1 alone, or a comparator that regenerates about 0.3 ns faster at ss_cold. A test of the netlists checks that comp reads its window up to the first phase that switches onto y2.
 
 The model's residual at the end of ph2
 --------------------------------------

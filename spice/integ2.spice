@@ -29,10 +29,10 @@ XS6p rp vcmi ph1 ph1b vdd vss tgate
 XS7p rp vgn ph2 ph2b vdd vss tgate
 
 * hold load, so the amplifier keeps its margin in ph1
-* switched on ph1d, which rises about 0.7 ns after ph1, so that the comparator has
-* resolved even 0.1 mV before the load kicks y2 (0.92 ns from ph2db to ph1 at ss_cold)
+* on ph1d it would give the comparator 0.7 ns more, but its later opening kicks vcmo
+* closer to ph2 and integ1 then settles in 25.04 ns at ss_cold, so it stays on ph1
 XChp outp hlp sky130_fd_pr__cap_mim_m3_1 W=17.17 L=17.17 MF=1
-XS8p hlp vcmo ph1d ph1db vdd vss tgate
+XS8p hlp vcmo ph1 ph1b vdd vss tgate
 
 * n side, references crossed
 XCsn rn lsn sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03 MF=1
@@ -49,7 +49,7 @@ XS6n rn vcmi ph1 ph1b vdd vss tgate
 XS7n rn vgp ph2 ph2b vdd vss tgate
 
 XChn outn hln sky130_fd_pr__cap_mim_m3_1 W=17.17 L=17.17 MF=1
-XS8n hln vcmo ph1d ph1db vdd vss tgate
+XS8n hln vcmo ph1 ph1b vdd vss tgate
 
 * wire load estimates, removed once drawn
 Cw1 rp vss 20f

@@ -493,11 +493,37 @@ proc y2_switch_gates {path subckt nets} {
     return [lsort -unique $gates]
 }
 
-test y2-switches {nothing switches onto y2 before ph1d} -body {
+# ph1 rises before ph1d, so a switch on ph1 is the first to load y2 when there is one
+proc first_load_phase {gates} {
+    if {"ph1" in $gates} {
+        return ph1
+    }
+    if {"ph1d" in $gates} {
+        return ph1d
+    }
+    error "no ph1 or ph1d among [join $gates {, }]"
+}
+
+proc comp_window_phase {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    if {![regexp -line {^\s*meas tran tload when v\((\w+)\)} $text -> phase]} {
+        error "no window end in $path"
+    }
+    return $phase
+}
+
+test y2-switches {comp reads its window up to the first phase that switches onto y2} -body {
     set root [file join [file dirname [file normalize [info script]]] ..]
-    list [y2_switch_gates [file join $root spice integ1.spice] integ1_net {resp resn}] \
-        [y2_switch_gates [file join $root spice integ2.spice] integ2_net {outp outn}]
-} -result {ph1d ph1d}
+    set gates [concat [y2_switch_gates [file join $root spice integ1.spice] integ1_net {resp resn}] \
+        [y2_switch_gates [file join $root spice integ2.spice] integ2_net {outp outn}]]
+    list [first_load_phase $gates] [comp_window_phase [file join $root benches comp.spice]]
+} -result {ph1 ph1}
+
+test y2-switches-first {a switch on ph1 comes before one on ph1d} -body {
+    list [first_load_phase {ph1d ph1}] [first_load_phase {ph1d}]
+} -result {ph1 ph1d}
 
 test y2-switches-ph1 {a hold load switched on ph1 is seen} -body {
     y2_switch_gates [file join $cases hold_on_ph1.spice] net {outp outn}
