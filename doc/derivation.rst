@@ -1,7 +1,7 @@
 Model parameter derivation
 ==========================
 
-The real-number model (model/sdm.sv) takes its parameters from block benches simulated at the corner of its run. ``params::derive`` in benches/model_params.tcl writes each block deck with the sign-off's header and netlist, runs it in ngspice and reads the figures listed below. The capacitor networks are read from spice/integ1.spice and spice/integ2.spice, and vref and temp_k come from the corner. model_sndr and model_agree derive the parameters again in each of their runs, once for every corner, input and mismatch sample, so the time of one derivation is paid in each of those runs.
+The real-number model (model/sdm.sv) takes its parameters from block benches simulated at the corner of its run. ``params::derive`` in benches/model_params.tcl writes each block deck with the sign-off's header and netlist, runs it in ngspice and reads the figures listed below. The capacitor networks are read from spice/integ1.spice and spice/integ2.spice, and vref and temp_k come from the corner. model_sndr and mod_dc derive the parameters again in each of their runs, once for every corner, input and mismatch sample, so the time of one derivation is paid in each of those runs.
 
 Block benches
 -------------
@@ -19,7 +19,7 @@ clock        tphase_s (ph2_ns)                               transient         1
 comp_offset  voffset (offset_v negated)                      transient         0.1 ns, 5.16 us
 ===========  ==============================================  ================  ====================
 
-Each deck ends its control block with ``rusage all``, so the log of every run (blocks/BENCH/BENCH.log in the run folder of model_sndr or model_agree) gives ngspice's time points, Newton iterations, analysis time and total time.
+Each deck ends its control block with ``rusage all``, so the log of every run (blocks/BENCH/BENCH.log in the run folder of model_sndr or mod_dc) gives ngspice's time points, Newton iterations, analysis time and total time.
 
 Steps and lengths
 -----------------
@@ -149,3 +149,8 @@ model_settle_ns         15.38       15.38       13.24       13.24       0.02    
 Every parameter but voffset at tt is unchanged to all the digits that the derivation prints. At tt the threshold falls on the level at 0 V, so offset_v reads half a level to either side of it, depending on the step. The deck at 25, 50 and 200 ps reads -0.25 mV there and at 0.1 ns +0.25 mV, and at ss_cold 50 ps and 0.1 ns read +0.25 mV and 0.2 ns -0.25 mV.
 
 The SNDR of model_sndr at tt moves with voffset from 63.86 to 62.26 dB. ``model::run`` with the settings of model_sndr and the tt parameters from before, with only its noise seed changed from 17 to each of 1 to 12, reads 61.72 to 64.35 dB, and with voffset set to -0.5, -0.25, 0, 0.25, 0.5 and 1 mV it reads 62.77, 62.26, 62.96, 63.86, 64.12 and 63.73 dB. The change is inside the SNDR's spread over noise seeds. model_sndr at ff_cold reads 63.55 dB before and after.
+
+Shortfall
+---------
+
+The derivation is meant to take at most 30 s of CPU at tt. It takes about 250 to 270 s, because integ_coef and integ_step keep the steps that their figures need and together take about 215 s at tt. Even at a 1 ns limit, where their figures are already out of their noise, they take 76 and 36 s. Reaching 30 s needs fewer simulated cycles or a smaller circuit in those two benches, which would change what they measure, so it was not done. Device bypass (``.option bypass=1``) took 6 to 13% off the two benches at tt but moved g from 0.00404 to 0.00388 and settle_ns from 15.48 to 15.28 ns (``signoff sim`` of both benches at tt with and without it), beyond their noise, so it was not kept.
