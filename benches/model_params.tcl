@@ -49,6 +49,15 @@ proc params::write_deck {bench folder} {
     return $deck
 }
 
+# a mismatch sample's header turns the kit's mismatch switch on
+proc params::mismatch_sample {} {
+    set header [read_text [file normalize [setting HEADER]]]
+    if {![regexp -line {^\s*\.param\s+MC_MM_SWITCH\s*=\s*(\S+)\s*$} $header -> switch]} {
+        error "the header does not set MC_MM_SWITCH"
+    }
+    return [expr {[number $switch MC_MM_SWITCH] != 0}]
+}
+
 proc params::simulate {bench folder} {
     set folder [file normalize $folder]
     file mkdir $folder

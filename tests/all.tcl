@@ -534,6 +534,25 @@ test y2-switches-missing {a subcircuit that is not there is an error} -body {
     y2_switch_gates [file join $root spice integ2.spice] integ9_net {outp outn}
 } -returnCodes error -match glob -result "no subcircuit*"
 
+source [file join [file dirname [file normalize [info script]]] .. benches model_params.tcl]
+
+proc mismatch_of {name} {
+    set ::env(SIGNOFF_HEADER) [file join $::cases $name]
+    try {
+        return [params::mismatch_sample]
+    } finally {
+        unset ::env(SIGNOFF_HEADER)
+    }
+}
+
+test mismatch-sample {a header with the mismatch switch on is a sample, one with it off a corner} -body {
+    list [mismatch_of header_sample.spice] [mismatch_of header_corner.spice]
+} -result {1 0}
+
+test mismatch-missing {a header without the switch is an error} -body {
+    mismatch_of header_no_switch.spice
+} -returnCodes error -result "the header does not set MC_MM_SWITCH"
+
 source [file join [file dirname [file normalize [info script]]] spectrum.test]
 source [file join [file dirname [file normalize [info script]]] model.test]
 source [file join [file dirname [file normalize [info script]]] records.test]

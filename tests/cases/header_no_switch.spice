@@ -1,0 +1,2 @@
+* tt
+.param MC_PR_SWITCH=0
