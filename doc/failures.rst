@@ -135,6 +135,8 @@ mod_dc compared each integrator's output common mode with vcmo at one instant, t
 
 The mean hid what it was meant to check, because the signal-dependent common mode at the sampling instants is what takes the output swing. mod_dc now reads cm_dev_mv, the largest abs(common mode - vcmo) of either integrator 1 ns before every fall of ph2 in the 256 measured cycles, and prints the mean (cm_mean_mv) beside it. The rows cm_dev (every corner) and cm_dev_mismatch (5 samples at tt) hold cm_dev_mv to 50 mV at x = -0.5 and +0.5 and share the runs of dc_mean and dc_mean_mismatch. The first run of the new reading (`signoff sim signoff/modulator.toml mod_dc --corner tt --at xin=0.5 --samples 0`) gives 35.7 mV at the ends of ph2 against a mean of 22.3 mV.
 
+In the whole sign-off run of this tree (`bash .ci/run` on a clean clone), cm_dev_mv read 20 to 37 mV at every corner and in nine of the ten mismatch runs, and 50.4 mV in mismatch sample 1 at tt, x = +0.5, the same sample that had failed the single-instant check. The row cm_dev_mismatch is therefore missed by 0.4 mV. No repair of the CMFB's strength or matching has been tried yet, so there is no attempt on record, and the row stands in signoff/pending.
+
 Settling read against a kicked final value at ff_cold
 -----------------------------------------------------
 
