@@ -135,7 +135,7 @@ mod_dc compared each integrator's output common mode with vcmo at one instant, t
 
 The mean hid what it was meant to check, because the signal-dependent common mode at the sampling instants is what takes the output swing. mod_dc now reads cm_dev_mv, the largest abs(common mode - vcmo) of either integrator 1 ns before every fall of ph2 in the 256 measured cycles, and prints the mean (cm_mean_mv) beside it. The rows cm_dev (every corner) and cm_dev_mismatch (5 samples at tt) hold cm_dev_mv to 50 mV at x = -0.5 and +0.5 and share the runs of dc_mean and dc_mean_mismatch. The first run of the new reading (`signoff sim signoff/modulator.toml mod_dc --corner tt --at xin=0.5 --samples 0`) gives 35.7 mV at the ends of ph2 against a mean of 22.3 mV.
 
-In the whole sign-off run of this tree (`bash .ci/run` on a clean clone), cm_dev_mv read 20 to 37 mV at every corner and in nine of the ten mismatch runs, and 50.4 mV in mismatch sample 1 at tt, x = +0.5, the same sample that had failed the single-instant check. The row cm_dev_mismatch is therefore missed by 0.4 mV. No repair of the CMFB's strength or matching has been tried yet, so there is no attempt on record, and the row stands in signoff/pending.
+In the whole sign-off run of this tree (`bash .ci/run` on a clean clone), cm_dev_mv read 23 to 39 mV at every corner and 21 to 36 mV in eight of the ten mismatch runs, and 50.4 and 50.1 mV in mismatch samples 1 and 3 at tt, x = +0.5 (sample 1 is the one that had failed the single-instant check). The row cm_dev_mismatch is therefore missed by up to 0.4 mV. In every run the largest deviation is at x = +0.5, from 34 to 38 mV at the corners against 23 to 25 mV at x = -0.5, so the common mode moves with the sign of the signal. No repair of the CMFB's strength or matching has been tried yet, so there is no attempt on record, and the row stands in signoff/pending.
 
 Settling read against a kicked final value at ff_cold
 -----------------------------------------------------
