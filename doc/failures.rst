@@ -137,3 +137,43 @@ Settling read against a kicked final value at ff_cold
 -----------------------------------------------------
 
 integ_step took its final value where ph2 falls through half the supply. At ff_cold, with the fastest edges, the falling edge has already kicked the output by 0.6% of the step at that crossing, so the output entered the 0.5% band around that value only at the end of the long ph2 and settle_ns read 98.94 ns. The row integ_settle is judged only at ss_hot and ss_cold and did not see it, but the model's settling fit did: model_sndr and model_agree failed their 10% check at ff_cold in the first whole sign-off run after the fit was added (the model's law reached only 86.04 ns). The final value is now read 1 ns before that crossing. On the same waveforms of that run, settle_ns reads 13.24 ns at ff_cold (98.94 before), 15.38 ns at tt (15.48) and is unchanged at ss_hot (15.61 ns) and ss_cold (24.93 ns).
+
+Run time of the whole modulator at ff_cold, three attempts
+----------------------------------------------------------
+
+A run of mod_dc costs about 2.5 times as much CPU at ff_cold as at tt (2.52 and 2.66 times in the 288-cycle runs below), and nearly all of the difference is time points at which Newton's method never converges. The figures below come from copies of mod_dc run by `ngspice -b` on the header that `signoff sim signoff/modulator.toml clock --corner CORNER --samples 0` writes and on the cells of the comp bench, with `rusage all` after the transient, shortened to 48 cycles unless 288 are named, at x = +0.5. A run with the iteration limit raised from 100 to 200 (`option itl4=200`, because ngspice never stops a time point below 100 iterations) takes 73,477 more iterations at ff_cold and 506 more at tt, so 735 time points at ff_cold and 5 at tt spend their full 100 iterations and are then retried with an eighth of the step.
+
+================= ======= ======== ========== ================== =====
+Run, 48 cycles    Points  Rejected Iterations Iterations a point CPU
+================= ======= ======== ========== ================== =====
+tt                14,718  2,569    56,266     3.82               61 s
+ff_cold           18,985  3,762    143,464    7.56               114 s
+ff_cold, itl4=200 19,048  3,778    216,941    11.39              175 s
+================= ======= ======== ========== ================== =====
+
+The extra iterations fall at the clock edges. Counted in 2.5 ns windows of the cycle (the same deck, stopped and resumed at each window, which adds points of its own), the 2.5 ns after clk starts to rise take 46,606 iterations at ff_cold against 12,802 at tt, and the 5 ns around its fall 46,923 against 18,913, while every quiet window takes about 2 iterations a point at both corners. The clock bench alone, run with the same largest step as mod_dc (`tran 1n 420n` in place of its 10 ps step), repeats the ratio with 7.92 iterations a point at ff_cold against 4.03 at tt and 86 such time points against none. With parts of clockgen removed the failures stay, down to the first inverter of clk alone (7 in 420 ns at ff_cold), and they stay with its pMOS replaced by a 20 kohm pull-up and go with its nMOS replaced.
+
+The cause is the kit's nfet_01v8 at L = 0.15 um at -20 C and below. An operating point of one such nMOS (1/0.15 um) with its gate at the supply and a 20 kohm pull-up on its drain takes 131 iterations at ff_cold, where plain Newton fails after 100 and gmin stepping finds the answer (68.2 mV), against 8 at tt. The same point fails at tt at -40 C and at ff at -20 C, and converges at ff at 0 C (11 iterations). It fails for every width from 0.7 um up, for nfet_01v8_lvt as well, and with the drain at 0.14 V behind 10 kohm, but not at 0.27 V behind 5 kohm; with the drain held by a source it converges at every voltage, and it converges at L = 0.18 um and above. In a copy of the model bin used (L 0.15 to 0.18 um, W 1 to 3 um), the point converges in 8 iterations with the mobility's temperature exponent ute set to zero, fails at 27 C with u0 raised by 20%, and converges in 8 iterations at the same answer (within 0.01%) with either geometry term of pclm set to zero, which raises the effective pclm of that device from 0.13 to about 0.9. The channel-length-modulation term of this bin, at the mobility that -40 C gives, thus keeps Newton from converging in deep triode. No tolerance helps, because the operating point still fails with reltol = 0.1, vntol = 10 mV and abstol = 1 uA. In the transient every inverter of clockgen whose input finishes its rise while its output is low can meet such a point unless the step is small.
+
+Three sets of options were run, each with both corners side by side on the same shared machine, so that their load is alike. The CPU figures still move by about 10% from run to run with that load.
+
+1. `option chgtol=1e-15 klu` (the charge tolerance and ngspice's KLU solver), which shortens the steps where small charges move. It cut the failed points of the 48-cycle run from 735 to 259, and over 288 cycles it brought ff_cold to 1.28 and 1.37 times tt (x = +0.5 and -0.5), but it moved the weighted means by more than the 0.05% of full scale that a change of options may cost (table below). KLU alone moves them by 0.012% at both corners, and chgtol = 1e-15 alone by +0.097% at ff_cold and -0.061% at tt at x = +0.5, so the shift comes from the finer steps at the edges, not from the solver.
+2. `option chgtol=3e-15` took 127,089 iterations (6.00 a point) and 110 s at ff_cold against 66,103 and 66 s at tt over 48 cycles, 1.68 times tt (1.88 times with KLU).
+3. `option trtol=3` took 120,925 iterations (4.77 a point) and 127 s at ff_cold against 85,665 and 86 s at tt over 48 cycles, 1.48 times tt, but with 52% more iterations at tt than the deck as it is. It was not run over 288 cycles, and its finer steps are expected to move the means as the first attempt does.
+
+========================== ==== ======= ======== ================== ===== =========
+Run, 288 cycles            x    Points  Rejected Iterations a point CPU   Mean
+========================== ==== ======= ======== ================== ===== =========
+tt, deck as it is          +0.5 72,617  15,467   4.14               263 s +0.496487
+ff_cold, deck as it is     +0.5 97,123  22,229   8.42               663 s +0.494307
+tt, deck as it is          -0.5 72,874  15,538   4.14               273 s -0.496730
+ff_cold, deck as it is     -0.5 97,173  22,332   8.41               725 s -0.494186
+tt, chgtol=1e-15, KLU      +0.5 109,265 25,044   3.74               322 s +0.496003
+ff_cold, chgtol=1e-15, KLU +0.5 117,327 26,953   5.08               413 s +0.495155
+tt, chgtol=1e-15, KLU      -0.5 109,114 25,111   3.75               327 s -0.496245
+ff_cold, chgtol=1e-15, KLU -0.5 116,757 26,697   5.09               448 s -0.495397
+tt, chgtol=1e-16, KLU      +0.5 163,752 40,638   3.48               487 s +0.496124
+ff_cold, chgtol=1e-16, KLU +0.5 174,572 42,354   3.65               563 s +0.495034
+========================== ==== ======= ======== ================== ===== =========
+
+The deck's options are unchanged. The means of the first attempt move away from today's in the same direction at both inputs (ff_cold 0.085% and 0.121% nearer the input, tt 0.048% and 0.049% further), which is a change of gain and not scatter of the bit pattern. With chgtol = 1e-16 they move by only 0.012% more, the scatter that KLU alone gives, so the means converge as the charge tolerance tightens, and the deck as it is reads about 0.08% of full scale off the converged mean at ff_cold and 0.04% at tt. Removing the failures at their source needs the clockgen nMOS out of that model bin (for example at L = 0.18 um, where the single device converges in 9 iterations), which changes the cell and its delays and was not done. Without the 735 failed points the 48-cycle run at ff_cold would take about 70,000 iterations, 1.24 times tt, so a CPU ratio of about 1.2 to 1.3 is expected.
