@@ -49,23 +49,24 @@ OTA unity-gain frequency         107 MHz   123 MHz   141 MHz                   e
 Phase margin, return ratio       67.9 deg  67.9 deg  70.0 deg  at least 55 deg  extracted
 CMFB phase margin (see text)     81.4 deg  82.4 deg  83.4 deg  at least 45 deg  extracted
 Integrator settling, 0.5 V step  15.6 ns             24.9 ns   at most 25 ns    extracted, ss
-Comparator decision, 10 mV       0.66 ns             0.70 ns   at most 3 ns     schematic, ss
-y2 change before the decision    0.03 mV   0.03 mV   0.16 mV   at most 10 mV    schematic
+Comparator decision, 10 mV       0.67 ns             0.73 ns   at most 3 ns     schematic, ss
+y2 change to decision, 0.1 mV    0.33 mV   0.63 mV   185 mV    at most 10 mV    schematic
 Bias start-up                    0 us      0.05 us   0.19 us   at most 2 us     schematic
-Weighted mean error at +-0.5     0.23%     0.25%     0.42%     at most 2%       transistors
-Power                                      0.94 mW             at most 2.4 mW   transistors, tt
-In-band SNDR at -6 dBFS          62.7 dB   62.8 dB   62.8 dB   at least 60 dB   model
-Model against transistors        0.00%     0.10%     0.31%     at most 1%       model, transistors
+Weighted mean error at +-0.5     0.33%     0.35%     0.58%     at most 2%       transistors
+Power                                      0.93 mW             at most 2.4 mW   transistors, tt
+In-band SNDR at -6 dBFS          61.6 dB   63.4 dB   64.0 dB   at least 60 dB   model
+Model against transistors        0.00%     0.02%     0.18%     at most 1%       model, transistors
 Switch on-resistance             106 ohm   169 ohm   474 ohm   at most 600 ohm  schematic
-Resonator coefficient g          0.0018    0.0039    0.0044    0.002 to 0.006   schematic, extracted
+Resonator coefficient g          0.0032    0.0039    0.0044    0.002 to 0.006   schematic, extracted
+Common mode at the ends of ph2   23.1 mV   35.7 mV   38.4 mV   at most 50 mV    transistors
 ================================ ========= ========= ========= =============== ================
 
-The phase margins are return ratios of the four configurations (both integrators in ph2 and in their ph1 hold), read by Middlebrook's double injection between the virtual grounds and the OTA's gates. The CMFB loop closes inside the extracted cell, where no break fits, so its figure is a driving-point ratio. The comparator is driven from the second integrator as the modulator wires it, and its decision time runs from its clock to the later of q and qb. The model rows at ff_cold did not run in that sign-off run, because integ_step's settling read there was wrong until it was repaired (doc/failures.rst). Over mismatch at tt, the gain stays at 51.1 dB or more and the phase margin at 67.5 deg or more (10 samples), and the weighted mean error at 0.99% or less (5 samples at each of +-0.5, untrimmed, one of them from a run of its own after the repair of mod_dc's common-mode check). The OTA's input offset sigma is 2.10 mV over 20 samples, against the project's own budget of 1.3 mV, and g at ff_cold is 0.0018 against its 0.002, and both are listed as open. The settling row is met with 0.07 ns to spare at ss_cold.
+The phase margins are return ratios of the four configurations (both integrators in ph2 and in their ph1 hold), read by Middlebrook's double injection between the virtual grounds and the OTA's gates. The CMFB loop closes inside the extracted cell, where no break fits, so its figure is a driving-point ratio. The comparator is driven from the second integrator as the modulator wires it, and its decision time runs from its clock to the later of q and qb. The model rows at ff_cold did not run in that sign-off run, because integ_step's settling read there was wrong until it was repaired (doc/failures.rst). Over mismatch at tt, the gain stays at 51.1 dB or more and the phase margin at 67.5 deg or more (10 samples), and the weighted mean error at 0.99% or less (5 samples at each of +-0.5, untrimmed, one of them from a run of its own after the repair of mod_dc's common-mode check). The OTA's input offset sigma is 2.10 mV over 20 samples, against the project's own budget of 1.3 mV, and g at ff_cold is 0.0018 against its 0.002, and both are listed as open. The settling row is met with 0.07 ns to spare at ss_cold. Over five mismatch samples the common mode at the ends of ph2 reads up to 50.4 mV (tt, x = +0.5), above its 50 mV, and that row is open.
 
 Timing
 ------
 
-The comparator is clocked by ph2db. It decides once ph2d has fallen, so every switch of ph2 is open, and before ph1 switches the second integrator's hold load onto y2. Its SR latch holds the decision through ph1 until the feedback capacitors take their reference in the next ph2, so dout changes about 1 to 1.5 ns after ph2 falls and is stable through the next ph2. The decision completes about 0.15 ns before ph1 rises at ff_cold, the corner with the shortest gap.
+The comparator is clocked by ph2db. It decides once ph2d has fallen, so every switch of ph2 is open, and it must resolve before ph1 switches the second integrator's hold load onto y2. At 10 mV it does at every corner. At 0.1 mV the later output crosses 0.12 ns before ph1 at tt and 0.02 ns before it at ss_hot, but 0.21 ns after it at ss_cold, where y2 has then moved by up to 185 mV, so the decision on such a small input can follow the hold load's kick (comp at +-0.1 mV, the run above; this row is open). Its SR latch holds the decision through ph1 until the feedback capacitors take their reference in the next ph2, so dout changes about 1 to 1.5 ns after ph2 falls and is stable through the next ph2.
 
 Noise
 -----
