@@ -56,7 +56,7 @@ Three planted faults of signoff/modulator.toml are caught in the same run: the b
 
 ## Use
 
-On a fresh machine, `make` builds the netlists from the schematics and the ota's layout and runs both sign-off configurations, and `make test` runs the measurement tests and the sign-off and prints the open items. `make sim BENCH=name CORNER=tt` runs one bench at one corner. `make layout` redraws doc/ota_layout.png, `make records` writes doc/records.rst and `make plots` the datasheet's plots (it installs numpy and matplotlib into a virtual environment under build/).
+On a fresh machine, `make` builds the netlists from the schematics and the ota's layout and runs both sign-off configurations, and `make test` runs the measurement tests and the sign-off and prints the open items. `make sim BENCH=name CORNER=tt` runs one bench at one corner. `make layout` redraws doc/ota_layout.png, `make records` writes doc/records.rst, `make cpu` puts the CPU table of the last whole sign-off run (build/signoff/) into it and `make plots` the datasheet's plots (it installs numpy and matplotlib into a virtual environment under build/).
 
 The tools needed are xschem, ngspice, Magic with the kit's tech files, Icarus Verilog, tclsh with tcllib, GNU make, patch and `signoff`, the project's sign-off command. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failing item is on the pending list.
 
