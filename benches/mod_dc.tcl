@@ -1,6 +1,5 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here model_params.tcl]
-source [file join $here .. model model.tcl]
 
 if {[catch {
     set work [file normalize [params::setting DIR]]

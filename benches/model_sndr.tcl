@@ -1,7 +1,6 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here model_params.tcl]
 source [file join $here spectrum.tcl]
-source [file join $here .. model model.tcl]
 
 # the tone sits on bin 41 of 2^14 points, near 40 kHz, so that its second
 # and third harmonics fall in the 200 kHz band
