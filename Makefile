@@ -27,18 +27,22 @@ build/ota.gds: layout/ota.tcl
 layout: build/ota.gds
 	$(PYTHON_EXE) tools/layout_png.py build/ota.gds doc/ota_layout.png
 
-# twelve jobs on 8 cores start the long whole-modulator runs earlier, so that they
-# do not all wait for the short benches and leave cores idle at the end
+# one and a half jobs a core (twelve on 8 cores) start the long whole-modulator runs
+# earlier, so that they do not all wait for the short benches and leave cores idle at
+# the end; nproc counts the cores that the run may use, so a run pinned to two cores
+# gets three jobs and no bench shares its core with five others against its time-out
+JOBS := $(shell echo $$(( $$(nproc) * 3 / 2 )))
+
 test: netlists build/ota.gds
 	tclsh tests/all.tcl
 	signoff run signoff/ota.toml
-	signoff run -j 12 signoff/modulator.toml
+	signoff run -j $(JOBS) signoff/modulator.toml
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 
 signoff: netlists build/ota.gds
 	signoff run signoff/ota.toml
-	signoff run -j 12 signoff/modulator.toml
+	signoff run -j $(JOBS) signoff/modulator.toml
 
 sim: netlists build/ota.gds
 	signoff sim signoff/modulator.toml $(BENCH) --corner $(CORNER)
