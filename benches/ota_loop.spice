@@ -72,7 +72,8 @@ ccm cm xota.cmfb 1e-30
 cvg vgp vgn 1e-30
 .ends
 
-* second stage, loaded by the comparator and by the resonator's side of the first
+* second stage, loaded by the comparator, clocked by ph2db as in the loop, and by the
+* resonator's side of the first
 .subckt stage2 inv ini incm op on vdd vrefp vrefn vcmo vcmi ib
 + ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db selp selpb seln selnb
 xota gp gn op on vcmo ib ph1 ph1b ph2 ph2b vdd 0 ota
@@ -81,7 +82,7 @@ xnet vcmo vcmo vrefp vrefn op on vgp vgn vcmo vcmi
 xbreak vgp vgn gp gn inv ini loop_break
 xload vcmo vcmo vrefp vrefn on op vcmo vcmo vcmi vcmi vcmo vcmi
 + ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db selp selpb seln selnb vdd 0 integ1_net
-xcmp op on 0 q qb vdd 0 comparator
+xcmp op on ph2db q qb vdd 0 comparator
 cq q 0 20f
 cqb qb 0 20f
 eholdp sp vcmi on op 0.5
@@ -94,6 +95,12 @@ vcm incm cm 0
 ccm cm xota.cmfb 1e-30
 cvg vgp vgn 1e-30
 .ends
+
+* In the hold ph2db is high and the comparator has decided. With equal inputs the
+* operating point finds the latch's metastable balance, so 10 kohm at latn settles it
+* on a decision; latn then sits within 1 uV of ground and the resistor carries no current.
+rdecide_d xd.xcmp.latn 0 10k
+rdecide_gd xgd.xcmp.latn 0 10k
 
 * four configurations, each with a copy whose outputs are grounded for the driving-point ratios
 xa inv ini incm opa ona vdd vrefp vrefn vcmo vcmi iba t1 t1b t1d t1db t2 t2b t2d t2db tsp tspb tsn tsnb stage1

@@ -70,6 +70,8 @@ integ2 in its hold  71.29 deg      53.4 MHz  63.68 deg      47.8 MHz
 
 The lowest configuration is now integ2 in ph2 (pm_deg = 67.91 deg), where the driving-point reading put integ1's hold lowest at 56.63 deg.
 
+The comparator that loads integ2 is clocked by ph2db in the bench as in the loop, so in integ2's hold it has decided and its input pair sits in triode with no current. The operating point of a latch with equal inputs otherwise lands on its metastable balance, so the bench ties latn of the held copies to ground through 10 kohm. In the decided state latn sits within 1 uV of ground (0.5 uV at tt, 0.08 uV at ff_cold, 0.008 uV at ss_cold), so the resistor carries no current. With the comparator held in reset in both phases, as the bench had it before, integ2's hold read 71.29 deg at tt, and with it decided 71.40 deg at tt, 72.48 deg at ss_cold and 72.56 deg at ff_cold (``signoff sim signoff/modulator.toml ota_loop --corner CORNER --samples 0``). The other three configurations did not move.
+
 The CMFB loop closes inside the ota cell, from the outputs through C1 and C2 to cmfb and back through M17 and M18. Every node of that loop is a node of the extracted netlist with devices on both sides, so no break can be placed in it without changing the cell, and no return ratio of it can be read. cmfb_pm therefore keeps the old driving-point ratio at cmfb (cm_pm_deg, also printed as cm_dp_pm_deg), with cmfb driven through 1 F and the virtual grounds shorted differentially but free in common mode. The same run gives 85.01, 83.00, 82.76 and 82.44 deg in the order of the table, so cm_pm_deg = 82.44 deg. In both holds this ratio starts near -175 deg at 10 kHz, because the output common mode returns to the ota's inputs through Ci while the virtual grounds float. The old bench read the phase only at the crossover and passed over it. The bench prints the starting phase of each configuration (cm_dp_start_phase_*) beside its margin.
 
 k, hold load and clamp on the return ratio
