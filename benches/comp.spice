@@ -182,14 +182,15 @@ while case lt 3
   end
   let decides[case] = (tdecide - tclk)*1e9
 
-  * y2 from the end of ph2 to the decision, and the time left before ph1 switches
-  * integ2's hold load onto y2, the first switch that loads it
+  * y2 from the end of ph2 to the decision, and the time left before ph1d switches
+  * the resonator's Cg onto y2, the first switch that loads it (integ2's hold load
+  * follows on hold, a gate delay after ph1d)
   let ldecide = -10
   meas tran ldecide find y2 at=$&tdecide
   let shifts[case] = abs(ldecide - lend6)*1e3
-  meas tran tload when v(ph1)=$&vhalf rise=1 td=$&tclk
+  meas tran tload when v(ph1d)=$&vhalf rise=1 td=$&tclk
   if tload lt tclk
-    echo "error: no ph1 after the comparator clock"
+    echo "error: no ph1d after the comparator clock"
     quit 1
   end
   let margins[case] = (tload - tdecide)*1e9

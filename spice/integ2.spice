@@ -29,10 +29,11 @@ XS6p rp vcmi ph1 ph1b vdd vss tgate
 XS7p rp vgn ph2 ph2b vdd vss tgate
 
 * hold load, so the amplifier keeps its margin in ph1
-* on ph1d it would give the comparator 0.7 ns more, but its later opening kicks vcmo
-* closer to ph2 and integ1 then settles in 25.04 ns at ss_cold, so it stays on ph1
+* It is switched on hold, which closes after ph1d rises and opens as ph1 falls, because
+* on ph1 it loads y2 before the comparator has resolved at ss_cold, and on ph1d its
+* later opening kicks vcmo too close to ph2 for integ1 to settle.
 XChp outp hlp sky130_fd_pr__cap_mim_m3_1 W=17.17 L=17.17 MF=1
-XS8p hlp vcmo ph1 ph1b vdd vss tgate
+XS8p hlp vcmo hold holdb vdd vss tgate
 
 * n side, references crossed
 XCsn rn lsn sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03 MF=1
@@ -49,7 +50,22 @@ XS6n rn vcmi ph1 ph1b vdd vss tgate
 XS7n rn vgp ph2 ph2b vdd vss tgate
 
 XChn outn hln sky130_fd_pr__cap_mim_m3_1 W=17.17 L=17.17 MF=1
-XS8n hln vcmo ph1 ph1b vdd vss tgate
+XS8n hln vcmo hold holdb vdd vss tgate
+
+* hold phase, ph1 and ph1d, drives both hold-load switches
+* Both complements come from one gate each, so their opening edges follow ph1 and ph1b
+* together. The nMOS are 0.18 um long, because at 0.15 um the kit's model stalls
+* Newton in deep triode below -20 C.
+* holdb, nand of ph1 and ph1d, 0.34 pF of pMOS gates
+XMh1 holdb ph1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+XMh2 holdb ph1d vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMh3 holdb ph1d holdn vss sky130_fd_pr__nfet_01v8 L=0.18 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XMh4 holdn ph1 vss vss sky130_fd_pr__nfet_01v8 L=0.18 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+* hold, nor of ph1b and ph1db, 0.15 pF of nMOS gates
+XMh5 holdp ph1b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XMh6 hold ph1db holdp vdd sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XMh7 hold ph1b vss vss sky130_fd_pr__nfet_01v8 L=0.18 W=6 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+XMh8 hold ph1db vss vss sky130_fd_pr__nfet_01v8 L=0.18 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * wire load estimates, removed once drawn
 Cw1 rp vss 20f

@@ -493,15 +493,58 @@ proc y2_switch_gates {path subckt nets} {
     return [lsort -unique $gates]
 }
 
-# ph1 rises before ph1d, so a switch on ph1 is the first to load y2 when there is one
+# ph1 rises before ph1d, and hold (ph1 and ph1d) after both, so the first of these
+# in that order is the first phase that loads y2
 proc first_load_phase {gates} {
-    if {"ph1" in $gates} {
-        return ph1
+    foreach phase {ph1 ph1d hold} {
+        if {$phase in $gates} {
+            return $phase
+        }
     }
-    if {"ph1d" in $gates} {
-        return ph1d
+    error "no ph1, ph1d or hold among [join $gates {, }]"
+}
+
+# the gates of the devices that drive hold and holdb, through their series nodes
+proc hold_inputs {path subckt} {
+    set channel [open $path]
+    set text [regsub -all {\n\+} [read $channel] { }]
+    close $channel
+    set devices {}
+    set inside 0
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[lindex $words 0] eq ".subckt"} {
+            set inside [expr {[lindex $words 1] eq $subckt}]
+        } elseif {[lindex $words 0] eq ".ends"} {
+            set inside 0
+        } elseif {$inside && [string match *fet* [lindex $words 5]]} {
+            lappend devices [lrange $words 1 3]
+        }
     }
-    error "no ph1 or ph1d among [join $gates {, }]"
+    set nodes {hold holdb}
+    set inputs {}
+    set grown 1
+    while {$grown} {
+        set grown 0
+        foreach device $devices {
+            lassign $device drain gate source
+            if {$drain in $nodes || $source in $nodes} {
+                foreach node [list $drain $source] {
+                    if {$node ni $nodes && $node ni {vdd vss}} {
+                        lappend nodes $node
+                        set grown 1
+                    }
+                }
+                if {$gate ni $inputs} {
+                    lappend inputs $gate
+                }
+            }
+        }
+    }
+    if {[llength $inputs] == 0} {
+        error "no gate drives hold in $subckt"
+    }
+    return [lsort $inputs]
 }
 
 proc comp_window_phase {path} {
@@ -519,11 +562,23 @@ test y2-switches {comp reads its window up to the first phase that switches onto
     set gates [concat [y2_switch_gates [file join $root spice integ1.spice] integ1_net {resp resn}] \
         [y2_switch_gates [file join $root spice integ2.spice] integ2_net {outp outn}]]
     list [first_load_phase $gates] [comp_window_phase [file join $root benches comp.spice]]
-} -result {ph1 ph1}
+} -result {ph1d ph1d}
 
-test y2-switches-first {a switch on ph1 comes before one on ph1d} -body {
-    list [first_load_phase {ph1d ph1}] [first_load_phase {ph1d}]
-} -result {ph1 ph1d}
+test y2-switches-first {a switch on ph1 comes before one on ph1d, and one on ph1d before hold} -body {
+    list [first_load_phase {ph1d ph1}] [first_load_phase {hold ph1d}] [first_load_phase {hold}]
+} -result {ph1 ph1d hold}
+
+test y2-switches-unknown {a switch on no phase of ph1 is an error} -body {
+    first_load_phase {ph2 ph2d}
+} -returnCodes error -match glob -result "no ph1, ph1d or hold*"
+
+test hold-inputs {integ2's hold phase is made from ph1 and ph1d alone, so it cannot rise before ph1d} -body {
+    hold_inputs [file join [file dirname [file normalize [info script]]] .. spice integ2.spice] integ2_net
+} -result {ph1 ph1b ph1d ph1db}
+
+test hold-inputs-missing {a subcircuit without the hold gate is an error} -body {
+    hold_inputs [file join $cases hold_on_ph1.spice] net
+} -returnCodes error -match glob -result "no gate drives hold*"
 
 test y2-switches-ph1 {a hold load switched on ph1 is seen} -body {
     y2_switch_gates [file join $cases hold_on_ph1.spice] net {outp outn}
