@@ -65,8 +65,10 @@ R29  review table, comments and datasheet lag the tree minor    table states fro
                                                                 datasheet on the loop's SNDR ceiling
 R30  CI takes 53 to 55 min against the 30 min aimed at major    whole-modulator runs made faster without changing    README run times; CI log         open
                                                                 what they measure
-R36  at ss_cold the comparator resolves after ph1      major    hold load on ph1d met both rows, but took            comp_input_settled and           open
-     connects integ2's hold load                                integ_settle to 25.04 ns, so it was taken back       comp_window at every corner
+R36  at ss_cold the comparator resolves after ph1      major    integ2's hold load switched on hold, ph1 and ph1d,   comp_input_settled and           fixed
+     connects integ2's hold load                                from a gate of its own, so it closes after ph1d and  comp_window at every corner,
+                                                                opens with ph1 (on ph1d alone integ_settle read      integ_settle, tests/all.tcl
+                                                                25.04 ns, on hold 24.93 ns)                          (hold-inputs, y2-switches)
 R37  mod_dc's common-mode check became a mean          major    cm_dev_mv read 1 ns before every fall of ph2,        cm_dev, cm_dev_mismatch          open
                                                                 rows at every corner and over mismatch; two
                                                                 samples read 50.1 and 50.4 mV, CMFB not repaired

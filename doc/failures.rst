@@ -169,6 +169,31 @@ ff_cold  0.42, 0.41 ns      0.70, 0.71 ns   0.61, 0.64 mV
 
 The repair cost the first integrator its settling margin. integ_step at ss_cold read 25.04 ns with the hold load on ph1d against 24.93 ns with it on ph1 (`signoff sim signoff/modulator.toml integ_step --corner ss_cold`, both circuits), above the 25 ns of integ_settle. The hold-load switch now opens on ph1d's fall, 0.7 ns before ph2 rises instead of 1.4 ns, and its charge on vcmo is then still settling when integ1's bottom plates join vcmo in ph2. The change was taken back, so the circuit is again the one of the first table, and comp_input_settled (now read at +-0.1 mV) and comp_window fail at ss_cold and stand in signoff/pending. A repair that keeps both rows needs the hold load to close late and open early (a phase that rises with ph1d and falls with ph1, which the clock generator does not make), a wider gap from ph2 to ph1 alone, or a comparator that regenerates about 0.3 ns faster at ss_cold. A test of the netlists checks that comp reads its window up to the first phase that switches onto y2.
 
+The hold load now switches on a phase of its own, hold, which is high while ph1 and ph1d are both high. integ2 makes it beside its switches, from a NAND of ph1 and ph1d (holdb) and a NOR of ph1b and ph1db (hold), so that each complement comes from one gate and both follow ph1's fall together. The switch thus closes a gate delay after ph1d rises, as in the ph1d attempt, and opens a gate delay after ph1 falls, as in the landed circuit. The first switch that loads y2 is now the resonator's Cg in integ1, on ph1d, and comp reads its window up to ph1d. The gate was placed in integ2 and not in clockgen, because only the two hold-load switches use it and clockgen's ports, benches and clock rows then stay as they are. The clock bench still passed at ss_cold and ff_cold (`signoff sim signoff/modulator.toml clock --corner C --samples 0`).
+
+A copy of comp's deck stopped after 200 ns, with the edges of cycle 2 read at half the supply, gives the timing of hold:
+
+======== ============== ================ ============== ================ =============
+Corner   ph1d after ph1 hold after ph1d  hold after ph1 holdb after ph1  ph2 after hold
+         (rising)       (rising)         (falling)      (rising)         (falling)
+======== ============== ================ ============== ================ =============
+ss_cold  1.16 ns        0.23 ns          0.07 ns        0.09 ns          1.70 ns
+ff_cold  0.61 ns        0.09 ns          0.04 ns        0.05 ns          1.04 ns
+======== ============== ================ ============== ================ =============
+
+With hold (`signoff sim signoff/modulator.toml comp --corner C --samples 0`, margin to ph1d):
+
+======== ================== =============== ==================
+Corner   Decision at +-0.1  Margin to ph1d  Change of y2
+======== ================== =============== ==================
+tt       0.56, 0.54 ns      0.86, 0.88 ns   0.59, 0.64 mV
+ss_hot   0.85, 0.86 ns      0.94, 0.94 ns   0.39, 0.17 mV
+ss_cold  1.05, 1.09 ns      0.92, 0.87 ns   0.36, 0.06 mV
+ff_cold  0.42, 0.41 ns      0.69, 0.70 ns   0.62, 0.65 mV
+======== ================== =============== ==================
+
+comp_decide reads 0.67 ns at ss_hot and 0.73 ns at ss_cold. integ_step reads 24.93 ns at ss_cold, as with the hold load on ph1, and 15.61 ns at ss_hot (`signoff sim signoff/modulator.toml integ_step --corner C --samples 0`). settle_ns is the first sample of the bench's 0.1 ns grid inside the band. Interpolated between the samples of step.txt, the entry into the band at ss_cold moved from 24.85 ns with the hold load on ph1 to 24.92 ns with it on hold, so the later opening costs about 0.07 ns, which the grid hides, and the row keeps about 0.01 ns before the next sample at 25.03 ns. The bench's hold error (y1 at the next fall of ph1 against the end of the long ph2, not a row) rose at ss_cold from 0.0015% to 0.031% of the step, which was not looked into further. integ_coef reads g = 0.0039 at tt and 0.0032 at ff_cold, as before (`signoff sim signoff/modulator.toml integ_coef --corner C --samples 0`). Both rows are met at every corner, and they are no longer listed in signoff/pending. A whole sign-off run of this circuit has not been made.
+
 The model's residual at the end of ph2
 --------------------------------------
 

@@ -11,8 +11,8 @@ Xloop inp inn vrefp vrefn y1p y1n y2p y2n vcmo vcmi ib1 ib2
 + ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db selp selpb seln selnb vdd vss loopfilter
 
 * quantizer and feedback select
-* clocked by ph2db, the comparator decides once every ph2 switch is open and before ph1
-* connects the hold load to y2; at ph2's own edge its kick stayed in the held y2
+* clocked by ph2db, the comparator decides once every ph2 switch is open and before ph1d
+* switches Cg onto y2; at ph2's own edge its kick stayed in the held y2
 Xcmp y2p y2n ph2db dout qb vdd vss comparator
 Xdac dout qb ph2d ph2db selp selpb seln selnb vdd vss dacsel
 .ends

@@ -35,8 +35,8 @@ The table gives the figures of the whole sign-off run `signoff run signoff/modul
 | Model against transistors at -0.5, 0 and +0.5 | at most 1% | model, transistors | 0.02% | 0.18% (ss_cold, -0.5) | 0.82% | met |
 | Common mode at the ends of ph2 (own row) | at most 50 mV | transistors | 35.7 mV | 38.4 mV (ff_cold, +0.5) | 11.6 mV | met |
 | Common mode at the ends of ph2 over mismatch (own row) | at most 50 mV | transistors | | 50.4 mV (tt, +0.5, sample 1) | -0.4 mV | missed, pending |
-| y2 change up to the later output at +-0.1 mV (own row) | at most 10 mV | schematic, extracted | 0.63 mV | 185 mV (ss_cold) | -175 mV | missed at ss_cold, pending |
-| Window from the later output at +-0.1 mV to ph1 (own row) | at least 0 ns | schematic, extracted | 0.12 ns | -0.21 ns (ss_cold) | -0.21 ns | missed at ss_cold, pending |
+| y2 change up to the later output at +-0.1 mV (own row) | at most 10 mV | schematic, extracted | 0.64 mV | 0.65 mV (ff_cold) | 9.35 mV | met (`signoff sim`, see below) |
+| Window from the later output at +-0.1 mV to ph1d (own row) | at least 0 ns | schematic, extracted | 0.86 ns | 0.69 ns (ff_cold) | 0.69 ns | met (`signoff sim`, see below) |
 | Resonator coefficient g with its sign (own row) | 0.002 to 0.006 | schematic and extracted | 0.0039 | 0.0032 (ff_cold) | 0.0012 | met |
 | Switch on-resistance, 0.2 to 1.4 V (own row) | at most 600 ohm | schematic | 169 ohm | 474 ohm (ss_cold) | 126 ohm | met |
 | OTA gain at +-1.1 V output (own row) | at least 40 dB | extracted | 46.3 dB | 41.4 dB (ss_hot) | 1.4 dB | met |
@@ -44,11 +44,11 @@ The table gives the figures of the whole sign-off run `signoff run signoff/modul
 
 The sign-off's own table (build/signoff/modulator/spec/table.md) labels every row "on the schematic", because the leaf cells other than the ota are schematics, while the ota in these rows is its extracted layout. The noise figures inside the model rows are .noise estimates. mod_dc runs the whole modulator on transistors and then, at each corner, derives the model's parameters from the block benches and runs the model at the same input, so one run serves the DC rows, power, the common-mode rows and the model's agreement. In a mismatch sample it runs the transistors only, because the model's agreement is judged at the corners and integ_step's held integrator fails its operating point in one sample. The model's settling law is fitted to integ_step's waveform, and sdm.sv runs that step itself, so its own 0.5% time and its residual at the end of a normal ph2 are compared with the transistors' (24.93 against 24.93 ns at ss_cold).
 
-The comparator is clocked by ph2db and must resolve before ph1 connects integ2's hold load. At ss_cold it does not at +-0.1 mV, and comp_input_settled and comp_window stand in signoff/pending. Moving the hold load to ph1d met both rows but took the first integrator's settling at ss_cold to 25.04 ns, so it was taken back (doc/failures.rst, decision after the hold load). The common mode of both integrators is read 1 ns before every fall of ph2. Two mismatch samples at x = +0.5 read just above 50 mV, and the CMFB has not been repaired yet.
+The comparator is clocked by ph2db and must resolve before ph1d switches the resonator's Cg onto y2. In the whole run above, integ2's hold load was switched on ph1 and the comparator resolved after it at ss_cold. The hold load is now switched on hold, the AND of ph1 and ph1d made by a gate inside integ2, so it closes after ph1d and opens with ph1. The two rows of the window were read again on this circuit by `signoff sim signoff/modulator.toml comp --corner C --samples 0` at all four corners, and integ_step at ss_cold and ss_hot still reads 24.93 and 15.61 ns (doc/failures.rst, decision after the hold load). The other rows were not run again on this circuit, apart from the runs named there. The common mode of both integrators is read 1 ns before every fall of ph2. Two mismatch samples at x = +0.5 read just above 50 mV, and the CMFB has not been repaired yet.
 
 ### The modulator's SNDR on transistors
 
-`make sine` runs sdm on transistors at tt for 32 + 4096 cycles with a -6 dBFS sine on bin 10 (39.06 kHz), and doc/records.rst gives its in-band SNDR beside the model's and the ideal loop's in the same measurement. No record of the circuit in this tree exists. A run on the circuit with integ2's hold load on ph1d was started and stopped once that change was taken back (doc/failures.rst, decision after the hold load), and one run takes about 2.7 hours of one core, which did not fit after that. The item stays in signoff/pending as transistor_sine_record. The review of the landed design read 63.8 dB for this circuit in the same kind of run, by a script outside the project, which is not a record of the project.
+`make sine` runs sdm on transistors at tt for 32 + 4096 cycles with a -6 dBFS sine on bin 10 (39.06 kHz), and doc/records.rst gives its in-band SNDR beside the model's and the ideal loop's in the same measurement. No record of the circuit in this tree exists. A run on the circuit with integ2's hold load on ph1d was started and stopped once that change was taken back (doc/failures.rst, decision after the hold load), and one run takes about 2.7 hours of one core, which did not fit after that. The item stays in signoff/pending as transistor_sine_record. The review of the landed design read 63.8 dB for the circuit with the hold load on ph1 in the same kind of run, by a script outside the project, which is not a record of the project.
 
 The drawn ota has its own configuration, `signoff run signoff/ota.toml`, which ended SIGNOFF PASS in the same session: DRC clean in the kit's KLayout deck and in Magic, LVS matched, and the gain of the ota alone from ideal sources 50.9 dB at ss_hot (at least 45 dB), with its planted layout slip caught by LVS.
 
