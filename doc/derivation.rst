@@ -154,3 +154,19 @@ Shortfall
 ---------
 
 The derivation is meant to take at most 30 s of CPU at tt. It takes about 250 to 270 s, because integ_coef and integ_step keep the steps that their figures need and together take about 215 s at tt. Even at a 1 ns limit, where their figures are already out of their noise, they take 76 and 36 s. Reaching 30 s needs fewer simulated cycles or a smaller circuit in those two benches, which would change what they measure, so it was not done. Device bypass (``.option bypass=1``) took 6 to 13% off the two benches at tt but moved g from 0.00404 to 0.00388 and settle_ns from 15.48 to 15.28 ns (``signoff sim`` of both benches at tt with and without it), beyond their noise, so it was not kept.
+
+Settling of the second integrator
+---------------------------------
+
+The derivation has no step of integ2, so the model gives integ2 the first integrator's slew, delay and overshoot and its tau scaled by beta1 / beta2, as 1 / (2 pi ugf beta) would scale it. benches/integ2_step.spice checks that scaling once, outside CI. It is integ_step's deck with integ2 as the integrator under test, driven from the same sources in place of y1 and loaded by the comparator on ph2db, and its post fits the same settling law (``signoff sim records/records.toml integ2_step --samples 0``, which also runs in ``make records``). integ1's Cg meets y2 only in ph1d, so it is not part of that load in ph2.
+
+=================  ==========  ==========  ==========  ==========  ==========
+tt                 slew        tau         delay       overshoot   0.5% time
+                   (V/us)      (ns)        (ns)                    (ns)
+=================  ==========  ==========  ==========  ==========  ==========
+integ1, own step   95.3        1.379       6.23        0.565       15.38
+integ2, own step   125.9       1.039       4.46        1.274       12.89
+integ2 in model    95.3        1.585       6.23        0.565
+=================  ==========  ==========  ==========  ==========  ==========
+
+The integ1 row is the derivation of ``signoff sim signoff/modulator.toml model_sndr --corner tt --samples 0`` on the same circuit, and both steps are 0.5 V. integ2 slews 32% faster and settles 2.5 ns sooner than integ1, because its capacitors are half the size and load the OTA less in ph2, which the scaling by beta alone leaves out. The model's integ2 therefore settles later than its own step, so its settling error in the model is pessimistic. The derivation keeps the scaling, because a step of integ2 in every derivation would add its 51 s of analysis time at tt (21248 time points in the run above) to each of the 16 derivations of a whole sign-off run.

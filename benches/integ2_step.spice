@@ -1,0 +1,109 @@
+integ2_step: second integrator settling on a 0.5 V differential step, with a long ph2
+
+* supply and references through the bench impedance
+vsupply vdd 0 {vdd}
+vrefp_src refp_src 0 {vrefp}
+vrefn_src refn_src 0 {vrefn}
+rrefp refp_src vrefp 100
+rrefn refn_src vrefn 100
+crefp vrefp 0 10n
+crefn vrefn 0 10n
+xladder vrefp vrefn vcmo vcmi 0 refladder
+xbias ib1 ib2 vdd 0 bias
+
+* clock: 24 normal cycles, so the cmfb and the virtual grounds settle, then ph1 sampling the step and a ph2 of 100 ns
+.param tper=62.5n tfirst=100n
+.param tstep={tfirst + 24*tper}
+.param tlong_rise={tstep + tper/2}
+.param tlong_fall={tlong_rise + 100n}
+vclk clk_src 0 pulse(0 {vdd} {tfirst} 1n 1n {tper/2 - 1n} {tper} 24)
+vclk_late clk_late 0 pwl(0 0 {tstep} 0 {tstep + 1n} {vdd} {tlong_rise} {vdd} {tlong_rise + 1n} 0
++ {tlong_fall} 0 {tlong_fall + 1n} {vdd} {tlong_fall + tper/2} {vdd} {tlong_fall + tper/2 + 1n} 0)
+bclk clk_sum 0 v = v(clk_src) + v(clk_late)
+rclk clk_sum clk 50
+xclock clk ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db vdd 0 clockgen
+
+* decision held at -1, so each cycle feeds back +0.4 V differential
+vq q_src 0 0
+vqb qb_src 0 {vdd}
+rq q_src q 50
+rqb qb_src qb 50
+xdac q qb ph2d ph2db selp selpb seln selnb vdd 0 dacsel
+
+* input in place of y1: -0.8 V differential cancels the feedback, then +0.2 V adds 0.5 V a cycle
+vinp inp_src 0 pwl(0 0.4 {tstep - 20n} 0.4 {tstep - 19n} 0.9)
+vinn inn_src 0 pwl(0 1.2 {tstep - 20n} 1.2 {tstep - 19n} 0.7)
+rinp inp_src inp 500
+rinn inn_src inn 500
+
+* second integrator driven as y1 would drive it, loaded by the comparator on ph2db
+* integ1's Cg meets y2 only in ph1d, so it is left out of the settling in ph2
+xint2 inp inn vrefp vrefn y2p y2n vcmo vcmi ib2
++ ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db selp selpb seln selnb vdd 0 integ2
+xcmp y2p y2n ph2db dout doutb vdd 0 comparator
+cdout dout 0 50f
+
+* the virtual grounds are floating nodes, so the run starts them at vcmi
+.ic v(xint2.vgp)=0.9 v(xint2.vgn)=0.9
+
+.include $ROOT/spice/integ2.spice
+
+.csparam tstep={tstep}
+.csparam tlong_fall={tlong_fall}
+.csparam tper={tper}
+.csparam half={vdd/2}
+
+.control
+set num_threads=1
+save v(y2p) v(y2n) v(ph2) v(ph1) v(vcmo) v(vcmi) v(xint2.vgp) v(xint2.vgn)
+let tstop = tlong_fall + 45e-9
+* the step limit of integ_step, so that both integrators are read alike
+tran 0.1n $&tstop 0 0.1n
+
+* levels at rest, just before the step cycle
+let trest = tstep - 2n
+let cm_out = (v(y2p) + v(y2n))/2
+let cm_vg = (v(xint2.vgp) + v(xint2.vgn))/2
+let diff_out = v(y2p) - v(y2n)
+meas tran out_cm find cm_out at=$&trest
+meas tran vg_cm find cm_vg at=$&trest
+meas tran out_diff find diff_out at=$&trest
+meas tran vcmo_level find v(vcmo) at=$&trest
+meas tran vcmi_level find v(vcmi) at=$&trest
+print out_cm vg_cm out_diff vcmo_level vcmi_level
+let fail = 0
+if abs(out_cm - vcmo_level) > 0.05
+  echo "error: output common mode off target"
+  let fail = 1
+end
+if abs(vg_cm - vcmi_level) > 0.05
+  echo "error: virtual-ground common mode off target"
+  let fail = 1
+end
+if abs(out_diff) > 0.05
+  echo "error: differential output off target before the step"
+  let fail = 1
+end
+
+* edges of the long ph2 and of the next ph1
+meas tran ph2_rise when v(ph2)=$&half rise=25
+meas tran ph2_fall when v(ph2)=$&half fall=26
+meas tran ph1_fall when v(ph1)=$&half fall=26
+print ph2_rise ph2_fall ph1_fall
+if ph2_fall < tlong_fall
+  echo "error: the long ph2 was not found"
+  let fail = 1
+end
+if fail > 0
+  quit 1
+end
+
+* waveform of the measured cycle for the settling script
+echo $&ph2_rise $&ph2_fall $&ph1_fall > edges.txt
+linearize v(y2p) v(y2n)
+let out = v(y2p) - v(y2n)
+wrdata step.txt out
+rusage all
+quit 0
+.endc
+.end
