@@ -169,4 +169,4 @@ integ2, own step   125.9       1.039       4.46        1.274       12.89
 integ2 in model    95.3        1.585       6.23        0.565
 =================  ==========  ==========  ==========  ==========  ==========
 
-The integ1 row is the derivation of ``signoff sim signoff/modulator.toml model_sndr --corner tt --samples 0`` on the same circuit, and both steps are 0.5 V. integ2 slews 32% faster and settles 2.5 ns sooner than integ1, because its capacitors are half the size and load the OTA less in ph2, which the scaling by beta alone leaves out. The model's integ2 therefore settles later than its own step, so its settling error in the model is pessimistic. The derivation keeps the scaling, because a step of integ2 in every derivation would add its 51 s of analysis time at tt (21248 time points in the run above) to each of the 16 derivations of a whole sign-off run.
+The integ1 row is the derivation of ``signoff sim signoff/modulator.toml model_sndr --corner tt --samples 0`` on the circuit with integ2's hold load still on ph1, and the integ2 rows come from the circuit with it on hold. Both steps are 0.5 V. integ2 slews 32% faster and settles 2.5 ns sooner than integ1, because its capacitors are half the size and load the OTA less in ph2, which the scaling by beta alone leaves out. The model's integ2 therefore settles later than its own step, so its settling error in the model is pessimistic. The derivation keeps the scaling, because a step of integ2 in every derivation would add its 51 s of analysis time at tt (21248 time points in the run above) to each of the 16 derivations of a whole sign-off run.
