@@ -192,7 +192,15 @@ ss_cold  1.05, 1.09 ns      0.92, 0.87 ns   0.36, 0.06 mV
 ff_cold  0.42, 0.41 ns      0.69, 0.70 ns   0.62, 0.65 mV
 ======== ================== =============== ==================
 
-comp_decide reads 0.67 ns at ss_hot and 0.73 ns at ss_cold. integ_step reads 24.93 ns at ss_cold, as with the hold load on ph1, and 15.61 ns at ss_hot (`signoff sim signoff/modulator.toml integ_step --corner C --samples 0`). settle_ns is the first sample of the bench's 0.1 ns grid inside the band. Interpolated between the samples of step.txt, the entry into the band at ss_cold moved from 24.85 ns with the hold load on ph1 to 24.92 ns with it on hold, so the later opening costs about 0.07 ns, which the grid hides, and the row keeps about 0.01 ns before the next sample at 25.03 ns. The bench's hold error (y1 at the next fall of ph1 against the end of the long ph2, not a row) rose at ss_cold from 0.0015% to 0.031% of the step, which was not looked into further. integ_coef reads g = 0.0039 at tt and 0.0032 at ff_cold, as before (`signoff sim signoff/modulator.toml integ_coef --corner C --samples 0`). Both rows are met at every corner, and they are no longer listed in signoff/pending. A whole sign-off run of this circuit has not been made.
+comp_decide reads 0.67 ns at ss_hot and 0.73 ns at ss_cold. integ_step reads 24.93 ns at ss_cold, as with the hold load on ph1, and 15.61 ns at ss_hot (`signoff sim signoff/modulator.toml integ_step --corner C --samples 0`). settle_ns is the first sample of the bench's 0.1 ns grid inside the band. Interpolated between the samples of step.txt, the entry into the band at ss_cold moved from 24.85 ns with the hold load on ph1 to 24.92 ns with it on hold, so the later opening costs about 0.07 ns, which the grid hides, and the row keeps about 0.01 ns before the next sample at 25.03 ns. The bench's hold error (y1 at the next fall of ph1 against the end of the long ph2, not a row) rose at ss_cold from 0.0015% to 0.031% of the step, which was not looked into further. integ_coef reads g = 0.0039 at tt and 0.0032 at ff_cold, as before (`signoff sim signoff/modulator.toml integ_coef --corner C --samples 0`). `signoff sim signoff/modulator.toml mod_dc --corner tt --at xin=0.5 --samples 0` reads a weighted mean error of 0.39%, 0.93 mW, a model agreement of 0.06% and a common mode of 33.2 mV at the ends of ph2, all met. Both rows are met at every corner, and they are no longer listed in signoff/pending. A whole sign-off run of this circuit has not been made, and model_sndr and mod_dc at ss_cold, which compare the model's residual at the end of ph2 with integ_step's, were not run on it.
+
+Two other sizings of the gate and one check of the clock load were run on integ_step at ss_cold, each read by the same interpolation:
+
+1. Stronger opening devices (pMOS on ph1 24 um, nMOS on ph1b 10 um) and weaker series stacks (2 and 3 um), so that hold and holdb switch earlier in ph1's fall and with sharper edges. The entry moved to 24.93 ns and settle_ns to 24.94 ns, because the gate's larger load on ph1 also moved ph2's rise against the grid.
+2. Every device of the gate at 4 um (the nMOS on ph1b at 2 um), so that its opening edges are as slow as ph1's own. The entry moved to 25.00 ns and settle_ns to 25.03 ns, above the row.
+3. The first sizing with two dummy switches on ph1 and ph1b in place of the two that left those lines, to tell a change of ph1's edges from the hold load's own timing. The entry read 24.92 ns, as without them, so the cost comes from when the hold load opens, not from ph1's lighter load.
+
+The first sizing is the one in the circuit.
 
 The model's residual at the end of ph2
 --------------------------------------
