@@ -192,7 +192,7 @@ ss_cold  1.05, 1.09 ns      0.92, 0.87 ns   0.36, 0.06 mV
 ff_cold  0.42, 0.41 ns      0.69, 0.70 ns   0.62, 0.65 mV
 ======== ================== =============== ==================
 
-comp_decide reads 0.67 ns at ss_hot and 0.73 ns at ss_cold. integ_step reads 24.93 ns at ss_cold, as with the hold load on ph1, and 15.61 ns at ss_hot (`signoff sim signoff/modulator.toml integ_step --corner C --samples 0`). settle_ns is the first sample of the bench's 0.1 ns grid inside the band. Interpolated between the samples of step.txt, the entry into the band at ss_cold moved from 24.85 ns with the hold load on ph1 to 24.92 ns with it on hold, so the later opening costs about 0.07 ns, which the grid hides, and the row keeps about 0.01 ns before the next sample at 25.03 ns. The bench's hold error (y1 at the next fall of ph1 against the end of the long ph2, not a row) rose at ss_cold from 0.0015% to 0.031% of the step, which was not looked into further. integ_coef reads g = 0.0039 at tt and 0.0032 at ff_cold, as before (`signoff sim signoff/modulator.toml integ_coef --corner C --samples 0`). `signoff sim signoff/modulator.toml mod_dc --corner tt --at xin=0.5 --samples 0` reads a weighted mean error of 0.39%, 0.93 mW, a model agreement of 0.06% and a common mode of 33.2 mV at the ends of ph2, all met. Both rows are met at every corner, and they are no longer listed in signoff/pending. A whole sign-off run of this circuit has not been made, and model_sndr and mod_dc at ss_cold, which compare the model's residual at the end of ph2 with integ_step's, were not run on it.
+comp_decide reads 0.67 ns at ss_hot and 0.73 ns at ss_cold. integ_step reads 24.93 ns at ss_cold, as with the hold load on ph1, and 15.61 ns at ss_hot (`signoff sim signoff/modulator.toml integ_step --corner C --samples 0`). settle_ns is the first sample of the bench's 0.1 ns grid inside the band. Interpolated between the samples of step.txt, the entry into the band at ss_cold moved from 24.85 ns with the hold load on ph1 to 24.92 ns with it on hold, so the later opening costs about 0.07 ns, which the grid hides, and the row keeps about 0.01 ns before the next sample at 25.03 ns. The bench's hold error (y1 at the next fall of ph1 against the end of the long ph2, not a row) rose at ss_cold from 0.0015% to 0.031% of the step, which was not looked into further. integ_coef reads g = 0.0039 at tt and 0.0032 at ff_cold, as before (`signoff sim signoff/modulator.toml integ_coef --corner C --samples 0`). `signoff sim signoff/modulator.toml mod_dc --corner tt --at xin=0.5 --samples 0` reads a weighted mean error of 0.39%, 0.93 mW, a model agreement of 0.06% and a common mode of 33.2 mV at the ends of ph2, all met. Both rows are met at every corner, and they are no longer listed in signoff/pending. `signoff sim signoff/modulator.toml model_sndr --corner ss_cold --samples 0` reads 63.01 dB, with settle_ns 24.93 ns against the model's 24.93 ns and a residual at the end of ph2 of 0.219 mV against the model's 0.242 mV, both within its checks. A whole sign-off run of this circuit has not been made, and mod_dc was run at tt alone.
 
 Two other sizings of the gate and one check of the clock load were run on integ_step at ss_cold, each read by the same interpolation:
 
@@ -201,6 +201,11 @@ Two other sizings of the gate and one check of the clock load were run on integ_
 3. The first sizing with two dummy switches on ph1 and ph1b in place of the two that left those lines, to tell a change of ph1's edges from the hold load's own timing. The entry read 24.92 ns, as without them, so the cost comes from when the hold load opens, not from ph1's lighter load.
 
 The first sizing is the one in the circuit.
+
+Offset bench driven from the second integrator
+----------------------------------------------
+
+comp_offset drives the comparator from a 2 kohm and 0.3 pF source with a clock like ph1. A version that drives it as comp does was run once at tt (`signoff sim signoff/modulator.toml comp_offset --corner tt --samples 0` on that deck): clockgen clocks the comparator on ph2db, integ2 with the resonator's side of integ1 as its load makes y2, integ2's feedback is held at -1 and cancelled by y1 = -0.8 V, and after six cycles y1 rises by 1 mV, so that y2 should climb by 0.5 mV a cycle from -20 mV through 81 evaluations. The comparator drives a dac select of its own with the eight reference switches as its load. y2 climbed by 0.54 mV a cycle near -17 mV, but its steps shrank to about 0.1 mV by -1.5 mV, as if y2 settled towards about +2 mV, so it never reached the threshold and the deck failed on its own check (-1 at the highest input). The run took 240 s against 22 s for the present deck, and the model's derivation runs this bench at every corner of mod_dc and model_sndr. The deck was not kept, and comp_offset_drive stays in signoff/pending. A working version needs the cause of the shrinking steps, or levels tuned as comp tunes its own, and a shorter staircase around the threshold to keep its cost down.
 
 The model's residual at the end of ph2
 --------------------------------------
