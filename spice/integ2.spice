@@ -56,15 +56,21 @@ XS8n hln vcmo hold holdb vdd vss tgate
 * Both complements come from one gate each, so their opening edges follow ph1 and ph1b
 * together. The nMOS are 0.18 um long, because at 0.15 um the kit's model stalls
 * Newton in deep triode below -20 C.
-* holdb, nand of ph1 and ph1d, 0.34 pF of pMOS gates
+* holdb, nand of ph1 and ph1d
+* opens both pMOS switches as ph1 falls, sized for their 0.34 pF
 XMh1 holdb ph1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+* only keeps holdb high until ph1d rises
 XMh2 holdb ph1d vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* series pair, slow on purpose, because a late close is harmless
 XMh3 holdb ph1d holdn vss sky130_fd_pr__nfet_01v8 L=0.18 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 XMh4 holdn ph1 vss vss sky130_fd_pr__nfet_01v8 L=0.18 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-* hold, nor of ph1b and ph1db, 0.15 pF of nMOS gates
+* hold, nor of ph1b and ph1db
+* series pair, slow on purpose, because a late close is harmless
 XMh5 holdp ph1b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 XMh6 hold ph1db holdp vdd sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+* opens both nMOS switches as ph1b rises, sized for their 0.15 pF
 XMh7 hold ph1b vss vss sky130_fd_pr__nfet_01v8 L=0.18 W=6 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+* only keeps hold low until ph1db falls
 XMh8 hold ph1db vss vss sky130_fd_pr__nfet_01v8 L=0.18 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * wire load estimates, removed once drawn
