@@ -11,21 +11,22 @@ crefn vrefn 0 10n
 xladder vrefp vrefn vcmo vcmi 0 refladder
 xbias ib1 ib2 vdd 0 bias
 
-* clock, 49 cycles from 100 ns
-.param tfirst=100n tper=62.5n
+* clock from 100 ns
+.param tfirst=100n tper=62.5n warmup=12 window=6
+.param cycles={warmup + 9 + 2*window}
 vclk clk_src 0 pulse(0 {vdd} {tfirst} 1n 1n {tper/2 - 1n} {tper})
 rclk clk_src clk 50
 xclock clk ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db vdd 0 clockgen
 
-* decision d(k) and input vin(k) of cycle k
+* decision d(k) and input vin(k) of cycle k, with w the warm-up and n the window
 * before 0: d = +1, so that no reference moves in the first ph2
-* 0 to 23: d alternates from +1 and vin = 0.8 d, so both integrators stay near zero
-* 24 to 26: (+1, 0.8), (+1, 0), (-1, 0) give a1 and b1
-* 27 to 37: y2 parked high, then d alternates with vin = 0.8 d, so y1 moves by g y2 alone
-* 38 to 48: y2 moved low, and the same again
+* 0 to w - 1: d alternates from +1 and vin = 0.8 d, so both integrators stay near zero
+* w to w + 2: (+1, 0.8), (+1, 0), (-1, 0) give a1 and b1
+* next 3 + n: y2 parked high, then d alternates with vin = 0.8 d, so y1 moves by g y2 alone
+* last 3 + n: y2 moved low, and the same again
 .func parity(k) {k - 2*floor(k/2)}
-.func decision(k) {(k < 0 || k == 25 || k == 39) ? 1 : ((k == 26 || k == 28) ? -1 : (parity(k) < 0.5 ? 1 : -1))}
-.func input(k) {(k == 25 || k == 26) ? 0 : 0.8*decision(k)}
+.func decision(k) {(k < 0 || k == warmup + 1 || k == warmup + window + 7) ? 1 : ((k == warmup + 2 || k == warmup + 4) ? -1 : (parity(k) < 0.5 ? 1 : -1))}
+.func input(k) {(k == warmup + 1 || k == warmup + 2) ? 0 : 0.8*decision(k)}
 
 * q changes 10 ns into ph1, the input 20 ns before ph1, each with a 1 ns edge
 bq q_raw 0 v = {vdd} * (decision(floor((time - tfirst - 10n)/tper)) > 0 ? 1 : 0)
@@ -59,17 +60,20 @@ cdout dout 0 50f
 
 .csparam tfirst={tfirst}
 .csparam tper={tper}
+.csparam warmup={warmup}
+.csparam window={window}
+.csparam cycles={cycles}
 
 .control
 set num_threads=1
 save v(y1p) v(y1n) v(y2p) v(y2n) v(inp) v(inn) v(vrefp) v(vrefn) v(vcmo) v(vcmi)
 + v(xloop.xint1.vgp) v(xloop.xint1.vgn)
-let tstop = tfirst + 49*tper + 5e-9
+let tstop = tfirst + cycles*tper + 5e-9
 * keep the step limit at 0.2 ns, because at 0.3 ns a1 and b2 at tt move beyond their spread at finer steps
 tran 0.2n $&tstop 0 0.2n
 
 * levels at rest after the warm-up
-let trest = tfirst + 24*tper - 2e-9
+let trest = tfirst + warmup*tper - 2e-9
 let cm_out = (v(y1p) + v(y1n))/2
 let cm_vg = (v(xloop.xint1.vgp) + v(xloop.xint1.vgn))/2
 meas tran out_cm find cm_out at=$&trest
@@ -91,9 +95,10 @@ let y1 = v(y1p) - v(y1n)
 let y2 = v(y2p) - v(y2n)
 let vin = v(inp) - v(inn)
 let vref = v(vrefp) - v(vrefn)
-echo "cycle y1 y2 vin vref" > samples.txt
+echo warmup $&warmup window $&window > samples.txt
+echo "cycle y1 y2 vin vref" >> samples.txt
 let cycle = 0
-while cycle < 49
+while cycle < cycles
   let tend = tfirst + (cycle + 1)*tper - 2e-9
   let tmid = tfirst + cycle*tper + 25e-9
   let y1_at = -100

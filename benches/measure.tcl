@@ -153,12 +153,17 @@ proc measure::value_at {times values at} {
     return $found
 }
 
-# the samples that integ_coef writes, one row a cycle below its header
+# the samples that integ_coef writes, its schedule on the first line and one row a cycle below its header
 proc measure::read_samples {path} {
     if {[catch {open $path} channel]} {
         error "cannot read $path"
     }
+    gets $channel schedule
     gets $channel header
+    if {![regexp {^warmup (\d+) window (\d+)$} $schedule -> warmup window]} {
+        close $channel
+        error "no schedule in $path: $schedule"
+    }
     if {$header ne "cycle y1 y2 vin vref"} {
         close $channel
         error "unexpected header in $path: $header"
@@ -168,13 +173,28 @@ proc measure::read_samples {path} {
         lappend rows [regexp -all -inline {\S+} $line]
     }
     close $channel
-    return $rows
+    return [dict create warmup $warmup window $window rows $rows]
 }
 
-# rows of cycle, y1, y2, vin, vref at the cycles of integ_coef, whose schedule fixes the indices
-proc measure::coefficients {rows} {
+# integ_coef's samples: w cycles of warm-up, three steps, then two blocks of 3 + n cycles with n the window
+proc measure::coefficients {samples} {
+    foreach name {warmup window rows} {
+        if {![dict exists $samples $name]} {
+            error "no $name in the samples"
+        }
+    }
+    set warmup [dict get $samples warmup]
+    set window [dict get $samples window]
+    if {![string is integer -strict $warmup] || $warmup < 8 || $warmup % 2 != 0} {
+        error "a warm-up of $warmup cycles, need an even count of at least 8"
+    }
+    if {![string is integer -strict $window] || $window < 2 || $window % 2 != 0} {
+        error "a window of $window cycles, need an even count of at least 2"
+    }
+    set needed [expr {$warmup + 9 + 2 * $window}]
+
     set count 0
-    foreach row $rows {
+    foreach row [dict get $samples rows] {
         if {[llength $row] != 5} {
             error "not five fields: $row"
         }
@@ -189,51 +209,65 @@ proc measure::coefficients {rows} {
         set VREF($cycle) $vref
         incr count
     }
-    if {$count < 49} {
-        error "only $count cycles, need 49"
+    if {$count != $needed} {
+        error "$count cycles, need $needed"
     }
+
+    # schedule
+    set before [expr {$warmup - 1}]
+    set first $warmup
+    set second [expr {$warmup + 1}]
+    set third [expr {$warmup + 2}]
+    set parked [expr {$warmup + 4}]
+    set moved [expr {$warmup + $window + 7}]
+    set high_end [expr {$warmup + $window + 5}]
+    set low_end [expr {$warmup + 2 * $window + 8}]
 
     # g from the drift of y1 with y2 parked high and low
     set high 0.0
     set low 0.0
-    for {set k 30} {$k <= 37} {incr k} {
-        set high [expr {$high + $Y2([expr {$k - 1}])}]
+    for {set k [expr {$high_end - $window}]} {$k < $high_end} {incr k} {
+        set high [expr {$high + $Y2($k)}]
     }
-    for {set k 41} {$k <= 48} {incr k} {
-        set low [expr {$low + $Y2([expr {$k - 1}])}]
+    for {set k [expr {$low_end - $window}]} {$k < $low_end} {incr k} {
+        set low [expr {$low + $Y2($k)}]
     }
-    if {abs($high - $low) < 1.0} {
+    if {abs($high - $low) < 0.125 * $window} {
         error "y2 did not move between the two windows"
     }
-    set g [expr {-(($Y1(37) - $Y1(29)) - ($Y1(48) - $Y1(40))) / ($high - $low)}]
+    set drift_high [expr {$Y1($high_end) - $Y1([expr {$high_end - $window}])}]
+    set drift_low [expr {$Y1($low_end) - $Y1([expr {$low_end - $window}])}]
+    set g [expr {-($drift_high - $drift_low) / ($high - $low)}]
 
     # a1 and b1 from the three steps, with the g term taken out
-    set step_a [expr {$Y1(24) - $Y1(23)}]
-    set step_b [expr {$Y1(25) - $Y1(24)}]
-    set step_c [expr {$Y1(26) - $Y1(25)}]
-    set a1 [expr {($step_a - $step_b + $g * ($Y2(23) - $Y2(24))) / ($VIN(24) - $VIN(25))}]
-    set b1 [expr {($step_c - $step_b + $g * ($Y2(25) - $Y2(24)) - $a1 * ($VIN(26) - $VIN(25))) / ($VREF(25) + $VREF(26))}]
+    set step_a [expr {$Y1($first) - $Y1($before)}]
+    set step_b [expr {$Y1($second) - $Y1($first)}]
+    set step_c [expr {$Y1($third) - $Y1($second)}]
+    set a1 [expr {($step_a - $step_b + $g * ($Y2($before) - $Y2($first))) / ($VIN($first) - $VIN($second))}]
+    set b1 [expr {($step_c - $step_b + $g * ($Y2($second) - $Y2($first)) - $a1 * ($VIN($third) - $VIN($second))) / ($VREF($second) + $VREF($third))}]
 
-    # a2 and b2 from a least-squares fit of every y2 step after the warm-up
+    # a2 and b2 from a least-squares fit of every y2 step from 8 cycles before the steps
     # y2 samples y1 in ph1, so each step takes y1 of the cycle before
     # the fit also takes a leak on y2 and an offset, so that neither moves a2 or b2
-    if {abs($Y1(25) - $Y1(24)) < 0.1} {
-        error "y1 did not move in cycle 25"
+    if {abs($Y1($second) - $Y1($first)) < 0.1} {
+        error "y1 did not move in cycle $second"
     }
     package require math::linearalgebra
     set matrix {}
     set steps {}
-    for {set k 16} {$k <= 48} {incr k} {
+    for {set k [expr {$warmup - 8}]} {$k < $count} {incr k} {
         set previous [expr {$k - 1}]
-        if {$k == 25 || $k == 39} {
+        if {$k == $second || $k == $moved} {
             set d 1
-        } elseif {$k == 26 || $k == 28} {
+        } elseif {$k == $third || $k == $parked} {
             set d -1
         } else {
             set d [expr {$k % 2 == 0 ? 1 : -1}]
         }
-        lappend matrix [list $Y1($previous) [expr {-$d * $VREF($k)}] [expr {-$Y2($previous)}] 1.0]
-        lappend steps [expr {$Y2($k) - $Y2($previous)}]
+        if {$previous >= 0} {
+            lappend matrix [list $Y1($previous) [expr {-$d * $VREF($k)}] [expr {-$Y2($previous)}] 1.0]
+            lappend steps [expr {$Y2($k) - $Y2($previous)}]
+        }
     }
     lassign [math::linearalgebra::leastSquaresSVD $matrix $steps] a2 b2
     return [dict create a1 $a1 b1 $b1 g $g a2 $a2 b2 $b2]

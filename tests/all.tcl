@@ -293,25 +293,29 @@ test post-integ-step-flat {an output that does not move fails the script} -setup
 } -result 1
 
 # the schedule of integ_coef, run through the ideal difference equations
-proc coefficient_rows {a1 b1 g leak {a2 0.5} {b2 0.5} {leak2 0.0}} {
+proc coefficient_decision {k warmup window} {
+    if {$k == $warmup + 1 || $k == $warmup + $window + 7} {
+        return 1
+    }
+    if {$k == $warmup + 2 || $k == $warmup + 4} {
+        return -1
+    }
+    return [expr {$k % 2 == 0 ? 1 : -1}]
+}
+
+proc coefficient_samples {a1 b1 g leak {a2 0.5} {b2 0.5} {leak2 0.0} {warmup 24} {window 8}} {
     set rows {}
     set y1 0.0
     set y2 0.0
-    for {set k 0} {$k < 49} {incr k} {
-        if {$k == 25 || $k == 39} {
-            set d 1
-        } elseif {$k == 26 || $k == 28} {
-            set d -1
-        } else {
-            set d [expr {$k % 2 == 0 ? 1 : -1}]
-        }
-        set vin [expr {($k == 25 || $k == 26) ? 0.0 : 0.8 * $d}]
+    for {set k 0} {$k < $warmup + 9 + 2 * $window} {incr k} {
+        set d [coefficient_decision $k $warmup $window]
+        set vin [expr {($k == $warmup + 1 || $k == $warmup + 2) ? 0.0 : 0.8 * $d}]
         set next1 [expr {(1.0 - $leak) * $y1 + $a1 * $vin - $b1 * 0.8 * $d - $g * $y2}]
         set y2 [expr {(1.0 - $leak2) * $y2 + $a2 * $y1 - $b2 * 0.8 * $d}]
         set y1 $next1
         lappend rows [list $k $y1 $y2 $vin 0.8]
     }
-    return $rows
+    return [dict create warmup $warmup window $window rows $rows]
 }
 
 proc rounded {coefficients} {
@@ -323,81 +327,105 @@ proc rounded {coefficients} {
 }
 
 test coef-ideal {the ideal loop gives back its own coefficients} -body {
-    rounded [measure::coefficients [coefficient_rows 0.5 0.5 0.004 0.0]]
+    rounded [measure::coefficients [coefficient_samples 0.5 0.5 0.004 0.0]]
 } -result {a1 0.50000 b1 0.50000 g 0.00400 a2 0.50000 b2 0.50000}
 
 test coef-unequal {unequal a1 and b1 and a doubled g are told apart} -body {
-    rounded [measure::coefficients [coefficient_rows 0.45 0.55 0.008 0.0]]
+    rounded [measure::coefficients [coefficient_samples 0.45 0.55 0.008 0.0]]
 } -result {a1 0.45000 b1 0.55000 g 0.00800 a2 0.50000 b2 0.50000}
 
 test coef-sign {a resonator wired straight reads a negative g} -body {
-    rounded [measure::coefficients [coefficient_rows 0.5 0.5 -0.004 0.0]]
+    rounded [measure::coefficients [coefficient_samples 0.5 0.5 -0.004 0.0]]
 } -result {a1 0.50000 b1 0.50000 g -0.00400 a2 0.50000 b2 0.50000}
 
 test coef-leak {a leak of 0.3% moves g by less than 0.0003} -body {
-    set g [dict get [measure::coefficients [coefficient_rows 0.5 0.5 0.004 0.003]] g]
+    set g [dict get [measure::coefficients [coefficient_samples 0.5 0.5 0.004 0.003]] g]
     expr {abs($g - 0.004) < 0.0003}
 } -result 1
 
-test coef-short {fewer than 49 cycles is an error} -body {
-    measure::coefficients [lrange [coefficient_rows 0.5 0.5 0.004 0.0] 0 40]
-} -returnCodes error -match glob -result "only 41 cycles*"
+test coef-schedule {a shorter warm-up and window give the same coefficients} -body {
+    rounded [measure::coefficients [coefficient_samples 0.45 0.55 0.008 0.0 0.48 0.52 0.0 10 4]]
+} -result {a1 0.45000 b1 0.55000 g 0.00800 a2 0.48000 b2 0.52000}
+
+test coef-schedule-other {samples read with another schedule than their own are an error} -body {
+    set samples [coefficient_samples 0.5 0.5 0.004 0.0]
+    dict set samples window 4
+    measure::coefficients $samples
+} -returnCodes error -result "49 cycles, need 41"
+
+test coef-schedule-odd {an odd window is an error} -body {
+    measure::coefficients [coefficient_samples 0.5 0.5 0.004 0.0 0.5 0.5 0.0 24 7]
+} -returnCodes error -match glob -result "a window of 7 cycles*"
+
+test coef-short {a run cut short is an error} -body {
+    set samples [coefficient_samples 0.5 0.5 0.004 0.0]
+    dict set samples rows [lrange [dict get $samples rows] 0 40]
+    measure::coefficients $samples
+} -returnCodes error -result "41 cycles, need 49"
 
 test coef-garbled {a word in a row is an error} -body {
-    set rows [coefficient_rows 0.5 0.5 0.004 0.0]
+    set samples [coefficient_samples 0.5 0.5 0.004 0.0]
+    set rows [dict get $samples rows]
     lset rows 3 2 nan-ish
-    measure::coefficients $rows
+    dict set samples rows $rows
+    measure::coefficients $samples
 } -returnCodes error -match glob -result "not a number*"
+
+proc write_samples {path lines} {
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+}
 
 test samples-header {a samples file with another header is an error} -body {
     set path [file join $work samples.txt]
-    set channel [open $path w]
-    puts $channel "cycle y1 y2 vin"
-    puts $channel "0 0.1 0.2 0.8"
-    close $channel
+    write_samples $path {"warmup 24 window 8" "cycle y1 y2 vin" "0 0.1 0.2 0.8"}
     measure::read_samples $path
 } -returnCodes error -match glob -result "unexpected header*"
+
+test samples-schedule {a samples file without its schedule is an error} -body {
+    set path [file join $work samples.txt]
+    write_samples $path {"cycle y1 y2 vin vref" "0 0.1 0.2 0.8 0.8"}
+    measure::read_samples $path
+} -returnCodes error -match glob -result "no schedule*"
 
 test samples-missing {a missing samples file is an error} -body {
     measure::read_samples [file join $work absent.txt]
 } -returnCodes error -match glob -result "cannot read*"
 
-test samples-rows {the rows come back below the header} -body {
+test samples-rows {the schedule and the rows come back} -body {
     set path [file join $work samples.txt]
-    set channel [open $path w]
-    puts $channel "cycle y1 y2 vin vref"
-    puts $channel "0 0.1 0.2 0.8 0.8"
-    puts $channel "1 0.3  -0.2 -0.8 0.8"
-    close $channel
+    write_samples $path {"warmup 12 window 6" "cycle y1 y2 vin vref" "0 0.1 0.2 0.8 0.8" "1 0.3  -0.2 -0.8 0.8"}
     measure::read_samples $path
-} -result {{0 0.1 0.2 0.8 0.8} {1 0.3 -0.2 -0.8 0.8}}
+} -result {warmup 12 window 6 rows {{0 0.1 0.2 0.8 0.8} {1 0.3 -0.2 -0.8 0.8}}}
 
 test coef-second-unequal {unequal a2 and b2 are told apart} -body {
-    set coefficients [measure::coefficients [coefficient_rows 0.5 0.5 0.004 0.0 0.45 0.55]]
+    set coefficients [measure::coefficients [coefficient_samples 0.5 0.5 0.004 0.0 0.45 0.55]]
     rounded [dict filter $coefficients key a2 b2]
 } -result {a2 0.45000 b2 0.55000}
 
 test coef-second-sign {the first integrator's output wired crossed reads a negative a2} -body {
-    set coefficients [measure::coefficients [coefficient_rows 0.5 0.5 0.004 0.0 -0.5 0.5]]
+    set coefficients [measure::coefficients [coefficient_samples 0.5 0.5 0.004 0.0 -0.5 0.5]]
     rounded [dict filter $coefficients key a2 b2]
 } -result {a2 -0.50000 b2 0.50000}
 
 test coef-second-leak {a leak of 0.3% on y2 leaves a2 and b2 as they are} -body {
-    set coefficients [measure::coefficients [coefficient_rows 0.5 0.5 0.004 0.0 0.5 0.5 0.003]]
+    set coefficients [measure::coefficients [coefficient_samples 0.5 0.5 0.004 0.0 0.5 0.5 0.003]]
     rounded [dict filter $coefficients key a2 b2]
 } -result {a2 0.50000 b2 0.50000}
 
 test coef-second-timing {y2 fed with y1 of the same cycle does not read as 0.5} -body {
-    set rows [coefficient_rows 0.5 0.5 0.004 0.0]
+    set samples [coefficient_samples 0.5 0.5 0.004 0.0]
     set shifted {}
     set y2 0.0
-    foreach row $rows {
+    foreach row [dict get $samples rows] {
         lassign $row k y1 old_y2 vin vref
-        set d [expr {$vin == 0.0 ? ($k == 25 ? 1 : -1) : ($vin > 0 ? 1 : -1)}]
+        set d [coefficient_decision $k 24 8]
         set y2 [expr {$y2 + 0.5 * $y1 - 0.5 * 0.8 * $d}]
         lappend shifted [list $k $y1 $y2 $vin $vref]
     }
-    set a2 [dict get [measure::coefficients $shifted] a2]
+    dict set samples rows $shifted
+    set a2 [dict get [measure::coefficients $samples] a2]
     expr {abs($a2 - 0.5) > 0.05}
 } -result 1
 
