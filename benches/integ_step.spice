@@ -12,6 +12,7 @@ xladder vrefp vrefn vcmo vcmi 0 refladder
 xbias ib1 ib2 vdd 0 bias
 
 * clock: 24 normal cycles, so the cmfb and the virtual grounds settle, then ph1 sampling the step and a ph2 of 100 ns
+* keep 24 cycles, because vcmi still recovers from the start-up there, and with 20 settle_ns at tt reads 0.1 ns longer
 .param tper=62.5n tfirst=100n
 .param tstep={tfirst + 24*tper}
 .param tlong_rise={tstep + tper/2}
