@@ -9,7 +9,7 @@ Block benches
 ===========  ==============================================  ================  ====================
 Bench        Parameters                                      Analyses          Step limit, length
 ===========  ==============================================  ================  ====================
-integ_coef   a1, b1, g, a2, b2                               transient         0.2 ns, 3.17 us
+integ_coef   a1, b1, g, a2, b2                               transient         0.2 ns, 2.17 us
 ota_ac       gain_m110_db to gain_p110_db, ugf_hz            op, ac
 ota_noise    ota_noise_vrthz, ota_noise_inband_vrthz, and    op, ac, noise
              the input capacitance in beta1 and beta2
@@ -51,7 +51,7 @@ Limit      tt                           ff_cold                      ss_cold
 1          95.12     2.8625   15.81
 =========  ========  =======  ========  ========  =======  ========  ========
 
-integ_coef keeps its 0.2 ns limit. At 0.3 and 1 ns, a1 and b2 at tt move further from the 0.2 ns values than the finer limits do:
+integ_coef keeps its 0.2 ns limit. At 0.3 and 1 ns, a1 and b2 at tt move further from the 0.2 ns values than the finer limits do. These runs were made with the deck's former length of 49 cycles (see Run lengths below):
 
 =========  ==========  ========  ========  =========  ========  ========
 Corner     Limit (ns)  a1        b1        g          a2        b2
@@ -66,25 +66,76 @@ ff_cold    0.15        0.49813   0.49697   0.0034664  0.49746   0.49437
 ff_cold    0.2         0.49674   0.49712   0.0031896  0.49636   0.49514
 =========  ==========  ========  ========  =========  ========  ========
 
-Note that at ff_cold the coefficients have not converged at 0.2 ns. g reads 0.00319 there and 0.00347 at both finer limits, so the resonator_g row at ff_cold reads about 8% below its value at a finer step, still inside its 0.002 to 0.006.
+Note that at ff_cold the coefficients have not converged at 0.2 ns. g reads 0.00319 there and 0.00347 at both finer limits, so the resonator_g row at ff_cold read about 8% below its value at a finer step, still inside its 0.002 to 0.006. The 33-cycle run reads 0.00343 there.
+
+Run lengths
+-----------
+
+integ_coef runs w cycles of warm-up, the three cycles that give a1 and b1, and two blocks of 3 + n cycles. In the first block y2 is parked high and in the second low, and g comes from the drift of y1 over the last n cycles of each. a2 and b2 are fitted to every y2 step from 8 cycles before the three steps to the end of the run. The deck sets w and n (``warmup`` and ``window``) and writes them on the first line of samples.txt. ``measure::coefficients`` takes every index from that line, so a run cut short or read with another schedule fails. The run was 49 cycles long (w = 24, n = 8) and is now 33 cycles (w = 12, n = 6), 2.17 us in place of 3.17 us.
+
+The warm-up is bounded by the levels at rest that the deck checks: the common modes of the first integrator's output and virtual ground must be within 0.05 V of vcmo and vcmi at the end of the warm-up. The outputs start about 0.8 V above vcmo, and the difference shrinks by a factor of about 0.7 a cycle (the tt deck that signoff sim writes, stopped after 24 cycles and reading the offsets at the end of each, run by ``ngspice -b``). After 10 cycles the output common mode reads 0.0495 V above vcmo at ff_cold, so 12 cycles are used. The offsets after 12 cycles, from ``signoff sim signoff/modulator.toml integ_coef --corner CORNER --samples 0`` at each corner and ``--corner tt --samples 2`` for the two mismatch samples, are:
+
+=============  =================  =================
+Run            out_cm - vcmo (V)  vg_cm - vcmi (V)
+=============  =================  =================
+tt             0.0211             -0.0280
+ff_cold        0.0252             -0.0230
+ss_hot         0.0156             -0.0268
+ss_cold        0.0281             -0.0244
+tt, sample 1   0.0338             -0.0304
+tt, sample 2   0.0336             -0.0283
+=============  =================  =================
+
+g sets the window. With the samples of the 49-cycle run at tt read over the first 4 cycles of each window, g moves from 0.0038738 to 0.0039779, beyond its noise of 0.000057, so a window of 4 was not run. Three lengths were run with ``signoff sim signoff/modulator.toml integ_coef --corner CORNER --samples 0`` and the deck's warmup and window set as given. The noise of each coefficient is the one defined under Parameters before and after.
+
+=====  =======  =======  =======  =========  =======  =======  ======  ======  =========
+w, n   Corner   a1       b1       g          a2       b2       Time    Newton  ngspice
+                                                               points  iter.   total (s)
+=====  =======  =======  =======  =========  =======  =======  ======  ======  =========
+24, 8  tt       0.49859  0.49717  0.0038738  0.49762  0.49423  23307   83978   126.2
+12, 8  tt       0.49900  0.49717  0.0038632  0.49828  0.49446  17733   63781   77.7
+12, 6  tt       0.49903  0.49715  0.0039240  0.49816  0.49459  15866   57073   78.7
+10, 6  tt       0.49898  0.49715  0.0039068  0.49848  0.49460  14946   53766   56.5
+noise  tt       0.0016   0.00002  0.000057   0.0014   0.00076
+24, 8  ff_cold  0.49674  0.49712  0.0031896  0.49636  0.49514  25465   134373  149.3
+12, 8  ff_cold  0.49638  0.49704  0.0034149  0.49755  0.49510  19359   102566  112.6
+12, 6  ff_cold  0.49639  0.49704  0.0034290  0.49765  0.49509  17297   91649   107.6
+10, 6  ff_cold  0.49638  0.49703  0.0034335  0.49539  0.49470  16288   85967   92.1
+noise  ff_cold  0.0045   0.00015  0.00028    0.0014   0.0023
+=====  =======  =======  =======  =========  =======  =======  ======  ======  =========
+
+Every coefficient of the three shorter runs stays within its noise at both corners. The closest is g at tt with w = 12 and n = 6, 0.0000502 from the 49-cycle value. w = 10 was not kept because of its 0.5 mV margin on the output common mode at ff_cold. The deck uses w = 12 and n = 6, which take 11% fewer time points than n = 8. The CPU times in this table come from runs made beside other work on the machine (the run with n = 6 at tt took longer than the one with n = 8), so the time points and iterations are the better guide.
+
+integ_step keeps its warm-up of 24 cycles. Its figures move with the warm-up, and vcmi, which the reference ladder brings back slowly after the start-up, is still rising when the step comes. vcmi_level, which the deck prints just before the step, reads 0.8724 V after 12 cycles, 0.9064 V after 20 and 0.9134 V after 24 at tt, so it still rises by about 1.8 mV a cycle between 20 and 24 cycles. Both shorter warm-ups move slew and settle_ns beyond their noise at tt (``signoff sim signoff/modulator.toml integ_step --corner tt --samples 0``, with the deck's 24 cycles of warm-up and the edge counts of its measures changed to match), so they were not run at ff_cold or ss_cold. slew and tau1 are the values that ``params::fit_settling`` reads from each run's step.txt and edges.txt.
+
+========  ======  ======  ======  ======  ======  =========
+Warm-up   slew    tau1    settle  Time    Newton  ngspice
+(cycles)  (V/us)  (ns)    (ns)    points  iter.   total (s)
+========  ======  ======  ======  ======  ======  =========
+24        95.34   1.3788  15.38   20846   67474   90.9
+20        96.06   1.4682  15.48   17886   57437   56.6
+12        99.54   1.5064  15.48   11957   38149   40.9
+========  ======  ======  ======  ======  ======  =========
+
+Note that vcmi has not reached its level at rest after 24 cycles either, so integ_step's figures include part of that recovery.
 
 Run time
 --------
 
-The CPU time of one deck moved by up to 40% between runs on the shared machine, while the time points and iterations repeat to the count, so both are given. Each pair of figures below comes from the deck before and after the changes above, run side by side as two jobs by ``ngspice -b BENCH.sp`` in the block folders of ``signoff sim signoff/modulator.toml model_sndr --corner CORNER --samples 0`` at each corner. The process time of each ngspice run, as /usr/bin/time reports it, was within 0.05 s of ngspice's total time.
+The CPU time of one deck moves by up to 40% between runs on the shared machine, while the time points and iterations repeat to the count, so both are given. The figures below come from the block logs of ``/usr/bin/time taskset -c 4 signoff sim signoff/modulator.toml model_sndr --corner CORNER --samples 0`` before and after the change of length. At tt the two runs followed each other on one core. At ff_cold they ran side by side, the run before on core 5 (``taskset -c 5``), and integ_step took 108.8 s in one and 91.9 s in the other with the same time points and iterations.
 
 =============  ========  ========  ========  ========  =========  =========  =========  =========
 tt             Time points         Newton iterations   Analysis time (s)     ngspice total (s)
 -------------  ------------------  ------------------  --------------------  --------------------
 Bench          before    after     before    after     before     after      before     after
 =============  ========  ========  ========  ========  =========  =========  =========  =========
-integ_coef     23307     23307     83978     83978     115.3      127.0      116.8      128.5
-ota_ac                             4374      4374      0.7        1.1        1.2        1.7
-ota_noise                          1964      1964      0.3        0.5        0.7        1.0
-integ_step     20846     20846     67474     67474     91.3       85.3       92.6       86.6
-clock          42110     39604     92596     87084     30.6       24.8       31.4       25.5
-comp_offset    104339    52848     238375    135766    38.9       25.6       39.3       26.2
-all six                                                277.1      264.2      282.0      269.5
+integ_coef     23307     15866     83978     57073     105.7      70.6       106.6      71.5
+ota_ac                             4374      4374      1.0        0.7        1.6        1.1
+ota_noise                          1964      1964      0.5        0.3        1.0        0.7
+integ_step     20846     20846     67474     67474     64.6       65.8       65.6       66.8
+clock          39604     39604     87084     87084     20.7       23.3       21.1       23.8
+comp_offset    52848     52848     135766    135766    18.2       18.8       18.6       19.2
+all six                                                210.7      179.5      214.5      183.1
 =============  ========  ========  ========  ========  =========  =========  =========  =========
 
 =============  ========  ========  ========  ========  =========  =========  =========  =========
@@ -92,34 +143,32 @@ ff_cold        Time points         Newton iterations   Analysis time (s)     ngs
 -------------  ------------------  ------------------  --------------------  --------------------
 Bench          before    after     before    after     before     after      before     after
 =============  ========  ========  ========  ========  =========  =========  =========  =========
-integ_coef     25465     25465     134373    134373    170.6      172.3      171.9      173.9
-ota_ac                             3662      3662      0.6        0.9        1.0        1.5
-ota_noise                          848       848       0.1        0.2        0.5        0.8
-integ_step     21837     21837     92170     92170     105.5      111.5      106.6      112.7
-clock          42152     39642     97314     91441     32.6       26.4       33.2       27.1
-comp_offset    104296    53082     240403    138020    33.0       23.8       33.5       24.3
-all six                                                342.5      335.0      346.6      340.2
+integ_coef     25465     17297     134373    91649     181.8      124.2      182.7      125.7
+ota_ac                             3662      3662      0.6        0.6        1.0        1.0
+ota_noise                          848       848       0.1        0.2        0.6        0.7
+integ_step     21837     21837     92170     92170     108.8      91.9       109.7      93.3
+clock          39642     39642     91441     91441     23.5       25.1       24.2       25.7
+comp_offset    53082     53082     138020    138020    18.1       20.7       18.4       21.1
+all six                                                332.9      262.7      336.6      267.4
 =============  ========  ========  ========  ========  =========  =========  =========  =========
 
-The Tcl part of the derivation (reading the samples, the settling fit and the capacitor networks) takes under 0.2 s. In the derivation runs themselves, ``/usr/bin/time signoff sim signoff/modulator.toml model_sndr --corner tt --samples 0`` took 258 s of CPU before and 247 s after, and 315 s and 332 s at ff_cold, where integ_coef and clock alone ran 13 and 11 s slower with the same or fewer time points.
-
-The derivation stays above 240 s of CPU at tt. integ_coef and integ_step take most of it, and at a 1 ns limit, where their figures have already left their noise, they still take 76 s and 36 s at tt. A derivation of 30 s at tt is therefore out of reach by the choice of steps, saves and lengths. It would need fewer simulated cycles or a smaller circuit in those two benches, which changes what they measure.
+integ_coef takes 32% fewer time points and Newton iterations at both corners. /usr/bin/time gives the process time of the whole model_sndr run: 216.6 s before and 185.5 s after at tt, and 317.0 s and 270.0 s at ff_cold. At tt the process time exceeds the sum of the six ngspice totals by 2.1 s before and 2.4 s after, which is the Tcl part of the derivation and the model's own run. ngspice's times are elapsed times and include any wait for the core, so at ff_cold the run before reads 336.6 s of ngspice totals against 317.0 s of process time.
 
 Parameters before and after
 ---------------------------
 
-The table gives every parameter of ``params::names`` from ``signoff sim signoff/modulator.toml model_sndr --corner CORNER --samples 0``, before and after the changes above. The noise of a parameter from a transient deck is the largest change from its value before among the runs of the same deck at finer step limits (0.05 ns for integ_step, 0.1 and 0.15 ns for integ_coef, 5 ps for clock). The noise of voffset is one level of the staircase, 0.5 mV, because offset_v is the midpoint of the last level read as -1 and the first read as +1. Parameters from the corner, the netlist and the op, ac and noise analyses have no time step, and their decks changed only by ``rusage all``, so their noise is given as none.
+The table gives every parameter of ``params::names``, with settle_ns and model_settle_ns, from the same model_sndr runs before and after the change of length. The noise of a parameter from a transient deck is the largest change from its value before among the runs of the same deck at finer step limits: 0.1 and 0.15 ns for integ_coef (its 49-cycle run), 5 ps for clock, and 0.05 ns for integ_step. integ_step's noise comes from ``signoff sim signoff/modulator.toml integ_step --corner CORNER --samples 0`` with the fourth argument of its tran line at 0.05 ns, read by ``params::fit_settling`` and, for model_settle_ns, by ``params::check_settling``. The noise of voffset is one level of the staircase, 0.5 mV, because offset_v is the midpoint of the last level read as -1 and the first read as +1. Parameters from the corner, the netlist and the op, ac and noise analyses have no time step, so their noise is given as none.
 
 ======================  ==========  ==========  ==========  ==========  ===========  ===========
 Parameter               tt          tt          ff_cold     ff_cold     Noise at tt  Noise at
                         before      after       before      after                    ff_cold
 ======================  ==========  ==========  ==========  ==========  ===========  ===========
 vref                    0.8         0.8         0.8         0.8         none         none
-a1                      0.49859     0.49859     0.49674     0.49674     0.0016       0.0045
-b1                      0.49717     0.49717     0.49712     0.49712     0.00002      0.00015
-g                       0.0038738   0.0038738   0.0031896   0.0031896   0.000057     0.00028
-a2                      0.49762     0.49762     0.49636     0.49636     0.0014       0.0014
-b2                      0.49423     0.49423     0.49514     0.49514     0.00076      0.0023
+a1                      0.49859     0.49903     0.49674     0.49639     0.0016       0.0045
+b1                      0.49717     0.49715     0.49712     0.49704     0.00002      0.00015
+g                       0.0038738   0.0039240   0.0031896   0.0034290   0.000057     0.00028
+a2                      0.49762     0.49816     0.49636     0.49765     0.0014       0.0014
+b2                      0.49423     0.49459     0.49514     0.49509     0.00076      0.0023
 gain_m110_db            46.345      46.345      47.813      47.813      none         none
 gain_m055_db            50.785      50.785      50.86       50.86       none         none
 gain_db                 51.363      51.363      51.271      51.271      none         none
@@ -133,24 +182,41 @@ beta1                   0.42336     0.42336     0.42226     0.42226     none    
 beta2                   0.36838     0.36838     0.36673     0.36673     none         none
 ugf_hz                  1.2336e+08  1.2336e+08  1.4082e+08  1.4082e+08  none         none
 slew_vps                9.5341e+07  9.5341e+07  1.115e+08   1.115e+08   2.0e+05      2.5e+05
-tau1_s                  2.7732e-09  2.7732e-09  2.3954e-09  2.3954e-09  3.7e-12      3.7e-12
-tau2_s                  3.1871e-09  3.1871e-09  2.7581e-09  2.7581e-09  4.2e-12      4.3e-12
+tau1_s                  1.3788e-09  1.3788e-09  1.1544e-09  1.1544e-09  7.3e-11      7.4e-11
+tau2_s                  1.5846e-09  1.5846e-09  1.3292e-09  1.3292e-09  8.4e-11      8.5e-11
+delay_s                 6.2341e-09  6.2341e-09  5.1578e-09  5.1578e-09  2.0e-10      3.2e-10
+overshoot               0.56478     0.56478     0.62897     0.62897     0.015        0.014
 tphase_s                2.9885e-08  2.9885e-08  3.0151e-08  3.0151e-08  under 1e-13  3e-13
 temp_k                  300.15      300.15      233.15      233.15      none         none
 cnoise1_f               2.0176e-12  2.0176e-12  2.0176e-12  2.0176e-12  none         none
 cnoise2_f               1.0068e-12  1.0068e-12  1.0068e-12  1.0068e-12  none         none
 ota_noise_vrthz         1.2884e-08  1.2884e-08  1.0573e-08  1.0573e-08  none         none
 ota_noise_inband_vrthz  5.2908e-08  5.2908e-08  5.3028e-08  5.3028e-08  none         none
-voffset                 0.00025     -0.00025    0.00025     0.00025     0.0005       0.0005
+voffset                 -0.00025    -0.00025    0.00025     0.00025     0.0005       0.0005
 settle_ns               15.38       15.38       13.24       13.24       0.02         under 0.01
-model_settle_ns         15.38       15.38       13.24       13.24       0.02         0.10
+model_settle_ns         15.38       15.38       13.24       13.24       0.03         under 0.01
 ======================  ==========  ==========  ==========  ==========  ===========  ===========
 
-Every parameter but voffset at tt is unchanged to all the digits that the derivation prints. At tt the threshold falls on the level at 0 V, so offset_v reads half a level to either side of it, depending on the step. The deck at 25, 50 and 200 ps reads -0.25 mV there and at 0.1 ns +0.25 mV, and at ss_cold 50 ps and 0.1 ns read +0.25 mV and 0.2 ns -0.25 mV.
+Only a1, b1, g, a2 and b2 change, each within its noise, and every other parameter is unchanged to all the digits that the derivation prints. Note that the fitted tail of integ_step (tau1_s, tau2_s, delay_s and overshoot) moves by 2 to 7% between the 0.1 and 0.05 ns limits, while slew_vps and settle_ns move by 0.2% or less.
 
-The SNDR of model_sndr at tt moves with voffset from 63.86 to 62.26 dB. ``model::run`` with the settings of model_sndr and the tt parameters from before, with only its noise seed changed from 17 to each of 1 to 12, reads 61.72 to 64.35 dB, and with voffset set to -0.5, -0.25, 0, 0.25, 0.5 and 1 mV it reads 62.77, 62.26, 62.96, 63.86, 64.12 and 63.73 dB. The change is inside the SNDR's spread over noise seeds. model_sndr at ff_cold reads 63.55 dB before and after.
+The SNDR of model_sndr moves from 63.40 to 62.77 dB at tt and from 63.25 to 64.24 dB at ff_cold. ``model::run`` with the settings of model_sndr and the parameters of each run, with only its noise seed changed from 17 to each of 1 to 12, reads:
+
+=========  ======================  ======================
+Corner     Before (dB)             After (dB)
+=========  ======================  ======================
+tt         61.92 to 63.96          62.68 to 64.28
+ff_cold    61.47 to 64.09          62.25 to 64.37
+=========  ======================  ======================
+
+Each change of the SNDR is inside its spread over noise seeds.
 
 Shortfall
 ---------
 
-The derivation is meant to take at most 30 s of CPU at tt. It takes about 250 to 270 s, because integ_coef and integ_step keep the steps that their figures need and together take about 215 s at tt. Even at a 1 ns limit, where their figures are already out of their noise, they take 76 and 36 s. Reaching 30 s needs fewer simulated cycles or a smaller circuit in those two benches, which would change what they measure, so it was not done. Device bypass (``.option bypass=1``) took 6 to 13% off the two benches at tt but moved g from 0.00404 to 0.00388 and settle_ns from 15.48 to 15.28 ns (``signoff sim`` of both benches at tt with and without it), beyond their noise, so it was not kept.
+The derivation is meant to take at most 30 s of CPU at tt. It takes about 185 s (the model_sndr run above), 31 s less than before the change of length. 30 s stays out of reach for three reasons, each given with the tt figures of the run after:
+
+* integ_step takes 66.8 s alone. Its warm-up holds most of its time points (a warm-up of 12 cycles takes 8889 fewer), and a warm-up of 20 cycles already moves slew_vps and settle_ns beyond their noise, because vcmi is still recovering (Run lengths).
+* clock, comp_offset, ota_ac and ota_noise take another 45 s together, so the derivation would exceed 30 s even without integ_coef and integ_step.
+* integ_coef takes 71.5 s for its 33 cycles. The start-up of the common mode sets its 12 cycles of warm-up, and the noise of g sets its window of 6.
+
+Reaching 30 s would need a smaller circuit in integ_coef and integ_step or a start that puts the reference ladder and the integrators at their levels at rest, and either changes what the two benches measure. Initial conditions at the references' midpoint on the four integrator outputs of integ_step (``.ic``, in the deck that signoff sim writes, run by ``ngspice -b`` at tt) moved vcmi at the end of the first cycle from 0.93 to 1.03 V, further from its level at rest, so they were not pursued. Device bypass (``.option bypass=1``) took 6 to 13% off the two benches at tt but moved g from 0.00404 to 0.00388 and settle_ns from 15.48 to 15.28 ns (``signoff sim`` of both benches at tt with and without it), beyond their noise, so it was not kept.
