@@ -255,7 +255,7 @@ proc measure::coefficients {samples} {
     package require math::linearalgebra
     set matrix {}
     set steps {}
-    for {set k [expr {$warmup - 8}]} {$k < $count} {incr k} {
+    for {set k [expr {max($warmup - 8, 1)}]} {$k < $count} {incr k} {
         set previous [expr {$k - 1}]
         if {$k == $second || $k == $moved} {
             set d 1
@@ -264,10 +264,8 @@ proc measure::coefficients {samples} {
         } else {
             set d [expr {$k % 2 == 0 ? 1 : -1}]
         }
-        if {$previous >= 0} {
-            lappend matrix [list $Y1($previous) [expr {-$d * $VREF($k)}] [expr {-$Y2($previous)}] 1.0]
-            lappend steps [expr {$Y2($k) - $Y2($previous)}]
-        }
+        lappend matrix [list $Y1($previous) [expr {-$d * $VREF($k)}] [expr {-$Y2($previous)}] 1.0]
+        lappend steps [expr {$Y2($k) - $Y2($previous)}]
     }
     lassign [math::linearalgebra::leastSquaresSVD $matrix $steps] a2 b2
     return [dict create a1 $a1 b1 $b1 g $g a2 $a2 b2 $b2]

@@ -344,7 +344,7 @@ test coef-leak {a leak of 0.3% moves g by less than 0.0003} -body {
 } -result 1
 
 test coef-schedule {a shorter warm-up and window give the same coefficients} -body {
-    rounded [measure::coefficients [coefficient_samples 0.45 0.55 0.008 0.0 0.48 0.52 0.0 10 4]]
+    rounded [measure::coefficients [coefficient_samples 0.45 0.55 0.008 0.0 0.48 0.52 0.0 8 4]]
 } -result {a1 0.45000 b1 0.55000 g 0.00800 a2 0.48000 b2 0.52000}
 
 test coef-schedule-other {samples read with another schedule than their own are an error} -body {
