@@ -104,7 +104,7 @@ noise  tt       0.0016   0.00002  0.000057   0.0014   0.00076
 noise  ff_cold  0.0045   0.00015  0.00028    0.0014   0.0023
 =====  =======  =======  =======  =========  =======  =======  ======  ======  =========
 
-Every coefficient of the three shorter runs stays within its noise at both corners. The closest is g at tt with w = 12 and n = 6, 0.0000502 from the 49-cycle value. w = 10 was not kept because of its 0.5 mV margin on the output common mode at ff_cold. The deck uses w = 12 and n = 6, which take 11% fewer time points than n = 8. The CPU times in this table come from runs made beside other work on the machine (the run with n = 6 at tt took longer than the one with n = 8), so the time points and iterations are the better guide.
+Every coefficient of the three shorter runs stays within its noise at both corners. The closest is g at tt with w = 12 and n = 6, 0.0000502 from the 49-cycle value. w = 10 was not kept because of its 0.5 mV margin on the output common mode at ff_cold. The deck uses w = 12 and n = 6, which take 11% fewer time points than n = 8. With the planted fault cg_straight applied, the 33-cycle run reads g = -0.0039 at tt (``signoff sim signoff/modulator.toml integ_coef --corner tt --samples 0``), so resonator_g still fails it. The CPU times in this table come from runs made beside other work on the machine (the run with n = 6 at tt took longer than the one with n = 8), so the time points and iterations are the better guide.
 
 integ_step keeps its warm-up of 24 cycles. Its figures move with the warm-up, and vcmi, which the reference ladder brings back slowly after the start-up, is still rising when the step comes. vcmi_level, which the deck prints just before the step, reads 0.8724 V after 12 cycles, 0.9064 V after 20 and 0.9134 V after 24 at tt, so it still rises by about 1.8 mV a cycle between 20 and 24 cycles. Both shorter warm-ups move slew and settle_ns beyond their noise at tt (``signoff sim signoff/modulator.toml integ_step --corner tt --samples 0``, with the deck's 24 cycles of warm-up and the edge counts of its measures changed to match), so they were not run at ff_cold or ss_cold. slew and tau1 are the values that ``params::fit_settling`` reads from each run's step.txt and edges.txt.
 
