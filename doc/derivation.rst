@@ -224,7 +224,7 @@ Reaching 30 s would need a smaller circuit in integ_coef and integ_step or a sta
 Settling of the second integrator
 ---------------------------------
 
-The derivation has no step of integ2, so the model gives integ2 the first integrator's slew, delay and overshoot and its tau scaled by beta1 / beta2, as 1 / (2 pi ugf beta) would scale it. benches/integ2_step.spice checks that scaling once, outside CI. It is integ_step's deck with integ2 as the integrator under test, driven from the same sources in place of y1 and loaded by the comparator on ph2db, and its post fits the same settling law (``signoff sim records/records.toml integ2_step --samples 0``, which also runs in ``make records``). integ1's Cg meets y2 only in ph1d, so it is not part of that load in ph2.
+The derivation has no step of integ2, so the model gives integ2 the first integrator's slew, delay and overshoot and its tau scaled by beta1 / beta2, as 1 / (2 pi ugf beta) would scale it. benches/integ2_step.spice checks that scaling once, outside CI. It is integ_step's deck with integ2 as the integrator under test, driven from the same sources in place of y1 and loaded by the comparator on ph2db, and its post (integ_step_post.tcl with the argument fit) fits the same settling law (``signoff sim records/records.toml integ2_step --samples 0``, which also runs in ``make records``). integ1's Cg meets y2 only in ph1d, so it is not part of that load in ph2.
 
 =================  ==========  ==========  ==========  ==========  ==========
 tt                 slew        tau         delay       overshoot   0.5% time
