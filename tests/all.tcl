@@ -476,7 +476,8 @@ test comparator-clock-missing {a deck without the comparator is an error} -body 
 
 # the gates of every switch that connects a capacitor to y2, the resonator's in integ1
 # (through resp and resn) and the hold load's in integ2 (a plate whose other side is y2)
-proc y2_switch_gates {path subckt nets} {
+# the element lines of one subcircuit, each as its words, with continuations joined
+proc subckt_lines {path subckt} {
     set channel [open $path]
     set text [regsub -all {\n\+} [read $channel] { }]
     close $channel
@@ -495,6 +496,11 @@ proc y2_switch_gates {path subckt nets} {
     if {[llength $lines] == 0} {
         error "no subcircuit $subckt in $path"
     }
+    return $lines
+}
+
+proc y2_switch_gates {path subckt nets} {
+    set lines [subckt_lines $path $subckt]
     set plates {}
     foreach words $lines {
         if {[lindex $words 3] eq "sky130_fd_pr__cap_mim_m3_1"} {
@@ -534,18 +540,9 @@ proc first_load_phase {gates} {
 
 # the gates of the devices that drive hold and holdb, through their series nodes
 proc hold_inputs {path subckt} {
-    set channel [open $path]
-    set text [regsub -all {\n\+} [read $channel] { }]
-    close $channel
     set devices {}
-    set inside 0
-    foreach line [split $text \n] {
-        set words [regexp -all -inline {\S+} $line]
-        if {[lindex $words 0] eq ".subckt"} {
-            set inside [expr {[lindex $words 1] eq $subckt}]
-        } elseif {[lindex $words 0] eq ".ends"} {
-            set inside 0
-        } elseif {$inside && [string match *fet* [lindex $words 5]]} {
+    foreach words [subckt_lines $path $subckt] {
+        if {[string match *fet* [lindex $words 5]]} {
             lappend devices [lrange $words 1 3]
         }
     }
