@@ -73,7 +73,7 @@ $(SINE_SPECTRUM): | netlists build/ota.gds
 records: netlists build/ota.gds $(SINE_SPECTRUM)
 	rm -rf build/records
 	test ! -f doc/records.rst || mv doc/records.rst build/records.rst.old
-	-signoff sim records/records.toml records ota_bode integ_step -j 2 --samples 0 --out build/records
+	-signoff sim records/records.toml records ota_bode integ_step integ2_step -j 2 --samples 0 --out build/records
 	tclsh tools/records_doc.tcl build/records build/sine build/records.rst.old > doc/records.rst.new || { rm -f doc/records.rst.new; exit 1; }
 	mv doc/records.rst.new doc/records.rst
 
