@@ -67,9 +67,9 @@ R30  CI takes 53 to 55 min against the 30 min aimed at major    whole-modulator 
                                                                 what they measure
 R36  at ss_cold the comparator resolves after ph1      major    hold load on ph1d met both rows, but took            comp_input_settled and           open
      connects integ2's hold load                                integ_settle to 25.04 ns, so it was taken back       comp_window at every corner
-R37  mod_dc's common-mode check became a mean          major    cm_dev_mv read 1 ns before every fall of ph2,        cm_dev, cm_dev_mismatch          open
-                                                                rows at every corner and over mismatch; two
-                                                                samples read 50.1 and 50.4 mV, CMFB not repaired
+R37  mod_dc's common-mode check became a mean          major    cm_dev_mv read 1 ns before every fall of ph2,        cm_dev, cm_dev_mismatch          fixed
+                                                                rows at every corner and over mismatch;
+                                                                CMFB bottom plates switched at 0.42 um, 43.7 mV
 R38  the model's settling check compares the fit       major    sdm.sv runs integ_step's step itself, compared       model_sndr and mod_dc runners    fixed
      with itself                                                with the transistors' waveform
 R39  CI costs too much CPU                             blocker  one mod_dc run serves dc_mean, power and             CPU table of a sign-off run;     open

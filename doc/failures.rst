@@ -135,7 +135,7 @@ mod_dc compared each integrator's output common mode with vcmo at one instant, t
 
 The mean hid what it was meant to check, because the signal-dependent common mode at the sampling instants is what takes the output swing. mod_dc now reads cm_dev_mv, the largest abs(common mode - vcmo) of either integrator 1 ns before every fall of ph2 in the 256 measured cycles, and prints the mean (cm_mean_mv) beside it. The rows cm_dev (every corner) and cm_dev_mismatch (5 samples at tt) hold cm_dev_mv to 50 mV at x = -0.5 and +0.5 and share the runs of dc_mean and dc_mean_mismatch. The first run of the new reading (`signoff sim signoff/modulator.toml mod_dc --corner tt --at xin=0.5 --samples 0`) gives 35.7 mV at the ends of ph2 against a mean of 22.3 mV.
 
-In the whole sign-off run of this tree (`bash .ci/run` on a clean clone), cm_dev_mv read 23 to 39 mV at every corner and 21 to 36 mV in eight of the ten mismatch runs, and 50.4 and 50.1 mV in mismatch samples 1 and 3 at tt, x = +0.5 (sample 1 is the one that had failed the single-instant check). The row cm_dev_mismatch is therefore missed by up to 0.4 mV. In every run the largest deviation is at x = +0.5, from 34 to 38 mV at the corners against 23 to 25 mV at x = -0.5, so the common mode moves with the sign of the signal. The row stands in signoff/pending.
+In the whole sign-off run of this tree (`bash .ci/run` on a clean clone), cm_dev_mv read 23 to 39 mV at every corner and 21 to 36 mV in eight of the ten mismatch runs, and 50.4 and 50.1 mV in mismatch samples 1 and 3 at tt, x = +0.5 (sample 1 is the one that had failed the single-instant check). The row cm_dev_mismatch is therefore missed by up to 0.4 mV. In every run the largest deviation is at x = +0.5, from 34 to 38 mV at the corners against 23 to 25 mV at x = -0.5, so the common mode moves with the sign of the signal.
 
 The same four runs, made again with `signoff sim signoff/modulator.toml mod_dc --corner tt --at xin=0.5 --samples 3`, read 35.7 mV nominal and 50.4, 29.7 and 50.1 mV in samples 1 to 3. In all of them the first integrator sets the figure, and the deviation is mostly a fixed offset: at the ends of ph2 its common mode averages 27.9 mV above vcmo nominal and 40.0 mV in sample 1, with a spread of 2.5 to 3 mV (standard deviation) and a largest reading about 10 mV above the average. To find where the offset comes from, each run folder's deck was copied and run by ngspice for 96 cycles with the CMFB nodes saved. The first integrator's offset splits into two parts:
 
@@ -144,9 +144,9 @@ The same four runs, made again with `signoff sim signoff/modulator.toml mod_dc -
 
 The excess is charge injection by the bottom-plate switches. When ph1 falls, M36 and M38 release their channel charge onto cmfb, and when ph2 falls, M37 and M39 release theirs onto the bottom plates of C3 and C4, which then bring a voltage above vcmo - cmref back to cmfb. Both pull cmfb down, and the loop answers by raising the output common mode. Only about two thirds of an output step reaches cmfb (M17, M18 and the wiring load the node), so the output must move by about 1.5 times any change of the gate voltage. On the copied netlists, a shorted half-size dummy on cmfb gated by ph1b lowered the offset at the ends of ph2 from 27.9 to 22.8 mV nominal, and with two more dummies on botp and botn gated by ph2b it fell to 13.0 mV, with the excess at about 1 mV. A pMOS beside M36 and M38 instead, as a complementary switch, left it at 29.3 mV.
 
-1. Four shorted dummies (nfet_01v8_lvt 0.5/0.15 um): two on cmfb gated by ph1b, one on botp and one on botn gated by ph2b, each placed beside its switch in the bottom row of the layout. At x = +0.5 (`signoff sim signoff/modulator.toml mod_dc --corner tt --at xin=0.5 --samples 5`) cm_dev_mv read 21.3 mV nominal and 24.0, 33.8, 38.1, 14.5 and 11.6 mV in samples 1 to 5. A sample is drawn anew once the netlist gains devices, so these are not the same draws as the samples before. But integ_step at ss_cold read 25.24 ns against the 25 ns of integ_settle (24.93 ns before), and the settling at tt in the same nominal run rose from 15.38 to 15.77 ns. The ph1b and ph2b spines had been stretched from the top row to the bottom row and crossed over the other rows, which added 3.5 fF to node C, 3.2 fF to each output and 1.8 fF to dn and dp (`signoff extract signoff/ota.toml ota`). The same netlist with the four dummies deleted read 25.23 ns (ngspice on a copy of the run folder), so the cost came from the wiring and not from the dummies. x = -0.5, ota_ac, ota_loop and ota_offset were not run for this attempt.
+1. Four shorted dummies (nfet_01v8_lvt 0.5/0.15 um): two on cmfb gated by ph1b, one on botp and one on botn gated by ph2b, each placed beside its switch in the bottom row of the layout. At x = +0.5 (`signoff sim signoff/modulator.toml mod_dc --corner tt --at xin=0.5 --samples 5`) cm_dev_mv read 21.3 mV nominal and 24.0, 33.8, 38.1, 14.5 and 11.6 mV in samples 1 to 5. The draws follow the extracted netlist, which changed, so these are not the same draws as the samples before, and the same holds for attempt 3. But integ_step at ss_cold read 25.24 ns against the 25 ns of integ_settle (24.93 ns before), and the settling at tt in the same nominal run rose from 15.38 to 15.77 ns. The ph1b and ph2b spines had been stretched from the top row to the bottom row and crossed over the other rows, which added 3.5 fF to node C, 3.2 fF to each output and 1.8 fF to dn and dp (`signoff extract signoff/ota.toml ota`). The same netlist with the four dummies deleted read 25.23 ns (ngspice on a copy of the run folder), so the cost came from the wiring and not from the dummies. x = -0.5, ota_ac, ota_loop and ota_offset were not run for this attempt.
 2. The same dummies with the ph1b and ph2b spines moved to the right of every row. Placed beside the spine of botn, ph1b coupled 5 fF onto it, and integ_step at ss_cold failed its operating-point check with the output common mode 61 mV above vcmo. With the vdd and vss spines between them and the refresh plates' spines, node C carries 0.5 to 0.7 fF more than before and each output 1.5 fF more, and integ_step at ss_cold read 25.04 ns, still above 25 ns. No whole-modulator run was made for this attempt.
-3. The bottom-plate switches M36 to M39 narrowed from 1 to 0.42 um, the smallest width of the device, which more than halves their channel and overlap charge and leaves every other device and track of the layout where it was. At x = +0.5 cm_dev_mv reads 32.3 mV nominal and 40.4, 43.7, 28.5, 36.3 and 34.8 mV in samples 1 to 5 (`signoff sim signoff/modulator.toml mod_dc --corner tt --at xin=0.5 --samples 5`). The nominal offset falls by only 3.4 mV, because the excess on C1 and C2 is only partly removed, but every sample stays below 50 mV. integ_step reads 24.93 ns at ss_cold and 15.61 ns at ss_hot, as before (`signoff sim signoff/modulator.toml integ_step --corner ss_cold`, and ss_hot), and 15.38 ns at tt in the nominal run. ota_ac at ss_hot reads 50.79 dB of gain and 41.43 dB over the swing, and ota_loop at ss_hot 69.14 deg and a CMFB margin of 81.44 deg. Over 20 mismatch samples of ota_ac at tt the gain is at least 51.03 dB and the offset sigma 1.54 mV, against 2.10 mV in the whole sign-off run, whose draws were different.
+3. The bottom-plate switches M36 to M39 narrowed from 1 to 0.42 um, the smallest width of the device, which more than halves their channel and overlap charge and leaves every other device and track of the layout where it was. At x = +0.5 cm_dev_mv reads 32.3 mV nominal and 40.4, 43.7, 28.5, 36.3 and 34.8 mV in samples 1 to 5 (`signoff sim signoff/modulator.toml mod_dc --corner tt --at xin=0.5 --samples 5`). The nominal offset falls by only 3.4 mV, because the excess on C1 and C2 is only partly removed, but every sample stays below 50 mV. integ_step reads 24.93 ns at ss_cold and 15.61 ns at ss_hot, as before (`signoff sim signoff/modulator.toml integ_step --corner ss_cold`, and ss_hot), and 15.38 ns at tt in the nominal run. ota_ac at ss_hot reads 50.79 dB of gain and 41.43 dB over the swing, and ota_loop at ss_hot 69.14 deg and a CMFB margin of 81.44 deg. Over 20 mismatch samples of ota_ac at tt the gain is at least 51.03 dB and the offset sigma 1.54 mV, against 2.10 mV in the whole sign-off run, whose draws were different. At x = -0.5 cm_dev_mv reads 18.7 mV nominal and 25.2, 35.3, 21.1, 25.4 and 26.8 mV in samples 1 to 5 (the same command at xin=-0.5), so cm_dev_mismatch is met at both inputs, by 6.3 mV at its worst (x = +0.5, sample 2). `signoff run signoff/ota.toml` ends SIGNOFF PASS on the changed cell. This change is kept in the circuit. Most of the remaining offset is the CMFB reference offset and its mismatch, and the part of the injection that the narrower switches still release.
 
 Settling read against a kicked final value at ff_cold
 -----------------------------------------------------

@@ -14,7 +14,7 @@ Every block is transistors and kit devices. The leaf cells (ota, comparator, clo
 
 ## Results
 
-The table gives the figures of the whole sign-off run `signoff run signoff/modulator.toml` that `bash .ci/run` made on a clean clone with an empty HOME on 2026-12-23, on the circuit in this tree. The ota's rows are on the netlist extracted from its layout ("extracted"), the other cells on their schematics, and the model rows from the real-number model ("model"). "Transistors" is the whole modulator with the extracted ota and the other cells' schematics. The typical figure is at tt (1.8 V, 27 C). The worst figure is the lowest or highest over the corners of the row (tt, ss_hot, ss_cold, ff_cold, or those that the row names), and over the samples for a mismatch row.
+The table gives the figures of the whole sign-off run `signoff run signoff/modulator.toml` that `bash .ci/run` made on a clean clone with an empty HOME on 2026-12-23. After that run the CMFB's bottom-plate switches (M36 to M39) were narrowed to 0.42 um, and the two common-mode rows give the figures of `signoff sim` runs of mod_dc at tt on the changed circuit, with the other corners of cm_dev not run again. The ota's rows are on the netlist extracted from its layout ("extracted"), the other cells on their schematics, and the model rows from the real-number model ("model"). "Transistors" is the whole modulator with the extracted ota and the other cells' schematics. The typical figure is at tt (1.8 V, 27 C). The worst figure is the lowest or highest over the corners of the row (tt, ss_hot, ss_cold, ff_cold, or those that the row names), and over the samples for a mismatch row.
 
 | Row | Limit | Source | Typical | Worst (corner) | Margin | State |
 |---|---|---|---|---|---|---|
@@ -33,8 +33,8 @@ The table gives the figures of the whole sign-off run `signoff run signoff/modul
 | Model SNDR at -6 dBFS | at least 60 dB | model | 63.4 dB | 61.6 dB (ss_hot) | 1.6 dB | met |
 | Model SNDR, stretch | at least 66 dB | model | 63.4 dB | 61.6 dB (ss_hot) | -4.4 dB | missed, gates nothing |
 | Model against transistors at -0.5, 0 and +0.5 | at most 1% | model, transistors | 0.02% | 0.18% (ss_cold, -0.5) | 0.82% | met |
-| Common mode at the ends of ph2 (own row) | at most 50 mV | transistors | 35.7 mV | 38.4 mV (ff_cold, +0.5) | 11.6 mV | met |
-| Common mode at the ends of ph2 over mismatch (own row) | at most 50 mV | transistors | | 50.4 mV (tt, +0.5, sample 1) | -0.4 mV | missed, pending |
+| Common mode at the ends of ph2 (own row) | at most 50 mV | transistors | 32.3 mV | 38.4 mV (ff_cold, +0.5, before the change) | 11.6 mV | met |
+| Common mode at the ends of ph2 over mismatch (own row) | at most 50 mV | transistors | | 43.7 mV (tt, +0.5, sample 2) | 6.3 mV | met |
 | y2 change up to the later output at +-0.1 mV (own row) | at most 10 mV | schematic, extracted | 0.63 mV | 185 mV (ss_cold) | -175 mV | missed at ss_cold, pending |
 | Window from the later output at +-0.1 mV to ph1 (own row) | at least 0 ns | schematic, extracted | 0.12 ns | -0.21 ns (ss_cold) | -0.21 ns | missed at ss_cold, pending |
 | Resonator coefficient g with its sign (own row) | 0.002 to 0.006 | schematic and extracted | 0.0039 | 0.0032 (ff_cold) | 0.0012 | met |
@@ -44,7 +44,7 @@ The table gives the figures of the whole sign-off run `signoff run signoff/modul
 
 The sign-off's own table (build/signoff/modulator/spec/table.md) labels every row "on the schematic", because the leaf cells other than the ota are schematics, while the ota in these rows is its extracted layout. The noise figures inside the model rows are .noise estimates. mod_dc runs the whole modulator on transistors and then, at each corner, derives the model's parameters from the block benches and runs the model at the same input, so one run serves the DC rows, power, the common-mode rows and the model's agreement. In a mismatch sample it runs the transistors only, because the model's agreement is judged at the corners and integ_step's held integrator fails its operating point in one sample. The model's settling law is fitted to integ_step's waveform, and sdm.sv runs that step itself, so its own 0.5% time and its residual at the end of a normal ph2 are compared with the transistors' (24.93 against 24.93 ns at ss_cold).
 
-The comparator is clocked by ph2db and must resolve before ph1 connects integ2's hold load. At ss_cold it does not at +-0.1 mV, and comp_input_settled and comp_window stand in signoff/pending. Moving the hold load to ph1d met both rows but took the first integrator's settling at ss_cold to 25.04 ns, so it was taken back (doc/failures.rst, decision after the hold load). The common mode of both integrators is read 1 ns before every fall of ph2. Two mismatch samples at x = +0.5 read just above 50 mV, and the CMFB has not been repaired yet.
+The comparator is clocked by ph2db and must resolve before ph1 connects integ2's hold load. At ss_cold it does not at +-0.1 mV, and comp_input_settled and comp_window stand in signoff/pending. Moving the hold load to ph1d met both rows but took the first integrator's settling at ss_cold to 25.04 ns, so it was taken back (doc/failures.rst, decision after the hold load). The common mode of both integrators is read 1 ns before every fall of ph2. Its offset came mostly from the charge that the CMFB's bottom-plate switches release onto cmfb and from the CMFB reference offset. With those switches at the smallest width every mismatch sample reads at most 43.7 mV at x = +0.5 and 35.3 mV at x = -0.5 (doc/failures.rst, common-mode check).
 
 ### The modulator's SNDR on transistors
 
