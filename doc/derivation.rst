@@ -16,7 +16,7 @@ ota_noise    ota_noise_vrthz, ota_noise_inband_vrthz, and    op, ac, noise
 integ_step   slew_vps, tau1_s, settle_ns, model_settle_ns,   transient         0.1 ns, 1.78 us
              and tau2_s through beta1 / beta2
 clock        tphase_s (ph2_ns)                               transient         10 ps, 395 ns
-comp_offset  voffset (offset_v negated)                      transient         0.1 ns, 5.16 us
+comp_offset  voffset (offset_v negated)                      transient         0.1 ns, 1 us
 ===========  ==============================================  ================  ====================
 
 Each deck ends its control block with ``rusage all``, so the log of every run (blocks/BENCH/BENCH.log in the run folder of model_sndr or mod_dc) gives ngspice's time points, Newton iterations, analysis time and total time.
@@ -28,13 +28,13 @@ The steps were chosen from ngspice's statistics and from the figures that each d
 
 clock keeps its 10 ps limit. At 20 ps the run stops with "timestep too small" at a clk edge, and at 25, 40, 50 and 100 ps ph2_ns at tt reads 1.8, 0.4, 1.6 and 34 ps below its value at 10 ps. A 5 ps limit reproduces the 10 ps value to 0.1 ps at tt and 0.3 ps at ff_cold. The deck now saves the 13 vectors that it reads in place of every node, and it stops at 395 ns, 13 ns after the last edge that it reads. That edge is ph2 falling at the end of cycle 5, at 381.6 ns at ss_cold and ss_hot in ``signoff sim signoff/modulator.toml clock comp_offset --corner ss_cold,ss_hot,ff_cold --samples 0``. The figures that the deck prints are unchanged at tt and ff_cold, with 6% fewer time points.
 
-comp_offset limits its step to 0.1 ns in place of 50 ps. Coarser limits give wrong decisions far from the threshold, so they cannot be used:
+comp_offset limits its step to 0.1 ns. The limit was chosen on the deck's former drive, an ideal staircase of 81 levels through 2 kohm and 0.3 pF with a clock like ph1, where coarser limits gave wrong decisions far from the threshold:
 
 * 27 changes of decision at 0.2 ns at ff_cold, with offset_v at 1.5 mV
 * 23 changes of decision at 0.5 ns at tt
-* a -1 at the highest input at 1 ns at tt, which stops the deck
+* a -1 at the highest input at 1 ns at tt, which stopped the deck
 
-At 0.1 ns each of tt, ss_hot, ss_cold and ff_cold gives one change of decision (the same run as above), and three mismatch samples at tt (``signoff sim signoff/modulator.toml comp_offset --corner tt --samples 3``) read the same offsets as at 50 ps (-9.25, 6.25 and -2.75 mV).
+At 0.1 ns that deck gave one change of decision at each of tt, ss_hot, ss_cold and ff_cold (the same run as above), and three mismatch samples at tt (``signoff sim signoff/modulator.toml comp_offset --corner tt --samples 3``) read the same offsets as at 50 ps (-9.25, 6.25 and -2.75 mV). The present deck drives the comparator from integ2, with ph2db from clockgen, for 16 cycles (doc/failures.rst, offset bench driven from the second integrator). It keeps the 0.1 ns limit and was not run at other limits.
 
 integ_step keeps its 0.1 ns limit. The integ_settle row holds settle_ns to 25 ns at ss_cold, where a 0.15 ns limit would fail it:
 
@@ -157,7 +157,7 @@ integ_coef takes 32% fewer time points and Newton iterations at both corners. /u
 Parameters before and after
 ---------------------------
 
-The table gives every parameter of ``params::names``, with settle_ns and model_settle_ns, from the same model_sndr runs before and after the change of length. The noise of a parameter from a transient deck is the largest change from its value before among the runs of the same deck at finer step limits: 0.1 and 0.15 ns for integ_coef (its 49-cycle run), 5 ps for clock, and 0.05 ns for integ_step. integ_step's noise comes from ``signoff sim signoff/modulator.toml integ_step --corner CORNER --samples 0`` with the fourth argument of its tran line at 0.05 ns, read by ``params::fit_settling`` and, for model_settle_ns, by ``params::check_settling``. The noise of voffset is one level of the staircase, 0.5 mV, because offset_v is the midpoint of the last level read as -1 and the first read as +1. Parameters from the corner, the netlist and the op, ac and noise analyses have no time step, so their noise is given as none.
+The table gives every parameter of ``params::names``, with settle_ns and model_settle_ns, from the same model_sndr runs before and after the change of length. The noise of a parameter from a transient deck is the largest change from its value before among the runs of the same deck at finer step limits: 0.1 and 0.15 ns for integ_coef (its 49-cycle run), 5 ps for clock, and 0.05 ns for integ_step. integ_step's noise comes from ``signoff sim signoff/modulator.toml integ_step --corner CORNER --samples 0`` with the fourth argument of its tran line at 0.05 ns, read by ``params::fit_settling`` and, for model_settle_ns, by ``params::check_settling``. The noise of voffset is one level of the former staircase, 0.5 mV, because offset_v was the midpoint of the last level read as -1 and the first read as +1. The present deck accepts at most 0.5 mV between the highest level read as -1 and the lowest read as +1, and reads 0.01 to 0.37 mV (doc/failures.rst). Parameters from the corner, the netlist and the op, ac and noise analyses have no time step, so their noise is given as none.
 
 ======================  ==========  ==========  ==========  ==========  ===========  ===========
 Parameter               tt          tt          ff_cold     ff_cold     Noise at tt  Noise at
@@ -213,10 +213,10 @@ Each change of the SNDR is inside its spread over noise seeds.
 Shortfall
 ---------
 
-The derivation is meant to take at most 30 s of CPU at tt. It takes about 185 s (the model_sndr run above), 31 s less than before the change of length. 30 s stays out of reach for three reasons, each given with the tt figures of the run after:
+The derivation is meant to take at most 30 s of CPU at tt. It took about 185 s in the model_sndr run above, 31 s less than before the change of length. Since comp_offset drives the comparator from integ2, ``signoff sim signoff/modulator.toml model_sndr --corner tt --samples 0`` takes 211 s of process time on the present circuit, pinned to one core, of which comp_offset's ngspice run is 34.6 s. 30 s stays out of reach for three reasons, each given with the tt figures of the run after:
 
 * integ_step takes 66.8 s alone. Its warm-up holds most of its time points (a warm-up of 12 cycles takes 8889 fewer), and a warm-up of 20 cycles already moves slew_vps and settle_ns beyond their noise, because vcmi is still recovering (Run lengths).
-* clock, comp_offset, ota_ac and ota_noise take another 45 s together, so the derivation would exceed 30 s even without integ_coef and integ_step.
+* clock, comp_offset, ota_ac and ota_noise take another 45 s together, and 59 s with comp_offset driven from integ2, so the derivation would exceed 30 s even without integ_coef and integ_step.
 * integ_coef takes 71.5 s for its 33 cycles. The start-up of the common mode sets its 12 cycles of warm-up, and the noise of g sets its window of 6.
 
 Reaching 30 s would need a smaller circuit in integ_coef and integ_step or a start that puts the reference ladder and the integrators at their levels at rest, and either changes what the two benches measure. Initial conditions at the references' midpoint on the four integrator outputs of integ_step (``.ic``, in the deck that signoff sim writes, run by ``ngspice -b`` at tt) moved vcmi at the end of the first cycle from 0.93 to 1.03 V, further from its level at rest, so they were not pursued. Device bypass (``.option bypass=1``) took 6 to 13% off the two benches at tt but moved g from 0.00404 to 0.00388 and settle_ns from 15.48 to 15.28 ns (``signoff sim`` of both benches at tt with and without it), beyond their noise, so it was not kept.

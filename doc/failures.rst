@@ -216,7 +216,31 @@ The first sizing is the one in the circuit.
 Offset bench driven from the second integrator
 ----------------------------------------------
 
-comp_offset drives the comparator from a 2 kohm and 0.3 pF source with a clock like ph1. A version that drives it as comp does was run once at tt (`signoff sim signoff/modulator.toml comp_offset --corner tt --samples 0` on that deck): clockgen clocks the comparator on ph2db, integ2 with the resonator's side of integ1 as its load makes y2, integ2's feedback is held at -1 and cancelled by y1 = -0.8 V, and after six cycles y1 rises by 1 mV, so that y2 should climb by 0.5 mV a cycle from -20 mV through 81 evaluations. The comparator drives a dac select of its own with the eight reference switches as its load. y2 climbed by 0.54 mV a cycle near -17 mV, but its steps shrank to about 0.1 mV by -1.5 mV, as if y2 settled towards about +2 mV, so it never reached the threshold and the deck failed on its own check (-1 at the highest input). The run took 240 s against 22 s for the present deck, and the model's derivation runs this bench at every corner of mod_dc and model_sndr. The deck was not kept, and comp_offset_drive stays in signoff/pending. A working version needs the cause of the shrinking steps, or levels tuned as comp tunes its own, and a shorter staircase around the threshold to keep its cost down.
+comp_offset drove the comparator from a 2 kohm and 0.3 pF source with a clock like ph1. A first version that drives it as comp does was run once at tt (`signoff sim signoff/modulator.toml comp_offset --corner tt --samples 0` on that deck): clockgen clocks the comparator on ph2db, integ2 with the resonator's side of integ1 as its load makes y2, integ2's feedback is held at -1 and cancelled by y1 = -0.8 V, and after six cycles y1 rises by 1 mV, so that y2 should climb by 0.5 mV a cycle from -20 mV through 81 evaluations. The comparator drives a dac select of its own with the eight reference switches as its load. y2 climbed by 0.54 mV a cycle near -17 mV, but its steps shrank to about 0.1 mV by -1.5 mV, as if y2 settled towards about +2 mV, so it never reached the threshold and the deck failed on its own check (-1 at the highest input). The run took 240 s against 22 s for the staircase deck, and the model's derivation runs this bench at every corner of mod_dc and model_sndr. That version was not kept.
+
+The second version is the present deck. integ2 has no load of integ1, and its feedback is held at -1 and cancelled by -(vrefp - vrefn) in place of y1. The bench adds to that input twice the distance from y2, read in ph1, to a behavioural staircase, so that y2 reaches the staircase's level in the next ph2. The staircase steps against every decision, by 3.2 mV for seven cycles (a reach of 22 mV), then by 1.6, 0.8 and 0.4 mV, and the last six of the 16 decisions give offset_v, the middle between the highest level read as -1 and the lowest read as +1. The deck fails when those six decisions agree, when the two levels are more than 0.5 mV apart, when offset_v is beyond 20 mV, and when q and qb agree or a sample is missing. The comparator's outputs drive a dac select on ph2d with the eight reference switches, and the comparator is the first instance of the deck, so that a mismatch sample draws its devices first, as the staircase deck did.
+
+Since every level is set from y2 itself, y2's own drift shifts all the levels alike and does not stop the search. With the feedback held and cancelled, y2 drifted by +0.3 mV a cycle at tt and by -2.8 mV a cycle in one mismatch sample, and the drift fell by about 3% of y2 a cycle, a leak of the size that explains the shrinking steps of the first version. Two details of the deck came from its first runs:
+
+* y2 is read as ph2 falls. At the rise of ph2db, 0.7 ns later, the opening switches of ph2 were still moving y2, by up to 0.7 mV in mismatch sample 3 at tt, while at the end of ph2 y2 stood at the staircase's level plus a drift that changed by less than 0.1 mV from one cycle to the next after the third. The level at the end of ph2 is also what the model's y2 stands for.
+* The cycle bounds of the step function sit half a cycle below the parameter that sets them, because ngspice passed coarse = 7 into the expression as 7 + 9e-16, which made the eighth step 3.2 mV instead of 1.6 mV.
+
+The figures below come from ``signoff sim signoff/modulator.toml comp_offset --corner CORNER --samples 0`` and ``--corner tt --samples 3`` on each deck, the staircase deck from its last commit, run as a second bench of a configuration under build/ that includes signoff/modulator.toml. The time is ngspice's analysis time from each log, with each run on a core of its own.
+
+============  ==========  ===========  ===========  ==========  ===========
+Run           offset_v,   offset_v,    Band, from   Time,       Time, from
+              staircase   from integ2  integ2       staircase   integ2
+              (mV)        (mV)         (mV)         (s)         (s)
+============  ==========  ===========  ===========  ==========  ===========
+tt            0.25        -0.33        0.37         16.1        41.6
+ss_cold       0.25        -0.15        0.01         26.7        39.9
+ff_cold       -0.25       -0.66        0.27         27.1        44.5
+tt, sample 1  -9.25       -10.14       0.36         17.6        40.6
+tt, sample 2  6.25        5.89         0.35         24.2        37.0
+tt, sample 3  -2.75       -3.43        0.37         19.0        33.6
+============  ==========  ===========  ===========  ==========  ===========
+
+The deck driven from integ2 reads 0.36 to 0.89 mV lower in every run, 0.55 mV on average, more than the two decks' resolutions explain (0.25 mV for the staircase and at most 0.19 mV for the deck from integ2). The shift includes the movement of y2 between the end of ph2 and the decision, and its cause was not looked into further. The deck runs 16 cycles (1 us) against the staircase's 81, and at tt it takes 33 to 42 s against 16 to 19 s, so it adds about 20 s to each of the 16 derivations of a whole sign-off run, about 5 core-minutes. ``signoff sim signoff/modulator.toml model_sndr --corner tt --samples 0`` reads voffset = 0.33 mV from it, and its derivation log gives 33.4 s of analysis for the deck.
 
 The model's residual at the end of ph2
 --------------------------------------

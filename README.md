@@ -73,4 +73,4 @@ The budget is 150 core-minutes, within 30 minutes on 8 cores and well inside 120
 | comp at four corners, three tuned cases each | 6% |
 | ota_loop, integ_coef, integ_step and the rest | 11% |
 
-One whole-modulator run on transistors takes about 263 s of CPU at tt and 663 to 725 s at ff_cold (2.5 to 2.7 times), and one derivation of the model's parameters about 185 s at tt (model_sndr at tt, doc/derivation.rst). The derivation was to take at most 30 s. integ_coef and integ_step keep the steps and the lengths that their figures need, so it does not. The cost at ff_cold comes from Newton iterations in clockgen's nMOS at L = 0.15 um at -40 C. About 735 time points of a 48-cycle run each burn the 100-iteration limit there. A tolerance change that brings ff_cold within 1.3 times tt moves the weighted means by up to 0.12% of full scale, beyond the 0.05% allowed, so the deck is unchanged, and the three attempts are in doc/failures.rst. Moving those devices to L = 0.18 um would remove the failing points but changes clockgen. The long benches' allowances are mod_dc 120 and model_sndr 40 minutes. The slowest mod_dc run of this CI (ff_cold at x = +0.5 with its derivation, sharing the machine) took 39 min, so 120 minutes is more than twice it.
+One whole-modulator run on transistors takes about 263 s of CPU at tt and 663 to 725 s at ff_cold (2.5 to 2.7 times), and one derivation of the model's parameters about 211 s at tt (model_sndr at tt, doc/derivation.rst). comp_offset has driven the comparator from integ2 since that CI run, which adds about 20 s to each of the 16 derivations of a whole run, about 5 core-minutes that the CI figures above do not include. The derivation was to take at most 30 s. integ_coef and integ_step keep the steps and the lengths that their figures need, so it does not. The cost at ff_cold comes from Newton iterations in clockgen's nMOS at L = 0.15 um at -40 C. About 735 time points of a 48-cycle run each burn the 100-iteration limit there. A tolerance change that brings ff_cold within 1.3 times tt moves the weighted means by up to 0.12% of full scale, beyond the 0.05% allowed, so the deck is unchanged, and the three attempts are in doc/failures.rst. Moving those devices to L = 0.18 um would remove the failing points but changes clockgen. The long benches' allowances are mod_dc 120 and model_sndr 40 minutes. The slowest mod_dc run of this CI (ff_cold at x = +0.5 with its derivation, sharing the machine) took 39 min, so 120 minutes is more than twice it.
