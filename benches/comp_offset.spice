@@ -94,7 +94,7 @@ tran 50p $&tstop 0 100p
 
 * y2 at the end of each ph2, and the decision read in the middle of the next ph1
 * The comparator's clock comes 0.7 ns after ph2 falls, while the opening switches of ph2
-* move y2 by up to 1 mV for about 2 ns, so the settled level at the end of ph2 is
+* move y2 by up to 0.7 mV for about 2 ns, so the settled level at the end of ph2 is
 * taken, which is also the level that the model's y2 stands for.
 let y2 = v(y2p) - v(y2n)
 let levels = vector(cycles)

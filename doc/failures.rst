@@ -242,7 +242,7 @@ tt, sample 3  -2.75       -3.43        0.37         19.0        33.6
 
 The deck driven from integ2 reads 0.36 to 0.89 mV lower in every run, 0.55 mV on average, more than the two decks' resolutions explain (0.25 mV for the staircase and at most 0.19 mV for the deck from integ2). The shift includes the movement of y2 between the end of ph2 and the decision, and its cause was not looked into further. The deck runs 16 cycles (1 us) against the staircase's 81, and at tt it takes 33 to 42 s against 16 to 19 s, so it adds about 20 s to each of the 16 derivations of a whole sign-off run, about 5 core-minutes. ``signoff sim signoff/modulator.toml model_sndr --corner tt --samples 0`` reads voffset = 0.33 mV from it, and its derivation log gives 33.4 s of analysis for the deck. That run reads an SNDR of 62.01 dB, and the same run with the staircase deck in place reads voffset = -0.25 mV and 63.84 dB, with every other parameter equal. ``model::run`` with those parameters and only the noise seed changed from 17 to each of 1 to 12 reads 62.10 to 64.38 dB with the new voffset and 60.87 to 63.93 dB with the former, so the change is inside the spread over noise seeds.
 
-Two copies of the deck with a source in series with the comparator's positive input, run at tt under build/ in the same way, check its range. With 15 mV it reads offset_v = -15.24 mV, 14.91 mV below the deck's own -0.33 mV, within its resolution of 15 mV. With 30 mV it stops with "+1 on every level, so the offset is below the range", and signoff sim reports the error.
+Two copies of the deck with a source in series with the comparator's positive input, run at tt under build/ in the same way, check its range. With 15 mV it reads offset_v = -15.24 mV, 14.91 mV below the deck's own -0.33 mV, which is 15 mV to within the 0.37 mV band of each reading. With 30 mV it stops with "+1 on every level, so the offset is below the range", and signoff sim reports the error.
 
 The model's residual at the end of ph2
 --------------------------------------
