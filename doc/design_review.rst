@@ -77,10 +77,10 @@ R38  the model's settling check compares the fit       major    sdm.sv runs inte
 R39  CI costs too much CPU                             blocker  one mod_dc run serves dc_mean, power and             CPU table of a sign-off run;     open
                                                                 model_agree, the derivation shortened, ff_cold       README
                                                                 iterations read
-R40  lesser: datasheet, comp_offset's drive,           minor    ota_loop clocks the comparator by ph2db; integ2's    ota_loop, integ2_step            open
-     integ2's tau, ota_loop's comparator clock                  own step checked against its scaled tau (the model   (records), doc/derivation.rst
-                                                                is pessimistic); comp_offset's drive from integ2
-                                                                tried once, not landed
+R40  lesser: datasheet, comp_offset's drive,           minor    ota_loop clocks the comparator by ph2db; integ2's    ota_loop, integ2_step            fixed
+     integ2's tau, ota_loop's comparator clock                  own step checked against its scaled tau (the model   (records), comp_offset in the
+                                                                is pessimistic); comp_offset drives the comparator   derivation
+                                                                from integ2, clocked by ph2db from clockgen
 ==== ================================================= ======== ==================================================== ================================ ==========
 
 Findings that held
