@@ -23,12 +23,12 @@ set dc_count 8192
 set recovery_window 256
 set recovery_band 0.01
 
-# the ideal loop: exact coefficients, no gain or settling error, no noise and no offset
-# the model rejects a zero capacitance or time constant, so those are made tiny instead,
-# and vref is the model's full scale of 0.8 V whatever the corner's references
+# the ideal loop at the measured g: exact coefficients, no gain or settling error, no noise and
+# no offset; the model rejects a zero capacitance or time constant, so those are made tiny
+# instead, and vref is the model's full scale of 0.8 V whatever the corner's references
 proc ideal_parameters {parameters} {
     foreach {name value} {
-        vref 0.8 a1 0.5 b1 0.5 g 0.004 a2 0.5 b2 0.5
+        vref 0.8 a1 0.5 b1 0.5 a2 0.5 b2 0.5
         gain_m110_db 200 gain_m055_db 200 gain_db 200 gain_p055_db 200 gain_p110_db 200
         slew_vps 1e15 tau1_s 1e-15 tau2_s 1e-15 delay_s 0 overshoot 0
         cnoise1_f 1e-30 cnoise2_f 1e-30 ota_noise_vrthz 0 ota_noise_inband_vrthz 0 voffset 0

@@ -272,7 +272,7 @@ if {[info script] eq $::argv0} {
     puts ""
     puts "The mod_sine bench runs the whole modulator on transistors at the $corner corner, with the OTA read from its extracted layout and the other cells from their schematics. Its input is a sine of 0.4 V peak differential (amplitude 0.5 of full scale, -6 dBFS) on bin [bin $run sine] of $points decisions ([format %.4f [expr {[dict get $run sine_tone] / 1e3}]] kHz). The first [dict get $run sine_warmup] decisions are dropped, and the SNDR is read by the same measurement as the model's. The transistor run of [dict get $transistor date] took [format %.0f $cpu_s] s ([format %.1f [expr {$cpu_s / 3600.0}]] hours) of analysis time on one core, as ngspice reports it."
     puts ""
-    puts "The model is run at the same tone, length and warm-up with the derived parameters and seed [dict get $run seed]. The ideal loop is the same model with a1, b1, a2 and b2 of 0.5, g of 0.004, OTA gains of 200 dB, instant settling, no noise and no comparator offset."
+    puts "The model is run at the same tone, length and warm-up with the derived parameters and seed [dict get $run seed]. The ideal loop is the same model with a1, b1, a2 and b2 of 0.5, the derived g, OTA gains of 200 dB, instant settling, no noise and no comparator offset."
     puts ""
     puts "Note that the band spans only [expr {int([dict get $run band] * $points / [dict get $run rate])}] bins of a $points-point record, so one record reads its SNDR within a few dB, and the model's figure moves by about that much with the noise seed."
     puts ""
