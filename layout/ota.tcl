@@ -168,13 +168,12 @@ set cmrow [list [list $n 2.4 2 vss vss vss] \
     [list $n 4 1 clampref clampref clampsrc] [list $n 4 1 clampref clampref clampsrc] \
     [list $n 2.4 2 vss vss vss]]
 
-# CMFB switches, low threshold: nMOS 1/0.15, and 0.42/0.15 on the bottom
-# plates for less charge onto cmfb
+# CMFB switches, low threshold: nMOS 1/0.15
 set swn [list \
     [list $nl 1 0.15 topp ph1 outp] [list $nl 1 0.15 topp ph2 vcmo] \
     [list $nl 1 0.15 topn ph1 outn] [list $nl 1 0.15 topn ph2 vcmo] \
-    [list $nl 0.42 0.15 botp ph1 cmfb] [list $nl 0.42 0.15 botp ph2 cmref] \
-    [list $nl 0.42 0.15 botn ph1 cmfb] [list $nl 0.42 0.15 botn ph2 cmref]]
+    [list $nl 1 0.15 botp ph1 cmfb] [list $nl 1 0.15 botp ph2 cmref] \
+    [list $nl 1 0.15 botn ph1 cmfb] [list $nl 1 0.15 botn ph2 cmref]]
 
 # node-C diodes M5, M6 (2 x 4/0.5), outputs M9, M10 (2 x 4/0.6) and cross
 # mirrors M11, M12 (4/0.5): 9 10 5 6 11 12 6 5 10 9 between dummies, the

@@ -155,7 +155,6 @@ C {lab_pin.sym} 700 900 0 0 {name=l107 lab=cb}
 C {lab_pin.sym} 740 900 0 1 {name=l108 lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 980 900 0 0 {name=M28 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 T {cmfb switches, low threshold so that they conduct at 0.8 V at ss_cold} 920 945 0 0 0.2 0.2 {}
-T {bottom-plate switches M36 to M39 at the smallest width, 0.42 um, for the least charge onto cmfb and the refresh plates} 920 1345 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1000 870 0 1 {name=l109 lab=topp}
 C {lab_pin.sym} 1000 930 0 1 {name=l110 lab=outp}
 C {lab_pin.sym} 960 900 0 0 {name=l111 lab=ph1}
@@ -195,22 +194,22 @@ C {lab_pin.sym} 1260 1070 0 1 {name=l137 lab=vcmo}
 C {lab_pin.sym} 1260 1130 0 1 {name=l138 lab=topn}
 C {lab_pin.sym} 1220 1100 0 0 {name=l139 lab=ph2b}
 C {lab_pin.sym} 1260 1100 0 1 {name=l140 lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 1100 0 0 {name=M36 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 1100 0 0 {name=M36 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1520 1070 0 1 {name=l141 lab=botp}
 C {lab_pin.sym} 1520 1130 0 1 {name=l142 lab=cmfb}
 C {lab_pin.sym} 1480 1100 0 0 {name=l143 lab=ph1}
 C {lab_pin.sym} 1520 1100 0 1 {name=l144 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 1300 0 0 {name=M37 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 1300 0 0 {name=M37 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 1270 0 1 {name=l145 lab=botp}
 C {lab_pin.sym} 220 1330 0 1 {name=l146 lab=cmref}
 C {lab_pin.sym} 180 1300 0 0 {name=l147 lab=ph2}
 C {lab_pin.sym} 220 1300 0 1 {name=l148 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 460 1300 0 0 {name=M38 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 460 1300 0 0 {name=M38 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 480 1270 0 1 {name=l149 lab=botn}
 C {lab_pin.sym} 480 1330 0 1 {name=l150 lab=cmfb}
 C {lab_pin.sym} 440 1300 0 0 {name=l151 lab=ph1}
 C {lab_pin.sym} 480 1300 0 1 {name=l152 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 720 1300 0 0 {name=M39 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 720 1300 0 0 {name=M39 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 740 1270 0 1 {name=l153 lab=botn}
 C {lab_pin.sym} 740 1330 0 1 {name=l154 lab=cmref}
 C {lab_pin.sym} 700 1300 0 0 {name=l155 lab=ph2}
