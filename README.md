@@ -64,15 +64,27 @@ The tools needed are xschem, ngspice, Magic with the kit's tech files, Icarus Ve
 
 ## Run time
 
-The whole CI run, `bash .ci/run` on a clean clone with an empty HOME on this machine (8 cores), took 61.6 min of wall time on 2026-12-23, with two other whole-modulator runs sharing the machine for most of it. Its processes used 333.5 core-minutes of CPU (user and system time of every child, as the shell's `times` gives it). The tests and signoff/ota.toml took under 1 min, the rows of signoff/modulator.toml 55.6 min and its planted faults 5.7 min. That run ended SIGNOFF FAIL only because cm_dev_mismatch was not yet listed as open; it is listed now (see Results). The last landing's CI took 126 min with two records sharing the machine, and the review of that design measured about 270 core-minutes, so the CPU has not come down.
+CI's wall time and CPU, each for `bash .ci/run` on a clean clone with an empty HOME on this machine (8 cores). The CPU is the user and system time of every child of the run, as the shell's `times` gives it.
 
-The budget is 150 core-minutes, within 30 minutes on 8 cores and well inside 120 minutes on a machine of 2 cores, and this tree misses it. No run pinned to two cores was made. From the CPU above, such a machine would need about 170 min, above CI's limit of 120 min. doc/records.rst gives the time of every bench and corner from that run's folders (`make cpu`). Its sum reads 550 core-minutes, because this ngspice reads its times from the wall clock and the runs shared their cores, but the shares hold:
+| Run | Tree | Cores | Wall time | CPU | Verdict |
+|---|---|---|---|---|---|
+| Review of the design before the one-run change | before this work | 8, two long runs sharing | 48 min | about 270 core-min | SIGNOFF OPEN |
+| Landing of that design | before this work | 8, two records sharing | 126 min | not recorded | SIGNOFF OPEN |
+| 2026-12-23 | one mod_dc run for five rows, derivation shortened | 8, two whole-modulator runs sharing | 61.6 min | 333.5 core-min | SIGNOFF FAIL, cm_dev_mismatch not yet listed |
+| 2026-12-24, `taskset -c 0,1 bash .ci/run` | the same, with three jobs | 2, pinned | 161.2 min | 309.7 core-min | SIGNOFF OPEN |
+| 2026-12-24 | hold gate, comp_offset from integ2, integ_coef 33 cycles, narrowed CMFB switches | 8, two transistor sine runs and a records run sharing | 66.7 min | 384.7 core-min | SIGNOFF FAIL, comp at ff_cold (see Results) |
+
+The budget is 150 core-minutes, within 30 minutes on 8 cores and within 90 minutes on 2, and this tree misses it by about a factor of two. The run pinned to two cores took 161 minutes, above CI's limit of 120 minutes, so CI on a machine of 2 cores would time out. make test now starts one and a half jobs a core (three on two cores), so that no bench shares its core with five others against its allowance; in the pinned run the slowest mod_dc run (ff_cold, x = +0.5, with its derivation) took 38 min of its 120, and comp at tt 11 min of its 40.
+
+`make cpu` writes the time of every bench and corner of a whole run into doc/records.rst. ngspice reads its times from the wall clock, so a run that shares its core reads long, but the shares hold. In the pinned run ngspice's times add up to 450 core-minutes against 310 of CPU, because three jobs shared two cores:
 
 | Part | Share of the ngspice time |
 |---|---|
 | mod_dc, 22 whole-modulator runs with the derivation and the model at the 12 corner runs | 72% |
 | model_sndr and its planted fault, 8 derivations | 11% |
 | comp at four corners, three tuned cases each | 6% |
-| ota_loop, integ_coef, integ_step and the rest | 11% |
+| integ_coef and its planted fault | 5% |
+| ota_loop at four corners and 10 samples | 5% |
+| the rest | 1% |
 
-One whole-modulator run on transistors takes about 263 s of CPU at tt and 663 to 725 s at ff_cold (2.5 to 2.7 times), and one derivation of the model's parameters about 211 s at tt (model_sndr at tt, doc/derivation.rst). comp_offset has driven the comparator from integ2 since that CI run, which adds about 20 s to each of the 16 derivations of a whole run, about 5 core-minutes that the CI figures above do not include. The derivation was to take at most 30 s. integ_coef and integ_step keep the steps and the lengths that their figures need, so it does not. The cost at ff_cold comes from Newton iterations in clockgen's nMOS at L = 0.15 um at -40 C. About 735 time points of a 48-cycle run each burn the 100-iteration limit there. A tolerance change that brings ff_cold within 1.3 times tt moves the weighted means by up to 0.12% of full scale, beyond the 0.05% allowed, so the deck is unchanged, and the three attempts are in doc/failures.rst. Moving those devices to L = 0.18 um would remove the failing points but changes clockgen. The long benches' allowances are mod_dc 120 and model_sndr 40 minutes. The slowest mod_dc run of this CI (ff_cold at x = +0.5 with its derivation, sharing the machine) took 39 min, so 120 minutes is more than twice it.
+One whole-modulator run on transistors takes about 263 s of CPU at tt and 663 to 725 s at ff_cold (2.5 to 2.7 times), and one derivation of the model's parameters about 211 s at tt (model_sndr at tt, doc/derivation.rst). The 22 whole-modulator runs alone take about 140 core-minutes, so the budget cannot be met while the DC rows, the common-mode rows and the model's agreement are read on 288-cycle runs of the whole modulator at every corner and sample. The derivation was to take at most 30 s. integ_coef and integ_step keep the steps and lengths that their figures need, and clock, comp_offset, ota_ac and ota_noise alone take about 45 s, so it does not (doc/derivation.rst). The cost at ff_cold comes from Newton iterations in clockgen's nMOS at L = 0.15 um at -40 C. About 735 time points of a 48-cycle run each burn the 100-iteration limit there. A tolerance change that brings ff_cold within 1.3 times tt moves the weighted means by up to 0.12% of full scale, beyond the 0.05% allowed, so the deck is unchanged, and the three attempts are in doc/failures.rst. Moving those devices to L = 0.18 um would remove the failing points but changes clockgen. The long benches' allowances are mod_dc 120, model_sndr 40 and comp 40 minutes, more than twice their slowest runs in both runs of 2026-12-24.
