@@ -230,9 +230,9 @@ The derivation has no step of integ2, so the model gives integ2 the first integr
 tt                 slew        tau         delay       overshoot   0.5% time
                    (V/us)      (ns)        (ns)                    (ns)
 =================  ==========  ==========  ==========  ==========  ==========
-integ1, own step   95.2        1.493       5.88        0.542       15.37
-integ2, own step   125.7       1.068       4.41        1.257       12.99
-integ2 in model    95.2        1.716       5.88        0.542
+integ1, own step   95.4        1.390       6.21        0.562       15.38
+integ2, own step   125.9       1.039       4.46        1.274       12.89
+integ2 in model    95.4        1.597       6.21        0.562
 =================  ==========  ==========  ==========  ==========  ==========
 
-All three rows come from one run of ``signoff sim records/records.toml records ota_bode integ_step integ2_step -j 2 --samples 0`` (the benches of ``make records``) on the circuit with the narrowed CMFB bottom-plate switches. The integ1 row is the derivation of its records bench (its integ_step waveform, read again by integ_step_post.tcl with the argument fit), and both steps are 0.5 V. integ2 slews 32% faster and settles 2.4 ns sooner than integ1, because its capacitors are half the size and load the OTA less in ph2, which the scaling by beta alone leaves out. The model's integ2 therefore settles later than its own step, so its settling error in the model is pessimistic. The derivation keeps the scaling, because a step of integ2 in every derivation would add its 51 s of analysis time at tt (21248 time points in its first run) to each of the 16 derivations of a whole sign-off run.
+All three rows come from one run of ``signoff sim records/records.toml records ota_bode integ_step integ2_step -j 4 --samples 0`` (the benches of ``make records``) on the circuit in this tree. The integ1 row is the derivation of its records bench (its integ_step waveform, read again by integ_step_post.tcl with the argument fit), and both steps are 0.5 V. integ2 slews 32% faster and settles 2.5 ns sooner than integ1, because its capacitors are half the size and load the OTA less in ph2, which the scaling by beta alone leaves out. The model's integ2 therefore settles later than its own step, so its settling error in the model is pessimistic. The derivation keeps the scaling, because a step of integ2 in every derivation would add its 51 s of analysis time at tt (21248 time points in its first run) to each of the 16 derivations of a whole sign-off run.
