@@ -55,7 +55,7 @@ crossings: netlists build/ota.gds
 	tclsh tools/crossings.tcl crossings/crossings.toml build/crossings/spec/values.csv > doc/crossings.rst.new
 	mv doc/crossings.rst.new doc/crossings.rst
 
-# the whole modulator on transistors with a sine, about 2.7 hours of one core
+# the whole modulator on transistors with a sine, about 1.5 to 2 hours of one core
 # it runs only while its spectrum is missing, and mod_sine_post.tcl writes that last,
 # so remove build/sine to run it again
 SINE_SPECTRUM := build/sine/spec/mod_sine/tt/spectrum.txt
