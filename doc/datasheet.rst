@@ -38,7 +38,7 @@ The corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C, resistors and capacitors
 Performance
 -----------
 
-Every figure below is from the whole sign-off run `signoff run signoff/modulator.toml` of 2026-12-23 (the CI run on a clean clone), except where the source names another run. Min and max are over the corners of the row, typ is tt. "Extracted" means the ota from the netlist extracted from its layout, "transistors" the whole modulator with the extracted ota and every other cell from its schematic, and "model" the real-number model with its parameters from the block benches at the same corner.
+Every figure below is from the whole sign-off run `signoff run signoff/modulator.toml` of 2026-12-23 (the CI run on a clean clone, with integ2's hold load on ph1), except where the source names another run. The y2 change up to the decision (source comp) comes from `signoff sim signoff/modulator.toml comp --corner C --samples 0` at each corner on the circuit in this tree, and the transistor SNDR from its `make sine` run of 2026-12-24. Min and max are over the corners of the row, typ is tt. "Extracted" means the ota from the netlist extracted from its layout, "transistors" the whole modulator with the extracted ota and every other cell from its schematic, and "model" the real-number model with its parameters from the block benches at the same corner.
 
 ================================ ========= ========= ========= =============== ================
 Figure                           Min       Typ       Max       Limit           Source
@@ -50,11 +50,12 @@ Phase margin, return ratio       67.9 deg  67.9 deg  70.0 deg  at least 55 deg  
 CMFB phase margin (see text)     81.4 deg  82.4 deg  83.4 deg  at least 45 deg  extracted
 Integrator settling, 0.5 V step  15.6 ns             24.9 ns   at most 25 ns    extracted, ss
 Comparator decision, 10 mV       0.67 ns             0.73 ns   at most 3 ns     schematic, ss
-y2 change to decision, 0.1 mV    0.33 mV   0.63 mV   185 mV    at most 10 mV    schematic
+y2 change to decision, 0.1 mV    0.36 mV   0.64 mV   0.65 mV   at most 10 mV    schematic, comp
 Bias start-up                    0 us      0.05 us   0.19 us   at most 2 us     schematic
 Weighted mean error at +-0.5     0.33%     0.35%     0.58%     at most 2%       transistors
 Power                                      0.93 mW             at most 2.4 mW   transistors, tt
 In-band SNDR at -6 dBFS          61.6 dB   63.4 dB   64.0 dB   at least 60 dB   model
+SNDR at -6 dBFS, 4096 points               63.96 dB            at least 60 dB   transistors, tt
 Model against transistors        0.00%     0.02%     0.18%     at most 1%       model, transistors
 Switch on-resistance             106 ohm   169 ohm   474 ohm   at most 600 ohm  schematic
 Resonator coefficient g          0.0032    0.0039    0.0044    0.002 to 0.006   schematic, extracted
@@ -92,11 +93,15 @@ The OTA share comes from the ota alone fed with the bias cell's nominal 10 uA, f
 Plots
 -----
 
-The plots are made by `make plots` (tools/plots.py) from the records run of `make records` at tt on 2026-12-22, whose tables are in doc/records.rst.
+The plots are made by `make plots` (tools/plots.py) from the records run of `make records` at tt on 2026-12-24 and the mod_sine run of `make sine` of the same day, both on the circuit in this tree, whose tables are in doc/records.rst.
 
 .. image:: plots/spectrum.png
 
 The model's output spectrum at -6 dBFS, 2^16 points.
+
+.. image:: plots/sine_spectrum.png
+
+The whole modulator on transistors at tt (mod_sine, 32 + 4096 cycles, -6 dBFS on bin 10) over the model at the same tone, length and warm-up: 63.96 dB against 63.23 dB in the 200 kHz band. The ideal loop at the derived g reads 66.74 dB on the same record, and one record of 4096 decisions reads its SNDR within about a dB. The transistor run took 5556 s of ngspice time on one core.
 
 .. image:: plots/sndr_amplitude.png
 
