@@ -78,7 +78,8 @@ R38  the model's settling check compares the fit       major    sdm.sv runs inte
      with itself                                                with the transistors' waveform
 R39  CI costs too much CPU                             blocker  one mod_dc run serves dc_mean, power and             CPU table of a sign-off run;     open
                                                                 model_agree, the derivation shortened, ff_cold       README
-                                                                iterations read
+                                                                iterations read; pinned to two cores CI took
+                                                                161 min and 310 core-minutes, against 90 and 150
 R40  lesser: datasheet, comp_offset's drive,           minor    ota_loop clocks the comparator by ph2db; integ2's    ota_loop, integ2_step            fixed
      integ2's tau, ota_loop's comparator clock                  own step checked against its scaled tau (the model   (records), comp_offset in the
                                                                 is pessimistic); comp_offset drives the comparator   derivation
