@@ -129,4 +129,4 @@ The drawn core is the ota with its CMFB, 15400 um^2 (signoff/ota.toml, SIGNOFF P
 Open items
 ----------
 
-signoff/pending lists what is not met or not built, with the reasons. At this release these are the OTA's offset sigma (2.10 mV against 1.3 mV) and the node-C clamp of one diode drop (R15 in doc/design_review.rst), each with its attempts in doc/failures.rst. The model's overload records hold the OTA gain flat beyond 1.1 V of output and do not clip the integrators, so its overload recovery is optimistic.
+signoff/pending lists what is not met or not built, with the reasons. At this release these are the OTA's offset sigma (2.10 mV against 1.3 mV), the node-C clamp of one diode drop (R15 in doc/design_review.rst) and the common mode at the ends of ph2 over mismatch (50.4 mV against 50 mV), each with its attempts in doc/failures.rst, the CMFB's loop read as a return ratio, and the third-order mode, which is not built. The model's overload records hold the OTA gain flat beyond 1.1 V of output and do not clip the integrators, so its overload recovery is optimistic.
