@@ -69,11 +69,10 @@ R36  at ss_cold the comparator resolves after ph1      major    integ2's hold lo
      connects integ2's hold load                                from a gate of its own, so it closes after ph1d and  comp_window at every corner,
                                                                 opens with ph1 (on ph1d alone integ_settle read      integ_settle, tests/all.tcl
                                                                 25.04 ns, on hold 24.93 ns)                          (hold-inputs, y2-switches)
-R37  mod_dc's common-mode check became a mean          major    cm_dev_mv read 1 ns before every fall of ph2,        cm_dev, cm_dev_mismatch          open
-                                                                rows at every corner and over mismatch; three
-                                                                CMFB attempts, the best (0.42 um bottom-plate
-                                                                switches, 42.7 mV) broke comp's tuning at
-                                                                ff_cold and was taken back
+R37  mod_dc's common-mode check became a mean          major    cm_dev_mv read 1 ns before every fall of ph2,        cm_dev, cm_dev_mismatch          fixed
+                                                                rows at every corner and over mismatch, met at
+                                                                47.3 mV with the hold load on hold; three CMFB
+                                                                attempts recorded
 R38  the model's settling check compares the fit       major    sdm.sv runs integ_step's step itself, compared       model_sndr and mod_dc runners    fixed
      with itself                                                with the transistors' waveform
 R39  CI costs too much CPU                             blocker  one mod_dc run serves dc_mean, power and             CPU table of a sign-off run;     open

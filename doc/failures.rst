@@ -148,7 +148,7 @@ The excess is charge injection by the bottom-plate switches. When ph1 falls, M36
 2. The same dummies with the ph1b and ph2b spines moved to the right of every row. Placed beside the spine of botn, ph1b coupled 5 fF onto it, and integ_step at ss_cold failed its operating-point check with the output common mode 61 mV above vcmo. With the vdd and vss spines between them and the refresh plates' spines, node C carries 0.5 to 0.7 fF more than before and each output 1.5 fF more, and integ_step at ss_cold read 25.04 ns, still above 25 ns. No whole-modulator run was made for this attempt.
 3. The bottom-plate switches M36 to M39 narrowed from 1 to 0.42 um, the smallest width of the device, which more than halves their channel and overlap charge and leaves every other device and track of the layout where it was. At x = +0.5 cm_dev_mv reads 32.3 mV nominal and 40.4, 43.7, 28.5, 36.3 and 34.8 mV in samples 1 to 5 (`signoff sim signoff/modulator.toml mod_dc --corner tt --at xin=0.5 --samples 5`). The nominal offset falls by only 3.4 mV, because the excess on C1 and C2 is only partly removed, but every sample stays below 50 mV. integ_step reads 24.93 ns at ss_cold and 15.61 ns at ss_hot, as before (`signoff sim signoff/modulator.toml integ_step --corner ss_cold`, and ss_hot), and 15.38 ns at tt in the nominal run. ota_ac at ss_hot reads 50.79 dB of gain and 41.43 dB over the swing, and ota_loop at ss_hot 69.14 deg and a CMFB margin of 81.44 deg. Over 20 mismatch samples of ota_ac at tt the gain is at least 51.03 dB and the offset sigma 1.54 mV, against 2.10 mV in the whole sign-off run, whose draws were different. At x = -0.5 cm_dev_mv reads 18.7 mV nominal and 25.2, 35.3, 21.1, 25.4 and 26.8 mV in samples 1 to 5 (the same command at xin=-0.5), so cm_dev_mismatch is met at both inputs, by 6.3 mV at its worst (x = +0.5, sample 2). `signoff run signoff/ota.toml` ends SIGNOFF PASS on the changed cell. Most of the remaining offset is the CMFB reference offset and its mismatch, and the part of the injection that the narrower switches still release.
 
-The whole CI run of that circuit (`bash .ci/run` on a clean clone on 2026-12-24) met cm_dev at every corner (at most 40.2 mV, ss_cold, x = +0.5) and cm_dev_mismatch (at most 42.7 mV, tt, x = +0.5, sample 2), but comp could not bring y2 to its -0.1 mV level at ff_cold. In eight tuning passes y2 at the end of the measured ph2 read +0.15, -0.23, -0.21, -0.25, +0.02, +0.15, -0.24 and -0.19 mV against -0.1 mV with a tolerance of 0.07 mV, so the run gave no value and comp_input_settled and comp_window failed. With 16 passes allowed (the same deck with only the count changed, `signoff sim signoff/modulator.toml comp --corner ff_cold`), the ninth and tenth passes read -0.17 and +0.11 mV, and the run was stopped there. The end level jumps across the band, so more passes do not cure it. On the circuit with the 1 um switches, comp is met at all four corners (margins 0.86, 0.94, 0.87 and 0.69 ns at tt, ss_hot, ss_cold and ff_cold, the same command at each corner). The narrowing was therefore taken back, and the circuit keeps the 1 um switches. cm_dev_mismatch stands in signoff/pending after three attempts, with 42.7 mV as the best figure (attempt 3, whole CI run), and the landed circuit reading 50.4 mV (tt, x = +0.5, sample 1, whole CI run of 2026-12-23, with integ2's hold load still on ph1). A comp deck whose tuning lands on 0.1 mV despite the jumps at ff_cold would let the narrowing come back.
+The whole CI run of that circuit (`bash .ci/run` on a clean clone on 2026-12-24) met cm_dev at every corner (at most 40.2 mV, ss_cold, x = +0.5) and cm_dev_mismatch (at most 42.7 mV, tt, x = +0.5, sample 2), but comp could not bring y2 to its -0.1 mV level at ff_cold. In eight tuning passes y2 at the end of the measured ph2 read +0.15, -0.23, -0.21, -0.25, +0.02, +0.15, -0.24 and -0.19 mV against -0.1 mV with a tolerance of 0.07 mV, so the run gave no value and comp_input_settled and comp_window failed. With 16 passes allowed (the same deck with only the count changed, `signoff sim signoff/modulator.toml comp --corner ff_cold`), the ninth and tenth passes read -0.17 and +0.11 mV, and the run was stopped there. The end level jumps across the band, so more passes do not cure it. On the circuit with the 1 um switches, comp is met at all four corners (margins 0.86, 0.94, 0.87 and 0.69 ns at tt, ss_hot, ss_cold and ff_cold, the same command at each corner). The narrowing was therefore taken back, and the circuit keeps the 1 um switches. With integ2's hold load on hold and the 1 um switches, the mod_dc runs of the CI run of 2026-12-24 on a clean clone read cm_dev_mismatch at most 47.3 mV (tt, x = +0.5, sample 3; sample 1 reads 46.9 mV) and cm_dev at most 38.7 mV (ff_cold, x = +0.5), so both rows are met on the landed circuit, against 50.4 mV with the hold load on ph1. A comp deck whose tuning lands on 0.1 mV despite the jumps at ff_cold would let the narrowing come back.
 
 Settling read against a kicked final value at ff_cold
 -----------------------------------------------------

@@ -34,7 +34,7 @@ The table gives the figures of the whole sign-off run `signoff run signoff/modul
 | Model SNDR, stretch | at least 66 dB | model | 63.4 dB | 61.6 dB (ss_hot) | -4.4 dB | missed, gates nothing |
 | Model against transistors at -0.5, 0 and +0.5 | at most 1% | model, transistors | 0.02% | 0.18% (ss_cold, -0.5) | 0.82% | met |
 | Common mode at the ends of ph2 (own row) | at most 50 mV | transistors | 35.7 mV | 38.4 mV (ff_cold, +0.5) | 11.6 mV | met |
-| Common mode at the ends of ph2 over mismatch (own row) | at most 50 mV | transistors | | 50.4 mV (tt, +0.5, sample 1) | -0.4 mV | missed, pending |
+| Common mode at the ends of ph2 over mismatch (own row) | at most 50 mV | transistors | | 47.3 mV (tt, +0.5, sample 3, run of 2026-12-24) | 2.7 mV | met |
 | y2 change up to the later output at +-0.1 mV (own row) | at most 10 mV | schematic, extracted | 0.64 mV | 0.65 mV (ff_cold) | 9.35 mV | met (`signoff sim`, see below) |
 | Window from the later output at +-0.1 mV to ph1d (own row) | at least 0 ns | schematic, extracted | 0.86 ns | 0.69 ns (ff_cold) | 0.69 ns | met (`signoff sim`, see below) |
 | Resonator coefficient g with its sign (own row) | 0.002 to 0.006 | schematic and extracted | 0.0039 | 0.0032 (ff_cold) | 0.0012 | met |
@@ -44,7 +44,7 @@ The table gives the figures of the whole sign-off run `signoff run signoff/modul
 
 The sign-off's own table (build/signoff/modulator/spec/table.md) labels every row "on the schematic", because the leaf cells other than the ota are schematics, while the ota in these rows is its extracted layout. The noise figures inside the model rows are .noise estimates. mod_dc runs the whole modulator on transistors and then, at each corner, derives the model's parameters from the block benches and runs the model at the same input, so one run serves the DC rows, power, the common-mode rows and the model's agreement. In a mismatch sample it runs the transistors only, because the model's agreement is judged at the corners and integ_step's held integrator fails its operating point in one sample. The model's settling law is fitted to integ_step's waveform, and sdm.sv runs that step itself, so its own 0.5% time and its residual at the end of a normal ph2 are compared with the transistors' (24.93 against 24.93 ns at ss_cold).
 
-The comparator is clocked by ph2db and must resolve before ph1d switches the resonator's Cg onto y2. In the whole run above, integ2's hold load was switched on ph1 and the comparator resolved after it at ss_cold. The hold load is now switched on hold, the AND of ph1 and ph1d made by a gate inside integ2, so it closes after ph1d and opens with ph1. The two rows of the window were read again on this circuit by `signoff sim signoff/modulator.toml comp --corner C --samples 0` at all four corners, and integ_step at ss_cold and ss_hot still reads 24.93 and 15.61 ns (doc/failures.rst, decision after the hold load). The common mode of both integrators is read 1 ns before every fall of ph2. Two mismatch samples at x = +0.5 read just above 50 mV, and three repairs of the CMFB are recorded in doc/failures.rst.
+The comparator is clocked by ph2db and must resolve before ph1d switches the resonator's Cg onto y2. In the whole run above, integ2's hold load was switched on ph1 and the comparator resolved after it at ss_cold. The hold load is now switched on hold, the AND of ph1 and ph1d made by a gate inside integ2, so it closes after ph1d and opens with ph1. The two rows of the window were read again on this circuit by `signoff sim signoff/modulator.toml comp --corner C --samples 0` at all four corners, and integ_step at ss_cold and ss_hot still reads 24.93 and 15.61 ns (doc/failures.rst, decision after the hold load). The common mode of both integrators is read 1 ns before every fall of ph2. In the whole run of 2026-12-23 two mismatch samples at x = +0.5 read just above 50 mV, with the hold load on ph1. In the mod_dc runs of the CI run of this tree (2026-12-24, on a clean clone), with the hold load on hold, the ten mismatch runs read at most 47.3 mV (tt, +0.5, sample 3) and the corners at most 38.7 mV (ff_cold, +0.5). Three repairs of the CMFB are recorded in doc/failures.rst.
 
 A whole CI run of 2026-12-24 was made on this circuit with one more change, the CMFB's bottom-plate switches (M36 to M39) narrowed from 1 to 0.42 um. It met every row of the table but the OTA offset sigma (1.54 mV over 20 samples) and comp. cm_dev read at most 40.2 mV (ss_cold, +0.5) and cm_dev_mismatch at most 42.7 mV (tt, +0.5, sample 2), the weighted mean error at most 0.58% at the corners and 1.26% over mismatch, the model's SNDR 62.0 to 62.9 dB and its agreement with the transistors at most 0.19%. comp could not bring y2 to its -0.1 mV level at ff_cold on that circuit, so the run gave no value there and ended SIGNOFF FAIL. The narrowing was taken back, and comp is met at all four corners on the circuit in this tree. No whole run of this exact circuit was made.
 
