@@ -46,7 +46,7 @@ The sign-off's own table (build/signoff/modulator/spec/table.md) labels every ro
 
 The comparator is clocked by ph2db and must resolve before ph1d switches the resonator's Cg onto y2. In the whole run above, integ2's hold load was switched on ph1 and the comparator resolved after it at ss_cold. The hold load is now switched on hold, the AND of ph1 and ph1d made by a gate inside integ2, so it closes after ph1d and opens with ph1. The two rows of the window were read again on this circuit by `signoff sim signoff/modulator.toml comp --corner C --samples 0` at all four corners, and integ_step at ss_cold and ss_hot still reads 24.93 and 15.61 ns (doc/failures.rst, decision after the hold load). The common mode of both integrators is read 1 ns before every fall of ph2. In the whole run of 2026-12-23 two mismatch samples at x = +0.5 read just above 50 mV, with the hold load on ph1. In the mod_dc runs of the CI run of this tree (2026-12-24, on a clean clone), with the hold load on hold, the ten mismatch runs read at most 47.3 mV (tt, +0.5, sample 3) and the corners at most 38.7 mV (ff_cold, +0.5). Three repairs of the CMFB are recorded in doc/failures.rst.
 
-A whole CI run of 2026-12-24 was made on this circuit with one more change, the CMFB's bottom-plate switches (M36 to M39) narrowed from 1 to 0.42 um. It met every row of the table but the OTA offset sigma (1.54 mV over 20 samples) and comp. cm_dev read at most 40.2 mV (ss_cold, +0.5) and cm_dev_mismatch at most 42.7 mV (tt, +0.5, sample 2), the weighted mean error at most 0.58% at the corners and 1.26% over mismatch, the model's SNDR 62.0 to 62.9 dB and its agreement with the transistors at most 0.19%. comp could not bring y2 to its -0.1 mV level at ff_cold on that circuit, so the run gave no value there and ended SIGNOFF FAIL. The narrowing was taken back, and comp is met at all four corners on the circuit in this tree. No whole run of this exact circuit was made.
+A whole CI run of 2026-12-24 was made on this circuit with one more change, the CMFB's bottom-plate switches (M36 to M39) narrowed from 1 to 0.42 um. It met every row of the table but the OTA offset sigma (1.54 mV over 20 samples) and comp. cm_dev read at most 40.2 mV (ss_cold, +0.5) and cm_dev_mismatch at most 42.7 mV (tt, +0.5, sample 2), the weighted mean error at most 0.58% at the corners and 1.26% over mismatch, the model's SNDR 62.0 to 62.9 dB and its agreement with the transistors at most 0.19%. comp could not bring y2 to its -0.1 mV level at ff_cold on that circuit, so the run gave no value there and ended SIGNOFF FAIL. The narrowing was taken back. A CI run of the circuit in this tree on a clean clone (2026-12-24) met comp at all four corners (margin at least 0.69 ns, y2 change at most 0.65 mV) and gave the common-mode figures above; the rest of that run is not recorded here.
 
 ### The modulator's SNDR on transistors
 
