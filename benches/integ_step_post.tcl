@@ -1,4 +1,4 @@
-source [file join [file dirname [info script]] model_params.tcl]
+source [file join [file dirname [info script]] measure.tcl]
 
 if {![info exists env(SIGNOFF_DIR)]} {
     puts stderr "error: SIGNOFF_DIR is not set"
@@ -10,6 +10,9 @@ set fit [expr {$argv eq "fit"}]
 if {!$fit && $argv ne ""} {
     puts stderr "error: unknown argument $argv"
     exit 1
+}
+if {$fit} {
+    source [file join [file dirname [info script]] model_params.tcl]
 }
 
 if {[catch {
