@@ -60,45 +60,45 @@ C {lab_pin.sym} 1000 270 0 1 {name=l37 lab=vdd}
 C {lab_pin.sym} 1000 330 0 1 {name=l38 lab=outn}
 C {lab_pin.sym} 960 300 0 0 {name=l39 lab=cb}
 C {lab_pin.sym} 1000 300 0 1 {name=l40 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1240 300 0 0 {name=M11 L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1240 300 0 0 {name=M11 L=0.5 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1260 270 0 1 {name=l41 lab=vdd}
 C {lab_pin.sym} 1260 330 0 1 {name=l42 lab=dn}
 C {lab_pin.sym} 1220 300 0 0 {name=l43 lab=ca}
 C {lab_pin.sym} 1260 300 0 1 {name=l44 lab=vdd}
 T {cross mirror at half the diode current, 12 uA, so the cmfb keeps 5.5 uA} 1180 345 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 300 0 0 {name=M12 L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 300 0 0 {name=M12 L=0.5 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 270 0 1 {name=l45 lab=vdd}
 C {lab_pin.sym} 1520 330 0 1 {name=l46 lab=dp}
 C {lab_pin.sym} 1480 300 0 0 {name=l47 lab=cb}
 C {lab_pin.sym} 1520 300 0 1 {name=l48 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 200 500 0 0 {name=M13 L=1 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 500 0 0 {name=M13 L=1 W=6 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 470 0 1 {name=l49 lab=dp}
 C {lab_pin.sym} 220 530 0 1 {name=l50 lab=vss}
 C {lab_pin.sym} 180 500 0 0 {name=l51 lab=dp}
 C {lab_pin.sym} 220 500 0 1 {name=l52 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 460 500 0 0 {name=M14 L=1 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 460 500 0 0 {name=M14 L=1 W=6 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 480 470 0 1 {name=l53 lab=outp}
 C {lab_pin.sym} 480 530 0 1 {name=l54 lab=vss}
 C {lab_pin.sym} 440 500 0 0 {name=l55 lab=dp}
 C {lab_pin.sym} 480 500 0 1 {name=l56 lab=vss}
 T {class-AB pull-down, 12 uA, 6 um for saturation at 0.25 V output (ss_hot)} 400 545 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 720 500 0 0 {name=M15 L=1 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 720 500 0 0 {name=M15 L=1 W=6 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 740 470 0 1 {name=l57 lab=dn}
 C {lab_pin.sym} 740 530 0 1 {name=l58 lab=vss}
 C {lab_pin.sym} 700 500 0 0 {name=l59 lab=dn}
 C {lab_pin.sym} 740 500 0 1 {name=l60 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 980 500 0 0 {name=M16 L=1 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 980 500 0 0 {name=M16 L=1 W=6 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1000 470 0 1 {name=l61 lab=outn}
 C {lab_pin.sym} 1000 530 0 1 {name=l62 lab=vss}
 C {lab_pin.sym} 960 500 0 0 {name=l63 lab=dn}
 C {lab_pin.sym} 1000 500 0 1 {name=l64 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1240 500 0 0 {name=M17 L=2 W=2.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1240 500 0 0 {name=M17 L=2 W=2.4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1260 470 0 1 {name=l65 lab=outp}
 C {lab_pin.sym} 1260 530 0 1 {name=l66 lab=vss}
 C {lab_pin.sym} 1220 500 0 0 {name=l67 lab=cmfb}
 C {lab_pin.sym} 1260 500 0 1 {name=l68 lab=vss}
 T {common-mode pull-down, 5.5 uA, 2.4 um centres its gate on the cmfb reference, long for gain} 1180 545 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 500 0 0 {name=M18 L=2 W=2.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 500 0 0 {name=M18 L=2 W=2.4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 470 0 1 {name=l69 lab=outn}
 C {lab_pin.sym} 1520 530 0 1 {name=l70 lab=vss}
 C {lab_pin.sym} 1480 500 0 0 {name=l71 lab=cmfb}
