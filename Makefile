@@ -4,7 +4,7 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1
 BENCH ?= bias_start
 CORNER ?= tt
 
-.PHONY: all netlists layout test signoff sim crossings sine records cpu plots clean
+.PHONY: all netlists layout caps test signoff sim crossings sine records cpu plots clean
 
 all: netlists signoff
 
@@ -27,6 +27,13 @@ build/ota.gds: layout/ota.tcl
 layout: build/ota.gds
 	$(PYTHON_EXE) tools/layout_png.py build/ota.gds doc/ota_layout.png
 
+# wiring capacitance of the two halves, read from the extracted netlist that
+# ota_ac ran on in the last `signoff run signoff/ota.toml`
+OTA_EXTRACTED := build/signoff/ota/spec/ota_ac/tt/cells.spice
+
+caps:
+	tclsh tools/net_caps.tcl $(OTA_EXTRACTED)
+
 # one and a half jobs a core (twelve on 8 cores) start the long whole-modulator runs
 # earlier, so that they do not all wait for the short benches and leave cores idle at
 # the end; nproc counts the cores that the run may use, so a run pinned to two cores
@@ -36,6 +43,7 @@ JOBS := $(shell echo $$(( $$(nproc) * 3 / 2 )))
 test: netlists build/ota.gds
 	tclsh tests/all.tcl
 	signoff run signoff/ota.toml
+	tclsh tools/net_caps.tcl $(OTA_EXTRACTED)
 	signoff run -j $(JOBS) signoff/modulator.toml
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending

@@ -638,6 +638,7 @@ source [file join [file dirname [file normalize [info script]]] model.test]
 source [file join [file dirname [file normalize [info script]]] records.test]
 source [file join [file dirname [file normalize [info script]]] loop.test]
 source [file join [file dirname [file normalize [info script]]] cpu.test]
+source [file join [file dirname [file normalize [info script]]] net_caps.test]
 
 set failed [expr {$tcltest::numTests(Failed)}]
 set passed [expr {$tcltest::numTests(Passed)}]
