@@ -1,15 +1,9 @@
-# layout/ota.tcl: the ota cell with its CMFB, drawn in Magic from the kit's
-# single-finger devices on fixed tracks (run by `make build/ota.gds`).
-#
-# Devices stand in rows with their diffusion tops aligned. Gates leave
-# upwards to a gate channel, sources and drains downwards to a channel
-# below the row, and every net has one metal2 track in each channel where
-# it appears and a metal3 spine to the right of the rows. Neighbouring
-# fingers that meet on the same net abut and share that strip of
-# diffusion. Every row that carries a p net is drawn twice, the second
-# row with each device replaced by its twin of the other half, so the two
-# rows are images of each other; the first row gives the near end of each
-# channel to the p half and the second to the n half.
+# The ota with its CMFB, drawn in Magic from the kit's single-finger
+# devices (make build/ota.gds). Every row that carries a p net has a twin
+# row below it, in the same columns, with each device replaced by the
+# other half's. The first row gives the near end of its channels to the p
+# half and the twin gives it to the n half, so both halves get the same
+# metal.
 
 drc off
 snap internal
@@ -93,7 +87,6 @@ set halves {ca cb outp outn inp inn dp dn topp topn botp botn}
 set twins {
     M3 M4  M5 M6  M7 M8  M9 M10  M11 M12  M13 M15  M14 M16  M17 M18
     M26 M27  M28 M32  M29 M33  M30 M34  M31 M35  M36 M38  M37 M39
-    M20 M21
 }
 
 foreach {name model w l nf} $sizes {
@@ -350,26 +343,28 @@ proc mirrored {tokens} {
 
 # rows from the top down: name, kind (n or p), near half, fingers.
 # Each twin row follows its row and stands in the same columns.
-set swp {M29 M31}
-set shunt {dummy/M7 M7 M8 M20 M23 dummy/M7}
+# The references of cmref and clampref stand in the rows of the switches
+# and below, so that neither net runs beside node C or the outputs.
+set shunt {dummy/M7 M7 M8 M20 dummy/M7}
 set mirror {dummy/M9 M9 M10 M5 M6 M11 M12 dummy/M9}
 set ab {dummy/M13 M13 M14 M14 M13 dummy/M13}
 set pair {dummy/M3 M3 M3 M4 M4 M3 M3 M4 M4 dummy/M3 M26}
+set cm {dummy/M17 M17 M18 dummy/M17}
+set swn {M28 M30 M36 M37}
+set swp {M29 M31 M21 M23}
 set tail {dummy/M2 M25 M2 M2 M2 M2 M2 M1 dummy/M2}
 set tail2 {dummy/M2 M25 M2 M2 M2 M2 M2 M19 dummy/M2}
-set cm {dummy/M17 M17 M18 dummy/M17 M22}
-set cm2 {dummy/M17 M18 M17 dummy/M17 M24 M24 M24 M24}
-set swn {M28 M30 M36 M37}
+set clamp {M22 M24 M24 M24 M24}
 
 set rows [list \
-    [list shunt p p $shunt] [list shunt2 p n [mirrored [lreplace $shunt end-1 end-1]]] \
+    [list shunt p p $shunt] [list shunt2 p n [mirrored [lrange $shunt 0 2]]] \
     [list mirror p p $mirror] [list mirror2 p n [mirrored $mirror]] \
     [list ab n p $ab] [list ab2 n n [mirrored $ab]] \
     [list pair n p $pair] [list pair2 n n [mirrored $pair]] \
-    [list cm n p $cm] [list cm2 n n $cm2] \
+    [list cm n p $cm] [list cm2 n n [mirrored $cm]] \
     [list swn n p $swn] [list swn2 n n [mirrored $swn]] \
-    [list swp p p $swp] [list swp2 p n [mirrored $swp]] \
-    [list tail n p $tail] [list tail2 n p $tail2]]
+    [list swp p p $swp] [list swp2 p n [mirrored [lreplace $swp 2 3 dummy/M21 dummy/M23]]] \
+    [list tail n p $tail] [list tail2 n p $tail2] [list clamp n p $clamp]]
 
 # a p row keeps 3 um from its neighbours for its well
 set channels {}
