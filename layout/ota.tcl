@@ -357,7 +357,7 @@ set tail2 {dummy/M2 M25 M2 M2 M2 M2 M2 M19 dummy/M2}
 set clamp {M22 M24 M24 M24 M24}
 
 set rows [list \
-    [list shunt p p $shunt] [list shunt2 p n [mirrored [lrange $shunt 0 2]]] \
+    [list shunt p p $shunt] [list shunt2 p n [mirrored [lreplace $shunt 3 3 dummy/M20]]] \
     [list mirror p p $mirror] [list mirror2 p n [mirrored $mirror]] \
     [list ab n p $ab] [list ab2 n n [mirrored $ab]] \
     [list pair n p $pair] [list pair2 n n [mirrored $pair]] \
@@ -567,7 +567,14 @@ foreach s $stubs {
 }
 
 # capacitor plates, top plate first as in the schematic; each joins its
-# spines on metal4, the bottom plate through the generator's side strip
+# spines on metal4, the bottom plate through the generator's side strip.
+# A strap from an n spine starts over the p spine, so both halves have
+# the same strap and each crosses the other half's spine once.
+proc strapstart {net} {
+    global spine other nnets
+    if {$net in $nnets} { return $spine($other($net)) }
+    return $spine($net)
+}
 foreach c {C1 C2 C3 C4} {
     lassign $size($c) model w l
     lassign [dict get $nets $c] tnet bnet
@@ -582,11 +589,11 @@ foreach c {C1 C2 C3 C4} {
     set st0 [expr {$cx + $half - 0.5}]
     set st1 [expr {$cx + $half - 0.02}]
     set stt [expr {$cy + $w / 2.0 + 0.14}]
-    rect metal4 [expr {$spine($tnet) - $sw / 2}] [expr {$cy - 0.3}] [expr {$tl + 1.0}] [expr {$cy + 0.3}]
+    rect metal4 [expr {[strapstart $tnet] - $sw / 2}] [expr {$cy - 0.3}] [expr {$tl + 1.0}] [expr {$cy + 0.3}]
     cut via3 $spine($tnet) $cy $sw
     set yb [expr {$cy + $w / 2.0 + 1.2}]
     rect metal4 $st0 [expr {$stt - 0.5}] $st1 [expr {$yb + 0.3}]
-    rect metal4 [expr {$spine($bnet) - $sw / 2}] [expr {$yb - 0.3}] $st1 [expr {$yb + 0.3}]
+    rect metal4 [expr {[strapstart $bnet] - $sw / 2}] [expr {$yb - 0.3}] $st1 [expr {$yb + 0.3}]
     cut via3 $spine($bnet) $yb $sw
 }
 
