@@ -303,3 +303,16 @@ ff_cold, chgtol=1e-16, KLU +0.5 174,572 42,354   3.65               563 s +0.495
 ========================== ==== ======= ======== ================== ===== =========
 
 The deck's options are unchanged. The means of the first attempt move away from today's in the same direction at both inputs (ff_cold 0.085% and 0.121% nearer the input, tt 0.048% and 0.049% further), which is a change of gain and not scatter of the bit pattern. With chgtol = 1e-16 they move by only 0.012% more, the scatter that KLU alone gives, so the means converge as the charge tolerance tightens, and the deck as it is reads about 0.08% of full scale off the converged mean at ff_cold and 0.04% at tt. Removing the failures at their source needs the clockgen nMOS out of that model bin (for example at L = 0.18 um, where the single device converges in 9 iterations), which changes the cell and its delays and was not done. Without the 735 failed points the 48-cycle run at ff_cold would take about 70,000 iterations, 1.24 times tt, so a CPU ratio of about 1.2 to 1.3 is expected.
+
+Balancing the drawn core
+------------------------
+
+The layout of doc/ota_layout.rst was reached in three attempts. Each figure below is from `signoff extract signoff/ota.toml ota` and `signoff sim signoff/modulator.toml integ_step --corner ss_cold --samples 0` on the layout of that attempt. The previous layout read node C 49.8 and 54.0 fF of wiring, the outputs 52.1 and 53.8 fF, dp and dn 13.9 and 13.3 fF, and integ_step 24.93 ns at ss_cold (integ_settle, 25 ns).
+
+1. Twin rows with shared diffusion, and one order of spines for the whole height (each pair between vss shields at 2 um, the CMFB nets and the clocks between the bias nets and the outputs). The halves were equal, but every track ran to a spine up to 60 um right of the rows: node C 63.0 fF, the outputs 99.8 fF, dp and dn 31 fF, and integ_step read 25.13 ns.
+2. Pairs of different heights sharing spine columns, the class-AB rows beside the mirror rows, and the widest row (the tail) split in two: node C 53.3 fF, the outputs 66.1 fF, dp and dn 26.3 fF, and 24.13 ns.
+3. Each diode whose drain strip is its own joined to its gate on metal1, which removes a track from one channel of its row (node C in the mirror and pair rows, dp and dn in the class-AB rows): node C 45.8 fF, the outputs 64.5 fF, dp and dn 20.3 fF, and 23.53 ns.
+
+Moving the references of cmref and clampref out of the twin rows, which had put cmref beside ca in one of them and beside outn in another, and lengthening the n-half capacitor straps gave the final layout: 23.72 ns at ss_cold and 16.20 ns at ss_hot (15.61 ns before).
+
+The two fingers that R28 asks of M11 to M18 cost gain. ota_ac reads 50.70 dB at tt against 51.36 dB before, and gain_swing_db 40.71 dB at ss_hot against its 40 dB (`signoff sim signoff/modulator.toml ota_ac --corner ss_hot --samples 0`). The cause was found with ngspice on copies of that run's folder, in which each pair of fingers of the extracted netlist was put back as one finger of twice the width. Merged class-AB mirrors (M13 to M16) raised gain_swing_db by 0.99 dB, merged CMFB pull-downs by 0.09 dB, and merged cross mirrors lowered it by 0.33 dB. With all three merged it equals the previous layout's netlist run the same way (40.94 dB in both copies, 0.48 dB below signoff's own figure for the same netlist). A finger of 3/1 um falls in another bin of the kit's nfet_01v8 model than one of 6/1 um. The row is met by 0.71 dB, and a wider class-AB mirror would change the sizes of the schematic, so it was left as it is.
