@@ -514,7 +514,6 @@ foreach b $blocks {
     rect metal2 [expr {$x1 - $ring / 2.0 - $tw / 2}] [expr {$yc - $tw / 2}] \
         [expr {[lindex $ends end] + $sw / 2}] [expr {$yc + $tw / 2}]
     foreach xs $ends { cut via2 $xs $yc $sw }
-    reach $net $yc
 }
 
 # tracks, each from its leftmost stub to its spine. A track whose spine
@@ -543,7 +542,6 @@ foreach key [dict keys $channels] {
         rect metal2 [expr {$xmin - $tw / 2}] [expr {$ty - $ww / 2}] \
             [expr {$spine($net) + $sw / 2}] [expr {$ty + $ww / 2}]
         cut via2 $spine($net) $ty $sw
-        reach $net $ty
         set track($key/$net) [expr {$spine($net) - $xmin + $tw / 2 + $sw / 2}]
     }
 }
@@ -621,14 +619,14 @@ foreach net $ports {
 
 # metal lengths of the two halves
 foreach {p n} $halves {
-    set tp_ 0.0
-    set tn_ 0.0
+    set plength 0.0
+    set nlength 0.0
     foreach key [array names track] {
-        if {[string match */$p $key]} { set tp_ [expr {$tp_ + $track($key)}] }
-        if {[string match */$n $key]} { set tn_ [expr {$tn_ + $track($key)}] }
+        if {[string match */$p $key]} { set plength [expr {$plength + $track($key)}] }
+        if {[string match */$n $key]} { set nlength [expr {$nlength + $track($key)}] }
     }
     puts [format "halves %-4s %-4s metal1 stubs %6.2f %6.2f um, metal2 tracks %6.2f %6.2f um" \
-        $p $n $stublength($p) $stublength($n) $tp_ $tn_]
+        $p $n $stublength($p) $stublength($n) $plength $nlength]
 }
 
 select top cell
