@@ -50,7 +50,7 @@ The schematic design sat at k = 0.48, below the limit, because the rest of the g
 On the extracted core
 ---------------------
 
-The derivation above uses the schematic at k0 = 0.48. The drawn core puts about 50 fF of wiring and extra drain junction on node C, because every finger is its own device, and the hold margin fell to 53.8 deg at tt. The design therefore moved to k = 0.41 (shunt 8.6/2 um), which raises the diode current and with it f_C, and its clamp diodes were widened to 4/1 um, whose current at rest raises f_C a little more. In the whole sign-off run of 2026-12-22 on the extracted core, ota_loop reads 56.3 deg at its lowest corner (ss_cold) and 55.9 deg over 10 mismatch samples at tt, and ota_ac 50.8 dB of gain and 41.4 dB at 1.1 V of output at ss_hot. A lower k buys margin at the cost of the gain over the swing: k = 0.36 gave 56.2 deg but 40.5 dB at ss_hot.
+The derivation above uses the schematic at k0 = 0.48. The first drawn core put about 50 fF of wiring and extra drain junction on node C, because every finger was its own device, and the hold margin fell to 53.8 deg at tt. The design therefore moved to k = 0.41 (shunt 8.6/2 um), which raises the diode current and with it f_C, and its clamp diodes were widened to 4/1 um, whose current at rest raises f_C a little more. In the whole sign-off run of 2026-12-22 on the extracted core, ota_loop reads 56.3 deg at its lowest corner (ss_cold) and 55.9 deg over 10 mismatch samples at tt, and ota_ac 50.8 dB of gain and 41.4 dB at 1.1 V of output at ss_hot. A lower k buys margin at the cost of the gain over the swing: k = 0.36 gave 56.2 deg but 40.5 dB at ss_hot.
 
 Reading the loop gain
 ---------------------
@@ -77,9 +77,9 @@ The CMFB loop closes inside the ota cell, from the outputs through C1 and C2 to 
 k, hold load and clamp on the return ratio
 ------------------------------------------
 
-Read as a return ratio, the lowest differential margin of the extracted core is 67.9 deg at tt, 69.1 deg at ss_hot, 70.0 deg at ss_cold and 68.9 deg at ff_cold, and 67.5 deg over 10 mismatch samples at tt (``signoff sim`` of ota_loop at each corner). The 55 deg limit therefore leaves about 12 deg, where the driving-point reading left about 1 deg. The three choices that were judged on the old figure change as follows.
+Read as a return ratio, the lowest differential margin of the extracted core was 67.9 deg at tt, 69.1 deg at ss_hot, 70.0 deg at ss_cold and 68.9 deg at ff_cold, and 67.5 deg over 10 mismatch samples at tt (``signoff sim`` of ota_loop at each corner). On the balanced layout of doc/ota_layout.rst it reads 69.1 deg at tt, 70.5 deg at ss_hot, 71.2 deg at ss_cold and 69.8 deg at ff_cold (``signoff sim signoff/modulator.toml ota_loop --corner C --samples 0``); the mismatch samples were not run on it. The 55 deg limit therefore leaves about 12 deg, where the driving-point reading left about 1 deg. The three choices that were judged on the old figure change as follows.
 
-k stays at the size of the shunt (8.6/2 um). The derivation of the limit on k above holds with the return ratio's crossover, which is 10 to 20% higher than the driving-point crossover, and with 12 deg in hand the node-C pole could take a larger k. A larger k is the first means of reaching the 55 dB stretch gain and is left for the work on margin, where it is weighed against the gain over the swing (gain_swing_db falls with k, 41.4 dB at ss_hot now against its 40 dB).
+k stays at the size of the shunt (8.6/2 um). The derivation of the limit on k above holds with the return ratio's crossover, which is 10 to 20% higher than the driving-point crossover, and with 12 deg in hand the node-C pole could take a larger k. A larger k is the first means of reaching the 55 dB stretch gain and is left for the work on margin, where it is weighed against the gain over the swing (gain_swing_db falls with k, and reads 40.7 dB at ss_hot on the balanced layout against its 40 dB).
 
 The hold loads stay. Without the second integrator's hold load its hold would read 59.6 deg at tt and 56.6 deg at ss_cold as a return ratio, which the limit allows with little to spare over mismatch. The load no longer disturbs the decision, because the comparator now decides at the end of ph2, before ph1 connects it (doc/failures.rst, R19).
 

@@ -26,7 +26,7 @@ tail      nMOS         D 25 2 2 2 2 2 1 D, and below it D 25 2 2 2 2 2 19 D
 clamp     nMOS         22 24 24 24 24
 ========= ============ =============================================================
 
-Every row of the table but tail and clamp has a twin directly below it, in the same columns, with each device replaced by its partner of the other half (M3 and M4, M5 and M6, M13 and M15, M28 and M32, and so on) and the neutral devices by dummies of the same size. The pair rows are therefore D 3 3 4 4 3 3 4 4 D 26 over D 4 4 3 3 4 4 3 3 D 27: each M3 finger pair shares its drain, so node C carries four drain strips a side, as the schematic's nf = 8 assumes, and the two rows line up in columns, with M26 and M27 in the same place at the end of their rows. The class-AB mirrors are common-centroid within each half (M13 M14 M14 M13 over M15 M16 M16 M15). The cross mirrors M11 and M12 and the CMFB pull-downs M17 and M18 have two fingers each, one in each twin row and crossed (11 12 over 12 11), which puts the centroids of the two devices together. The schematic gives M11 to M18 nf = 2 at their old total W and L.
+Every row of the table but tail and clamp has a twin directly below it, in the same columns, with each device replaced by its partner of the other half (M3 and M4, M5 and M6, M13 and M15, M28 and M32, and so on) and the neutral devices by dummies of the same size. The pair rows are therefore D 3 3 4 4 3 3 4 4 D 26 over D 4 4 3 3 4 4 3 3 D 27: each M3 finger pair shares its drain, so node C carries four drain strips a side, as the schematic's nf = 8 assumes, and the two rows line up in columns, with M26 and M27 in the same place at the end of their rows. The class-AB mirrors are common-centroid within each half (M13 M14 M14 M13 over M15 M16 M16 M15). The cross mirrors M11 and M12 and the CMFB pull-downs M17 and M18 belong to opposite halves and have two fingers each, one in each twin row and crossed (11 12 over 12 11), which puts the centroids of the two devices together. In a row of their own they would have needed two tracks of different distance for the two halves. The schematic gives M11 to M18 nf = 2 at their old total W and L.
 
 Balance of the halves
 ---------------------
@@ -83,4 +83,4 @@ integ_step  ss_hot   settle_ns        15.61    16.20
 integ_step  ss_cold  settle_ns        24.93    23.72
 =========== ======== ================ ======== ========
 
-Settling at ss_cold gains 1.2 ns, because node C carries less drain area, and every row above stays met. The gain falls by 0.7 dB at tt, and by 0.7 dB over the swing at ss_hot (gain_swing_db 40.71 dB against its 40 dB, `signoff sim signoff/modulator.toml ota_ac --corner ss_hot --samples 0`). Nearly all of that loss comes from the class-AB mirrors M13 to M16 at two fingers of 3 um, which fall in another bin of the kit's model than one finger of 6 um (doc/failures.rst).
+ota_loop also reads 70.52 and 82.42 deg at ss_hot and 71.25 and 82.85 deg at ss_cold on this layout (pm_deg and cm_pm_deg, same command). Settling at ss_cold gains 1.2 ns, because node C carries less drain area, and every row above stays met. The gain falls by 0.7 dB at tt, and by 0.7 dB over the swing at ss_hot (gain_swing_db 40.71 dB against its 40 dB, `signoff sim signoff/modulator.toml ota_ac --corner ss_hot --samples 0`). Nearly all of that loss comes from the class-AB mirrors M13 to M16 at two fingers of 3 um, which fall in another bin of the kit's model than one finger of 6 um (doc/failures.rst).
