@@ -30,6 +30,10 @@ cdout dout 0 50f
 * 16% less CPU at tt with the weighted mean within 0.05% of full scale of a run without it
 .option bypass=1
 
+* KLU factors and solves the matrix in about half the time of the default solver, and the
+* weighted means stay within 0.012% of full scale of a run without it (doc/derivation.rst)
+.option klu
+
 .control
 set num_threads=1
 save v(dout) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n) v(xdut.vcmo) v(xdut.vcmi) v(xdut.ph2)
