@@ -64,6 +64,9 @@ cdout dout 0 50f
 .csparam window={window}
 .csparam cycles={cycles}
 
+* KLU takes a quarter off this deck at tt, with every derived parameter within its noise
+.option klu
+
 .control
 set num_threads=1
 save v(y1p) v(y1n) v(y2p) v(y2n) v(inp) v(inn) v(vrefp) v(vrefn) v(vcmo) v(vcmi)

@@ -56,6 +56,9 @@ cy2n y2n 0 20f
 .csparam tper={tper}
 .csparam half={vdd/2}
 
+* KLU takes a quarter off this deck at tt, with every derived parameter within its noise
+.option klu
+
 .control
 set num_threads=1
 save v(y1p) v(y1n) v(ph2) v(ph1) v(vcmo) v(vcmi) v(xint1.vgp) v(xint1.vgn)
