@@ -31,7 +31,7 @@ cdout dout 0 50f
 .option bypass=1
 
 * KLU factors and solves the matrix in about half the time of the default solver, and the
-* weighted means stay within 0.012% of full scale of a run without it (doc/derivation.rst)
+* weighted means stay within 0.05% of full scale of a run without it (doc/derivation.rst)
 .option klu
 
 .control

@@ -236,3 +236,111 @@ integ2 in model    95.4        1.597       6.21        0.562
 =================  ==========  ==========  ==========  ==========  ==========
 
 All three rows come from one run of ``signoff sim records/records.toml records ota_bode integ_step integ2_step -j 4 --samples 0`` (the benches of ``make records``) on the circuit in this tree. The integ1 row is the derivation of its records bench (its integ_step waveform, read again by integ_step_post.tcl with the argument fit), and both steps are 0.5 V. integ2 slews 32% faster and settles 2.5 ns sooner than integ1, because its capacitors are half the size and load the OTA less in ph2, which the scaling by beta alone leaves out. The model's integ2 therefore settles later than its own step, so its settling error in the model is pessimistic. The derivation keeps the scaling, because a step of integ2 in every derivation would add its 51 s of analysis time at tt (21248 time points in its first run) to each of the 16 derivations of a whole sign-off run.
+
+Solver of the whole-modulator run
+---------------------------------
+
+mod_dc runs the whole modulator on transistors (2,243 equations) for 288 cycles in each of its 22 runs, and that run, not the derivation, holds most of CI's time. The figures in this section come from runs on cores 4 and 5 of the shared machine while other work ran on the rest. The runs before the change are the transistor part of ``taskset -c 4 signoff sim signoff/modulator.toml mod_dc --corner tt --at xin=0.5 --samples 0 --out build/speed_base_tt_p`` and its ff_cold twin on core 5 (build/speed_base_ff_cold_p). Every other run is ``taskset -c N ngspice -b mod_dc.sp`` on the deck that this run wrote, in a folder of its own under build/screen, with signoff's start-up file (SPICE_USERINIT_DIR of the run), x set in a copy of the header and one option line added after the deck's ``.option bypass=1``. The 48-cycle copies stop the tran line at 6.05 us and read their loops over 48 cycles.
+
+ngspice repeats a run to the last iteration, but its CPU time on this machine does not. The same 48-cycle deck at ff_cold took 111.1 s and 133.1 s, and a copy with ``itl4=20`` that did exactly the same work took 127.1 s, so a single CPU figure carries about 20% of noise. Time points, iterations and the split of each run into load, factor and solve are the better guide.
+
+Where the time goes
+~~~~~~~~~~~~~~~~~~~
+
+=========================  ==========  ==========
+288 cycles, x = +0.5       tt          ff_cold
+=========================  ==========  ==========
+Time points                74,106      98,013
+Rejected                   15,870      22,173
+Newton iterations          309,153     815,986
+Iterations a point         4.17        8.33
+Analysis time              434 s       897 s
+Load                       289 s       590 s
+Factor                     76 s        184 s
+Solve                      30 s        72 s
+=========================  ==========  ==========
+
+The accepted time points of the measured cycles, read from the time column of common_mode.txt (which holds every accepted point), fall as follows, counted per cycle over the 256 measured cycles. clk rises from 0 to 1 ns of the cycle and falls from 31.25 to 32.25 ns.
+
+=======================  =====  =======
+Part of the cycle (ns)   tt     ff_cold
+=======================  =====  =======
+0 to 5, rise of clk      67.2   97.0
+5 to 30                  25.5   25.2
+30 to 37.5, fall of clk  73.6   105.4
+37.5 to 62.5             25.4   25.4
+Whole cycle              191.7  253.0
+=======================  =====  =======
+
+Between the edges the step sits at the 1 ns limit of the tran line (2.5 points in every 2.5 ns), which holds 26% of the accepted points at tt and 20% at ff_cold. The edges hold the rest, and all of ff_cold's 61 extra points a cycle fall in them. A 48-cycle run with ``.option itl4=200`` counts the time points at which Newton gives up. It took 71,719 more iterations than the deck at ff_cold (215,323 against 143,604) and 119 more at tt, so about 717 points of 48 cycles at ff_cold, and about one at tt, spend their full 100 iterations and are then retried with an eighth of the step. Over 288 cycles that is about 430,000 of ff_cold's 816,000 iterations, at the clock edges in clockgen's nMOS at L = 0.15 um (doc/failures.rst). Each of those iterations loads in less time than an average one (0.39 against 0.49 ms in these 48-cycle runs), so together with their factor and solve they cost about 40% of ff_cold's time rather than half of it.
+
+Candidates
+~~~~~~~~~~
+
+==========================  =======  =======  ==========  =======  =====  ======  =====
+48 cycles, x = +0.5         Corner   Points   Iterations  CPU (s)  Load   Factor  Solve
+==========================  =======  =======  ==========  =======  =====  ======  =====
+deck as it is               tt       15,134   58,437      62.5     39.1   11.4    4.5
+deck as it is, again        tt       15,134   58,437      61.6     39.1   11.5    4.5
+``klu``                     tt       15,142   58,444      72.4     48.4   10.0    2.7
+``klu``, again              tt       15,142   58,444      47.2     30.7   7.3     2.1
+``bypass=0``                tt       15,156   58,538      80.8     55.6   12.2    4.8
+``klu bypass=0``            tt       15,132   58,354      56.2     40.2   7.4     2.1
+``klu bypass=0``, again     tt       15,132   58,354      62.1     43.9   7.9     2.3
+deck as it is               ff_cold  19,088   143,604     111.1    69.9   25.0    9.7
+deck as it is, again        ff_cold  19,088   143,604     133.1    84.6   28.1    11.0
+``klu``                     ff_cold  19,066   143,327     100.4    67.4   17.7    5.1
+``klu``, again              ff_cold  19,066   143,327     103.6    70.7   18.4    5.2
+``klu bypass=0``            ff_cold  19,085   143,558     156.2    117.3  20.3    5.7
+``itl4=20``                 ff_cold  19,088   143,604     127.1    80.3   27.6    10.8
+==========================  =======  =======  ==========  =======  =====  ======  =====
+
+CPU is the user and system time of the ngspice process (GNU time), and load, factor and solve are ngspice's own times in seconds. KLU leaves the time points and iterations as they are and takes 20 to 57% off factor and solve in the runs of this section. Device bypass still pays with KLU. Turning it off raises the load against the factor time of the same run by about 20% at tt and 50% at ff_cold (33% at tt with the default solver). ``itl4`` below 100 does nothing, because ngspice raises every Newton limit below 100 to 100, so the failing points cannot be made to give up sooner from the deck. The deck now sets ``.option klu`` beside its bypass.
+
+Before and after
+~~~~~~~~~~~~~~~~
+
+================  ====  =======  ========  =========  ========  ==========  =======  =============
+288 cycles        x     Points   Rejected  Iter. a    CPU       Mean        cm_dev   Supply
+                                           point                            (mV)     current (uA)
+================  ====  =======  ========  =========  ========  ==========  =======  =============
+tt, before        +0.5  74,106   15,870    4.17       434 s     +0.496124   33.17    512.64
+tt, KLU           +0.5  74,324   15,960    4.17       217 s     +0.496609   34.08    512.66
+tt, before        -0.5  74,316   16,007    4.18       309 s     -0.496366   21.49    512.82
+tt, KLU           -0.5  74,145   15,822    4.18       204 s     -0.496487   21.93    512.87
+ff_cold, before   +0.5  98,013   22,173    8.33       897 s     +0.493823   38.71    538.25
+ff_cold, KLU      +0.5  97,863   22,006    8.33       554 s     +0.493823   37.11    538.27
+ff_cold, before   -0.5  97,843   22,099    8.29       688 s     -0.494186   25.48    538.59
+ff_cold, KLU      -0.5  97,568   22,002    8.30       590 s     -0.494065   25.36    538.53
+================  ====  =======  ========  =========  ========  ==========  =======  =============
+
+CPU is ngspice's analysis time of the run (the process took the whole core throughout). Mean, cm_dev_mv and the supply current (idd_ua) are read by ``measure::modulator_figures`` from the run's own files, as mod_dc.tcl reads them. The runs before at +0.5 ran side by side with each other and read longer than the runs before at -0.5, which did the same work (434 against 309 s at tt). ff_cold at -0.5 before and after overlapped for most of their length and give the one fair pair, 590 s against 688 s (14% less).
+
+The weighted means move by 0.0485% of full scale at tt, x = +0.5, by 0.012% at the other two tt and ff_cold points, and not at all at ff_cold, x = +0.5, so every move is within the 0.05% that a change of options may cost. Any change of the arithmetic moves the bit pattern and the figures read from it, so the scatter was read from four runs of tt, x = +0.5 that differ only in arithmetic: the deck as it was, KLU, ``bypass=0`` and KLU with ``bypass=0``. Their means span +0.496003 to +0.496609 (0.061% of full scale), cm_dev_mv 33.17 to 34.69 mV and the supply current 512.56 to 512.66 uA. KLU's changes of cm_dev_mv (at most 1.6 mV, at ff_cold, x = +0.5) and of the supply current (at most 0.05 uA) lie within that scatter.
+
+Since ngspice's split into load, factor and solve comes from one run on one core, the saving can also be read from the share of factor and solve with the load taken as unchanged. That share drops from 26.8% to 21.3% at tt, x = -0.5, and from 30.1% to 22.3% at ff_cold, x = -0.5, which makes the run 7% shorter at tt and 10% shorter at ff_cold. The ff_cold pair (14%) lies above that, because the load itself also came out 8% lower with KLU there.
+
+ff_cold takes 2.61 to 2.64 times the iterations of tt before and after, because KLU changes no iteration. Its CPU ratio to tt was 2.07 before at x = +0.5 (897 against 434 s, side by side). With KLU the factor and solve that the failing points pay shrink, so the ratio read from the shares falls by about 3%, to about 2.0. The measured ratios after (2.55 at +0.5 and 2.89 at -0.5) come from runs that did not run side by side with their tt partner, and they are not a guide.
+
+Derivation
+~~~~~~~~~~
+
+The same option in the derivation's block decks was run on the decks that the tt run before wrote (blocks/BENCH/BENCH.sp), each as ``taskset -c N ngspice -b`` with ``.option klu`` added before its control block, the four transient benches in turn on core 4 and, two minutes later, the same four decks without the option on core 5. ota_noise must keep the default solver, because KLU breaks .noise.
+
+=============  ==========  ==========  ========  ========
+tt             Iterations              CPU
+-------------  ----------------------  ------------------
+Bench          default     KLU         default   KLU
+=============  ==========  ==========  ========  ========
+integ_coef     57,487      57,258      74.4 s    54.0 s
+integ_step     67,763      67,788      70.7 s    53.0 s
+clock          87,053      87,054      21.6 s    25.8 s
+comp_offset    37,366      52,928      30.8 s    42.4 s
+=============  ==========  ==========  ========  ========
+
+KLU pays in the two large decks, where integ_coef and integ_step take about a quarter less, with their load 26% and 21% lower as well as their factor and solve. The clock deck (698 equations) and comp_offset (1,820 equations, with 42% more iterations under KLU) are slower with it, so only integ_coef and integ_step set ``.option klu``. The parameters, derived by ``params::derive`` from the logs of each set of runs, move by: a1 +0.00027, b1 +0.0000035, g +0.000013, a2 +0.00011, b2 -0.000015, slew_vps +8,500 V/s, tau1_s -2.1 ps, tau2_s -2.4 ps, delay_s +6.5 ps, overshoot +0.00045, and nothing for settle_ns, model_settle_ns and the parameters without a time step. Each of these is within its noise at tt (Parameters before and after). voffset moved by 4.5 uV in the KLU run of comp_offset, which is not kept. The two decks together take about 38 s less of the derivation's 200 s at tt.
+
+Estimate for CI
+~~~~~~~~~~~~~~~
+
+CI has taken 310 to 385 core-minutes (README, Run time). mod_dc's 22 transistor runs take about 140 of them, and the 20 derivations of mod_dc and model_sndr about 70. With 7 to 14% off the transistor runs and about 19% off each derivation, CI would take about 23 to 33 core-minutes less, 280 to 360 core-minutes, which is still about twice the 150 allowed. It was not run. The figures that would close the gap are the iterations of the failing points at the two cold corners and the length of the run, and neither can be changed by a solver option of this ngspice (doc/failures.rst).
