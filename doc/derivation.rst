@@ -254,7 +254,7 @@ Time points                74,106      98,013
 Rejected                   15,870      22,173
 Newton iterations          309,153     815,986
 Iterations a point         4.17        8.33
-Analysis time              434 s       897 s
+Analysis time              434 s       896 s
 Load                       289 s       590 s
 Factor                     76 s        184 s
 Solve                      30 s        72 s
@@ -272,7 +272,7 @@ Part of the cycle (ns)   tt     ff_cold
 Whole cycle              191.7  253.0
 =======================  =====  =======
 
-Between the edges the step sits at the 1 ns limit of the tran line (2.5 points in every 2.5 ns), which holds 26% of the accepted points at tt and 20% at ff_cold. The edges hold the rest, and all of ff_cold's 61 extra points a cycle fall in them. A 48-cycle run with ``.option itl4=200`` counts the time points at which Newton gives up. It took 71,719 more iterations than the deck at ff_cold (215,323 against 143,604) and 119 more at tt, so about 717 points of 48 cycles at ff_cold, and about one at tt, spend their full 100 iterations and are then retried with an eighth of the step. Over 288 cycles that is about 430,000 of ff_cold's 816,000 iterations, at the clock edges in clockgen's nMOS at L = 0.15 um (doc/failures.rst). Each of those iterations loads in less time than an average one (0.39 against 0.49 ms in these 48-cycle runs), so together with their factor and solve they cost about 40% of ff_cold's time rather than half of it.
+Between the edges the step sits at the 1 ns limit of the tran line (2.5 points in every 2.5 ns), which holds 26% of the accepted points at tt and 20% at ff_cold. The edges hold the rest, and all of ff_cold's 61 extra points a cycle fall in them. A 48-cycle run with ``.option itl4=200`` counts the time points at which Newton gives up. It took 71,719 more iterations than the deck at ff_cold (215,323 against 143,604) and 119 more at tt, so about 717 points of 48 cycles at ff_cold, and about one at tt, spend their full 100 iterations and are then retried with an eighth of the step. Scaled to 288 cycles that is about 430,000 of ff_cold's 816,000 iterations, at the clock edges in clockgen's nMOS at L = 0.15 um (doc/failures.rst). Each of those iterations loads in less time than an average one (0.39 against 0.49 ms in these 48-cycle runs), so together with their factor and solve they cost about 40% of ff_cold's time rather than half of it.
 
 Candidates
 ~~~~~~~~~~
@@ -295,7 +295,18 @@ deck as it is, again        ff_cold  19,088   143,604     133.1    84.6   28.1  
 ``itl4=20``                 ff_cold  19,088   143,604     127.1    80.3   27.6    10.8
 ==========================  =======  =======  ==========  =======  =====  ======  =====
 
-CPU is the user and system time of the ngspice process (GNU time), and load, factor and solve are ngspice's own times in seconds. KLU leaves the time points and iterations as they are and takes 20 to 57% off factor and solve in the runs of this section. Device bypass still pays with KLU. Turning it off raises the load against the factor time of the same run by about 20% at tt and 50% at ff_cold (33% at tt with the default solver). ``itl4`` below 100 does nothing, because ngspice raises every Newton limit below 100 to 100, so the failing points cannot be made to give up sooner from the deck. The deck now sets ``.option klu`` beside its bypass.
+CPU is the user and system time of the ngspice process (GNU time), and load, factor and solve are ngspice's own times in seconds. The runs above ran one after another on one core, so their CPU carries the machine's noise. Three pairs were therefore run side by side, the deck as it is on one of cores 4 and 5 and KLU on the other at the same time, with the cores swapped between the two tt pairs:
+
+=======  ===================  ===========  ========  ======  ======
+Pair     Corner, 48 cycles    Deck as it   KLU       Load    Load
+                              is (CPU)     (CPU)     before  KLU
+=======  ===================  ===========  ========  ======  ======
+A        tt                   55.8 s       45.5 s    34.7    30.5
+B        tt                   60.7 s       42.5 s    37.9    28.0
+C        ff_cold              128.1 s      102.0 s   81.4    69.7
+=======  ===================  ===========  ========  ======  ======
+
+KLU leaves the time points and iterations as they are, takes 36 to 57% off factor and solve in the pairs and in the 288-cycle runs below, and in every pair it also loads the same iterations 12 to 26% faster, so the run is 18 to 30% shorter at tt and 20% shorter at ff_cold. Device bypass still pays with KLU. Turning it off raises the load against the factor time of the same run by about 20% at tt and 50% at ff_cold (33% at tt with the default solver). ``itl4`` below 100 does nothing, because ngspice raises every Newton limit below 100 to 100, so the failing points cannot be made to give up sooner from the deck. The deck now sets ``.option klu`` beside its bypass.
 
 Before and after
 ~~~~~~~~~~~~~~~~
@@ -304,7 +315,7 @@ Before and after
 288 cycles        x     Points   Rejected  Iter. a    CPU       Mean        cm_dev   Supply
                                            point                            (mV)     current (uA)
 ================  ====  =======  ========  =========  ========  ==========  =======  =============
-tt, before        +0.5  74,106   15,870    4.17       434 s     +0.496124   33.17    512.64
+tt, before        +0.5  74,106   15,870    4.17       436 s     +0.496124   33.17    512.64
 tt, KLU           +0.5  74,324   15,960    4.17       217 s     +0.496609   34.08    512.66
 tt, before        -0.5  74,316   16,007    4.18       309 s     -0.496366   21.49    512.82
 tt, KLU           -0.5  74,145   15,822    4.18       204 s     -0.496487   21.93    512.87
@@ -314,13 +325,13 @@ ff_cold, before   -0.5  97,843   22,099    8.29       688 s     -0.494186   25.4
 ff_cold, KLU      -0.5  97,568   22,002    8.30       590 s     -0.494065   25.36    538.53
 ================  ====  =======  ========  =========  ========  ==========  =======  =============
 
-CPU is ngspice's analysis time of the run (the process took the whole core throughout). Mean, cm_dev_mv and the supply current (idd_ua) are read by ``measure::modulator_figures`` from the run's own files, as mod_dc.tcl reads them. The runs before at +0.5 ran side by side with each other and read longer than the runs before at -0.5, which did the same work (434 against 309 s at tt). ff_cold at -0.5 before and after overlapped for most of their length and give the one fair pair, 590 s against 688 s (14% less).
+CPU is the user and system time of the ngspice process (GNU time), and for the two runs before at +0.5, which signoff started, ngspice's total time. In every run with both, the two agree within 0.3%. Mean, cm_dev_mv and the supply current (idd_ua) are read by ``measure::modulator_figures`` from the run's own files, as mod_dc.tcl reads them. The runs before at +0.5 ran side by side with each other and read longer than the runs before at -0.5, which did the same work (436 against 309 s at tt). ff_cold at -0.5 before and after overlapped for most of their length and give the one fair pair, 590 s against 688 s (14% less).
 
 The weighted means move by 0.0485% of full scale at tt, x = +0.5, by 0.012% at the other two tt and ff_cold points, and not at all at ff_cold, x = +0.5, so every move is within the 0.05% that a change of options may cost. Any change of the arithmetic moves the bit pattern and the figures read from it, so the scatter was read from four runs of tt, x = +0.5 that differ only in arithmetic: the deck as it was, KLU, ``bypass=0`` and KLU with ``bypass=0``. Their means span +0.496003 to +0.496609 (0.061% of full scale), cm_dev_mv 33.17 to 34.69 mV and the supply current 512.56 to 512.66 uA. KLU's changes of cm_dev_mv (at most 1.6 mV, at ff_cold, x = +0.5) and of the supply current (at most 0.05 uA) lie within that scatter.
 
-Since ngspice's split into load, factor and solve comes from one run on one core, the saving can also be read from the share of factor and solve with the load taken as unchanged. That share drops from 26.8% to 21.3% at tt, x = -0.5, and from 30.1% to 22.3% at ff_cold, x = -0.5, which makes the run 7% shorter at tt and 10% shorter at ff_cold. The ff_cold pair (14%) lies above that, because the load itself also came out 8% lower with KLU there.
+ff_cold takes 2.61 to 2.64 times the iterations of tt before and after, because KLU changes no iteration. Its CPU ratio to tt was 2.06 before at x = +0.5 (897 against 436 s, side by side). In the 48-cycle pairs, run a few minutes apart, it is 2.20 before (128.1 s against the mean of 55.8 and 60.7 s) and 2.32 with KLU (102.0 against 44.0 s), so KLU gains less at ff_cold than at tt. The 288-cycle ratios after (2.55 at +0.5 and 2.89 at -0.5) come from runs that did not run beside their tt partner, and they are not a guide. The whole command bench with the committed decks, ``taskset -c 4 signoff sim signoff/modulator.toml mod_dc --corner tt --at xin=0.5 --samples 0 --out build/speed_klu_tt_p`` started at the same moment as ``taskset -c 5 signoff sim signoff/modulator.toml mod_dc --corner ff_cold --at xin=-0.5 --samples 0 --out build/speed_klu_ff_cold_m``, took 218.8 s and 480.9 s of ngspice for the transistor part, 2.20 times, so the ratio stays about 2.1 to 2.3 with KLU.
 
-ff_cold takes 2.61 to 2.64 times the iterations of tt before and after, because KLU changes no iteration. Its CPU ratio to tt was 2.07 before at x = +0.5 (897 against 434 s, side by side). With KLU the factor and solve that the failing points pay shrink, so the ratio read from the shares falls by about 3%, to about 2.0. The measured ratios after (2.55 at +0.5 and 2.89 at -0.5) come from runs that did not run side by side with their tt partner, and they are not a guide.
+These two runs reproduce the figures of the ngspice runs with KLU in the table exactly (mean +0.49661 and -0.49406, cm_dev_mv 34.077 and 25.357 mV), so the deck behaves the same when signoff writes and runs it. The whole command (transistors, derivation and model) took 379.8 s of process time at tt and 691.5 s at ff_cold, against 700.9 s and 1202.1 s for the runs before at x = +0.5. The runs before ran while the machine was busier, as the unchanged clock deck of their derivation shows (25.4 against 20.4 s at tt and 23.5 against 20.9 s at ff_cold), so these totals overstate the saving.
 
 Derivation
 ~~~~~~~~~~
@@ -340,7 +351,9 @@ comp_offset    37,366      52,928      30.8 s    42.4 s
 
 KLU pays in the two large decks, where integ_coef and integ_step take about a quarter less, with their load 26% and 21% lower as well as their factor and solve. The clock deck (698 equations) and comp_offset (1,820 equations, with 42% more iterations under KLU) are slower with it, so only integ_coef and integ_step set ``.option klu``. The parameters, derived by ``params::derive`` from the logs of each set of runs, move by: a1 +0.00027, b1 +0.0000035, g +0.000013, a2 +0.00011, b2 -0.000015, slew_vps +8,500 V/s, tau1_s -2.1 ps, tau2_s -2.4 ps, delay_s +6.5 ps, overshoot +0.00045, and nothing for settle_ns, model_settle_ns and the parameters without a time step. Each of these is within its noise at tt (Parameters before and after). voffset moved by 4.5 uV in the KLU run of comp_offset, which is not kept. The two decks together take about 38 s less of the derivation's 200 s at tt.
 
+The derivations of the two signoff runs above repeat these parameters at tt to every printed digit. At ff_cold they move from those of the run before by a1 -0.00026, b1 -0.000019, g +0.000062, a2 +0.00013, b2 +0.0000009, slew_vps -4,100 V/s, delay_s +1.4 ps, overshoot -0.00019 and tau1_s +0.14 ps, each within its noise at ff_cold, with voffset, settle_ns and model_settle_ns unchanged. integ_coef took 71.9 against 121.8 s and integ_step 68.5 against 102.9 s at ff_cold, while the unchanged clock deck took 11% less. The sign-off rows of the two decks, ``taskset -c 4 signoff sim signoff/modulator.toml integ_coef integ_step --corner tt --samples 0 --out build/speed_klu_rows``, read resonator_g 0.0039112 and integ_settle 15.38 ns, both met, and integ_step's post script reads hold_err_pct 0.3573% against 0.3582% on the integ_step waveform of the run before.
+
 Estimate for CI
 ~~~~~~~~~~~~~~~
 
-CI has taken 310 to 385 core-minutes (README, Run time). mod_dc's 22 transistor runs take about 140 of them, and the 20 derivations of mod_dc and model_sndr about 70. With 7 to 14% off the transistor runs and about 19% off each derivation, CI would take about 23 to 33 core-minutes less, 280 to 360 core-minutes, which is still about twice the 150 allowed. It was not run. The figures that would close the gap are the iterations of the failing points at the two cold corners and the length of the run, and neither can be changed by a solver option of this ngspice (doc/failures.rst).
+CI has taken 310 to 385 core-minutes (README, Run time). mod_dc's 22 transistor runs take about 140 of them, and the 20 derivations of mod_dc and model_sndr about 70. With 14 to 30% off the transistor runs and about 19% off each derivation, CI would take about 33 to 55 core-minutes less, about 255 to 350 core-minutes, which is still about twice the 150 allowed. It was not run. The figures that would close the gap are the iterations of the failing points at -40 C and the length of the run, and neither can be changed by a solver option of this ngspice (doc/failures.rst).
