@@ -304,9 +304,11 @@ Pair     Corner, 48 cycles    Deck as it   KLU       Load    Load
 A        tt                   55.8 s       45.5 s    34.7    30.5
 B        tt                   60.7 s       42.5 s    37.9    28.0
 C        ff_cold              128.1 s      102.0 s   81.4    69.7
+D        ss_cold              56.9 s       43.9 s    35.4    28.7
+E        ss_hot               54.2 s       42.2 s    33.5    27.5
 =======  ===================  ===========  ========  ======  ======
 
-KLU leaves the time points and iterations as they are, takes 36 to 57% off factor and solve in the pairs and in the 288-cycle runs below, and in every pair it also loads the same iterations 12 to 26% faster, so the run is 18 to 30% shorter at tt and 20% shorter at ff_cold. Device bypass still pays with KLU. Turning it off raises the load against the factor time of the same run by about 20% at tt and 50% at ff_cold (33% at tt with the default solver). ``itl4`` below 100 does nothing, because ngspice raises every Newton limit below 100 to 100, so the failing points cannot be made to give up sooner from the deck. The deck now sets ``.option klu`` beside its bypass.
+Pairs D and E use the header that ``signoff sim signoff/modulator.toml tgate_dc --corner ss_cold,ss_hot --samples 0 --out build/speed_hdr`` writes for each corner, with the line ``.param xin=0.5`` added. KLU leaves the time points and iterations as they are (within 0.6% at ss_hot), takes 36 to 57% off factor and solve in the pairs and in the 288-cycle runs below, and in every pair it also loads the same iterations 12 to 26% faster, so the run is 18 to 30% shorter at tt, 20% at ff_cold and 22 to 23% at ss_cold and ss_hot. ss_cold, also at -40 C, takes 3.97 iterations a point, so the failing points belong to ff_cold alone. Device bypass still pays with KLU. Turning it off raises the load against the factor time of the same run by about 20% at tt and 50% at ff_cold (33% at tt with the default solver). ``itl4`` below 100 does nothing, because ngspice raises every Newton limit below 100 to 100, so the failing points cannot be made to give up sooner from the deck. The deck now sets ``.option klu`` beside its bypass.
 
 Before and after
 ~~~~~~~~~~~~~~~~
