@@ -310,7 +310,7 @@ Solver options of the whole-modulator run
 The budget of 150 core-minutes for CI is not met by solver options. mod_dc now runs on KLU, which takes 14 to 30% off a run of the whole modulator and about a quarter off integ_coef and integ_step, so CI is expected to take about 255 to 350 core-minutes (figures and commands in doc/derivation.rst, Solver of the whole-modulator run). Three further options were measured on 48-cycle copies of mod_dc at x = +0.5 and dropped:
 
 1. ``.option itl4=20`` ran exactly the 143,604 iterations of the deck at ff_cold. ngspice raises a Newton limit below 100 to 100, so the roughly 717 time points of 48 cycles that fail at ff_cold cannot be made to give up sooner. ``itl4=200`` took 215,323 iterations, which counts them.
-2. ``.option klu bypass=0`` took 156.2 s at ff_cold against 100.4 and 103.6 s with KLU and bypass, because without bypass every device is evaluated in every one of those failing iterations.
+2. ``.option klu bypass=0`` took 156.2 s at ff_cold against 100.4 and 103.6 s with KLU and bypass, because without bypass every device is evaluated in every iteration.
 3. KLU in the clock and comp_offset decks of the derivation made them slower at tt (25.8 against 21.6 s and 42.4 against 30.8 s), and comp_offset took 52,928 Newton iterations against 37,366. Those two decks keep the default solver.
 
-About 430,000 of the 816,000 Newton iterations of a run at ff_cold are spent at those failing points, and they can only be removed at their source, the clockgen nMOS at L = 0.15 um (Run time of the whole modulator at ff_cold, three attempts). The rest of the gap is the number and length of the whole-modulator runs, which this work left as they are.
+About 430,000 of the 816,000 Newton iterations of a 288-cycle run at ff_cold (scaled from the 48-cycle count) are spent at those failing points, and they can only be removed at their source, the clockgen nMOS at L = 0.15 um (Run time of the whole modulator at ff_cold, three attempts). The rest of the gap is the number and length of the whole-modulator runs, which are unchanged.
