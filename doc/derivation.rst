@@ -329,7 +329,7 @@ ff_cold, KLU      -0.5  97,568   22,002    8.30       590 s     -0.494065   25.3
 
 CPU is the user and system time of the ngspice process (GNU time), and for the two runs before at +0.5, which signoff started, ngspice's total time. In every run with both, the two agree within 0.3%. Mean, cm_dev_mv and the supply current (idd_ua) are read by ``measure::modulator_figures`` from the run's own files, as mod_dc.tcl reads them. The runs before at +0.5 ran side by side with each other and read longer than the runs before at -0.5, which did the same work (436 against 309 s at tt). ff_cold at -0.5 before and after overlapped for most of their length and give the one fair pair, 590 s against 688 s (14% less).
 
-The weighted means move by 0.0485% of full scale at tt, x = +0.5, by 0.012% at the other two tt and ff_cold points, and not at all at ff_cold, x = +0.5, so every move is within the 0.05% that a change of options may cost. Any change of the arithmetic moves the bit pattern and the figures read from it, so the scatter was read from four runs of tt, x = +0.5 that differ only in arithmetic: the deck as it was, KLU, ``bypass=0`` and KLU with ``bypass=0``. Their means span +0.496003 to +0.496609 (0.061% of full scale), cm_dev_mv 33.17 to 34.69 mV and the supply current 512.56 to 512.66 uA. Three such runs (before, KLU and ``bypass=0``) span -0.496124 to -0.496487 (0.036%), 21.25 to 21.93 mV and 512.78 to 512.87 uA at tt, x = -0.5, and read the same mean, +0.493823, with cm_dev_mv 34.99 to 38.71 mV and 538.21 to 538.27 uA at ff_cold, x = +0.5. The scatter of cm_dev_mv is thus up to 3.7 mV and that of the supply current about 0.1 uA (0.02%), and KLU's changes of cm_dev_mv (at most 1.6 mV, at ff_cold, x = +0.5) and of the supply current (at most 0.05 uA) lie within it. Note that the 0.05% allowed for the mean is smaller than its own scatter at tt, x = +0.5, so an option that changes only the arithmetic can miss it by chance.
+The weighted means move by 0.0485% of full scale at tt, x = +0.5, by 0.012% at the other two tt and ff_cold points, and not at all at ff_cold, x = +0.5, so every move is within the 0.05% that a change of options may cost. Any change of the arithmetic moves the bit pattern and the figures read from it, so the scatter was read from four runs of tt, x = +0.5 that differ only in arithmetic: the deck as it was, KLU, ``bypass=0`` and KLU with ``bypass=0``. Their means span +0.496003 to +0.496609 (0.061% of full scale), cm_dev_mv 33.17 to 34.69 mV and the supply current 512.56 to 512.66 uA. Three such runs (before, KLU and ``bypass=0``) span -0.496124 to -0.496487 (0.036%), 21.25 to 21.93 mV and 512.78 to 512.87 uA at tt, x = -0.5, read the same mean, +0.493823, with cm_dev_mv 34.99 to 38.71 mV and 538.21 to 538.27 uA at ff_cold, x = +0.5, and span -0.493580 to -0.494186 (0.061%), 23.47 to 25.48 mV and 538.53 to 538.65 uA at ff_cold, x = -0.5. The scatter of cm_dev_mv is thus up to 3.7 mV and that of the supply current about 0.12 uA (0.02%), and KLU's changes of cm_dev_mv (at most 1.6 mV, at ff_cold, x = +0.5) and of the supply current (at most 0.05 uA) lie within it. Note that the 0.05% allowed for the mean is smaller than its own scatter at tt, x = +0.5 and at ff_cold, x = -0.5 (``bypass=0`` alone moves it by 0.061% there), so an option that changes only the arithmetic can miss it by chance.
 
 ff_cold takes 2.61 to 2.64 times the iterations of tt before and after, because KLU changes no iteration. Its CPU ratio to tt was 2.06 before at x = +0.5 (897 against 436 s, side by side). In the 48-cycle pairs, run a few minutes apart, it is 2.20 before (128.1 s against the mean of 55.8 and 60.7 s) and 2.32 with KLU (102.0 against 44.0 s), so KLU gains less at ff_cold than at tt. The 288-cycle ratios after (2.55 at +0.5 and 2.89 at -0.5) come from runs that did not run beside their tt partner, and they are not a guide. The whole command bench with the committed decks, ``taskset -c 4 signoff sim signoff/modulator.toml mod_dc --corner tt --at xin=0.5 --samples 0 --out build/speed_klu_tt_p`` started at the same moment as ``taskset -c 5 signoff sim signoff/modulator.toml mod_dc --corner ff_cold --at xin=-0.5 --samples 0 --out build/speed_klu_ff_cold_m``, took 218.8 s and 480.9 s of ngspice for the transistor part, 2.20 times, so the ratio stays about 2.1 to 2.3 with KLU.
 
