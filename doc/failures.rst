@@ -316,3 +316,14 @@ The layout of doc/ota_layout.rst was reached in three attempts. Each figure belo
 Moving the references of cmref and clampref out of the twin rows, which had put cmref beside ca in one of them and beside outn in another, and lengthening the n-half capacitor straps gave the final layout: 23.72 ns at ss_cold and 16.20 ns at ss_hot (15.61 ns before).
 
 The two fingers that R28 asks of M11 to M18 cost gain. ota_ac reads 50.70 dB at tt against 51.36 dB before, and gain_swing_db 40.71 dB at ss_hot against its 40 dB (`signoff sim signoff/modulator.toml ota_ac --corner ss_hot --samples 0`). The cause was found with ngspice on copies of that run's folder, in which each pair of fingers of the extracted netlist was put back as one finger of twice the width. Merged class-AB mirrors (M13 to M16) raised gain_swing_db by 0.99 dB, merged CMFB pull-downs by 0.09 dB, and merged cross mirrors lowered it by 0.33 dB. With all three merged it equals the previous layout's netlist run the same way (40.94 dB in both copies, 0.48 dB below signoff's own figure for the same netlist). A finger of 3/1 um falls in another bin of the kit's nfet_01v8 model than one of 6/1 um. The row is met by 0.71 dB, and a wider class-AB mirror would change the sizes of the schematic, so it was left as it is.
+
+Solver options of the whole-modulator run
+-----------------------------------------
+
+The budget of 150 core-minutes for CI is not met by solver options. mod_dc now runs on KLU, which takes 14 to 30% off a run of the whole modulator and about a quarter off integ_coef and integ_step, so CI is expected to take about 255 to 350 core-minutes (figures and commands in doc/derivation.rst, Solver of the whole-modulator run). Three further options were measured on 48-cycle copies of mod_dc at x = +0.5 and dropped:
+
+1. ``.option itl4=20`` ran exactly the 143,604 iterations of the deck at ff_cold. ngspice raises a Newton limit below 100 to 100, so the roughly 717 time points of 48 cycles that fail at ff_cold cannot be made to give up sooner. ``itl4=200`` took 215,323 iterations, which counts them.
+2. ``.option klu bypass=0`` took 156.2 s at ff_cold against 100.4 and 103.6 s with KLU and bypass, because without bypass every device is evaluated in every iteration.
+3. KLU in the clock and comp_offset decks of the derivation made them slower at tt (25.8 against 21.6 s and 42.4 against 30.8 s), and comp_offset took 52,928 Newton iterations against 37,366. Those two decks keep the default solver.
+
+About 430,000 of the 816,000 Newton iterations of a 288-cycle run at ff_cold (scaled from the 48-cycle count) are spent at those failing points, and they can only be removed at their source, the clockgen nMOS at L = 0.15 um (Run time of the whole modulator at ff_cold, three attempts). The rest of the gap is the number and length of the whole-modulator runs, which are unchanged.
