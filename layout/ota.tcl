@@ -137,36 +137,36 @@ set p pfet_01v8
 set nl nfet_01v8_lvt
 set pl pfet_01v8_lvt
 
-# pair M3 (ca, inp) and M4 (cb, inn), 8 fingers of 6/1 each, in two rows
+# pair M3 (ca, inp) and M4 (cb, inn), 8 fingers of 7.5/1 each, in two rows
 # of ABBA twice, a dummy at each end; outside them the clamp diodes M26,
-# M27 (4/1), which share node C's tracks here
-set A [list $n 6 1 ca inp tail]
-set B [list $n 6 1 cb inn tail]
-set Dn [list $n 6 1 vss vss vss]
-set pair [list [list $n 4 1 ca ca clampsrc] $Dn $A $B $B $A $A $B $B $A $Dn]
-set pair2 [list $Dn $A $B $B $A $A $B $B $A $Dn [list $n 4 1 cb cb clampsrc]]
+# M27 (5/1), which share node C's tracks here
+set A [list $n 7.5 1 ca inp tail]
+set B [list $n 7.5 1 cb inn tail]
+set Dn [list $n 7.5 1 vss vss vss]
+set pair [list [list $n 5 1 ca ca clampsrc] $Dn $A $B $B $A $A $B $B $A $Dn]
+set pair2 [list $Dn $A $B $B $A $A $B $B $A $Dn [list $n 5 1 cb cb clampsrc]]
 
-# tail M2 (10 x 4/1) around its reference M1 and the bias leg M19, the
-# clamp sink M25 (2 x 5/1) at the ends, all from ib
-set T [list $n 4 1 tail ib vss]
-set tailrow [list [list $n 4 1 vss vss vss] [list $n 5 1 clampsrc ib vss]]
+# tail M2 (10 x 5/1) around its reference M1 and the bias leg M19, the
+# clamp sink M25 (2 x 6.25/1) at the ends, all from ib
+set T [list $n 5 1 tail ib vss]
+set tailrow [list [list $n 5 1 vss vss vss] [list $n 6.25 1 clampsrc ib vss]]
 foreach k {1 2 3 4 5} { lappend tailrow $T }
-lappend tailrow [list $n 4 1 ib ib vss] [list $n 4 1 pbias ib vss]
+lappend tailrow [list $n 4 1 ib ib vss] [list $n 5 1 pbias ib vss]
 foreach k {1 2 3 4 5} { lappend tailrow $T }
-lappend tailrow [list $n 5 1 clampsrc ib vss] [list $n 4 1 vss vss vss]
+lappend tailrow [list $n 6.25 1 clampsrc ib vss] [list $n 5 1 vss vss vss]
 
-# class-AB mirrors M13 to M16 (6/1), the common-mode pull-downs M17, M18
-# (2.4/2), the replica M22 (4/2) and the clamp follower M24 (4 x 4/1)
-set abrow [list [list $n 6 1 vss vss vss] \
-    [list $n 6 1 outp dp vss] [list $n 6 1 dp dp vss] \
-    [list $n 6 1 dn dn vss] [list $n 6 1 outn dn vss] \
-    [list $n 6 1 vss vss vss]]
-set cmrow [list [list $n 2.4 2 vss vss vss] \
-    [list $n 2.4 2 outp cmfb vss] [list $n 2.4 2 outn cmfb vss] \
-    [list $n 4 2 cmref cmref vss] \
-    [list $n 4 1 clampref clampref clampsrc] [list $n 4 1 clampref clampref clampsrc] \
-    [list $n 4 1 clampref clampref clampsrc] [list $n 4 1 clampref clampref clampsrc] \
-    [list $n 2.4 2 vss vss vss]]
+# class-AB mirrors M13 to M16 (10/1), the common-mode pull-downs M17, M18
+# (3/2), the replica M22 (5/2) and the clamp follower M24 (4 x 5/1)
+set abrow [list [list $n 10 1 vss vss vss] \
+    [list $n 10 1 outp dp vss] [list $n 10 1 dp dp vss] \
+    [list $n 10 1 dn dn vss] [list $n 10 1 outn dn vss] \
+    [list $n 10 1 vss vss vss]]
+set cmrow [list [list $n 3 2 vss vss vss] \
+    [list $n 3 2 outp cmfb vss] [list $n 3 2 outn cmfb vss] \
+    [list $n 5 2 cmref cmref vss] \
+    [list $n 5 1 clampref clampref clampsrc] [list $n 5 1 clampref clampref clampsrc] \
+    [list $n 5 1 clampref clampref clampsrc] [list $n 5 1 clampref clampref clampsrc] \
+    [list $n 3 2 vss vss vss]]
 
 # CMFB switches, low threshold: nMOS 1/0.15
 set swn [list \
@@ -175,24 +175,24 @@ set swn [list \
     [list $nl 1 0.15 botp ph1 cmfb] [list $nl 1 0.15 botp ph2 cmref] \
     [list $nl 1 0.15 botn ph1 cmfb] [list $nl 1 0.15 botn ph2 cmref]]
 
-# node-C diodes M5, M6 (2 x 4/0.5), outputs M9, M10 (2 x 4/0.6) and cross
-# mirrors M11, M12 (4/0.5): 9 10 5 6 11 12 6 5 10 9 between dummies, the
+# node-C diodes M5, M6 (2 x 5/0.5), outputs M9, M10 (2 x 5/0.6) and cross
+# mirrors M11, M12 (5/0.5): 9 10 5 6 11 12 6 5 10 9 between dummies, the
 # cross mirrors in the middle so that dn and dp stay short
-set m5 [list $p 4 0.5 ca ca vdd]
-set m6 [list $p 4 0.5 cb cb vdd]
-set m9 [list $p 4 0.6 outp ca vdd]
-set m10 [list $p 4 0.6 outn cb vdd]
-set Dp [list $p 4 0.6 vdd vdd vdd]
-set mirror [list $Dp $m9 $m10 $m5 $m6 [list $p 4 0.5 dn ca vdd] \
-    [list $p 4 0.5 dp cb vdd] $m6 $m5 $m10 $m9 $Dp]
+set m5 [list $p 5 0.5 ca ca vdd]
+set m6 [list $p 5 0.5 cb cb vdd]
+set m9 [list $p 5 0.6 outp ca vdd]
+set m10 [list $p 5 0.6 outn cb vdd]
+set Dp [list $p 5 0.6 vdd vdd vdd]
+set mirror [list $Dp $m9 $m10 $m5 $m6 [list $p 5 0.5 dn ca vdd] \
+    [list $p 5 0.5 dp cb vdd] $m6 $m5 $m10 $m9 $Dp]
 
-# shunts M7, M8 (2 x 5/2) as 7 8 8 7 between the shunt reference M20 and
-# the CMFB reference M21 (4/2), with the clamp replica M23 (8/0.5)
-set m7 [list $p 4.3 2 ca pbias vdd]
-set m8 [list $p 4.3 2 cb pbias vdd]
-set shunt [list [list $p 5 2 vdd vdd vdd] [list $p 4 2 pbias pbias vdd] \
-    $m7 $m8 $m8 $m7 [list $p 4 2 cmref pbias vdd] [list $p 8 0.5 clampref clampref vdd] \
-    [list $p 5 2 vdd vdd vdd]]
+# shunts M7, M8 (2 x 5.375/2) as 7 8 8 7 between the shunt reference M20 and
+# the CMFB reference M21 (5/2), with the clamp replica M23 (10/0.5)
+set m7 [list $p 5.375 2 ca pbias vdd]
+set m8 [list $p 5.375 2 cb pbias vdd]
+set shunt [list [list $p 6.25 2 vdd vdd vdd] [list $p 5 2 pbias pbias vdd] \
+    $m7 $m8 $m8 $m7 [list $p 5 2 cmref pbias vdd] [list $p 10 0.5 clampref clampref vdd] \
+    [list $p 6.25 2 vdd vdd vdd]]
 
 # CMFB switches, low threshold: pMOS 2/0.35
 set swp [list \
