@@ -303,3 +303,68 @@ ff_cold, chgtol=1e-16, KLU +0.5 174,572 42,354   3.65               563 s +0.495
 ========================== ==== ======= ======== ================== ===== =========
 
 The deck's options are unchanged. The means of the first attempt move away from today's in the same direction at both inputs (ff_cold 0.085% and 0.121% nearer the input, tt 0.048% and 0.049% further), which is a change of gain and not scatter of the bit pattern. With chgtol = 1e-16 they move by only 0.012% more, the scatter that KLU alone gives, so the means converge as the charge tolerance tightens, and the deck as it is reads about 0.08% of full scale off the converged mean at ff_cold and 0.04% at tt. Removing the failures at their source needs the clockgen nMOS out of that model bin (for example at L = 0.18 um, where the single device converges in 9 iterations), which changes the cell and its delays and was not done. Without the 735 failed points the 48-cycle run at ff_cold would take about 70,000 iterations, 1.24 times tt, so a CPU ratio of about 1.2 to 1.3 is expected.
+
+Settling margin, offset and stretch gain
+----------------------------------------
+
+The drawn core met integ_settle with 0.07 ns to spare (24.93 ns at ss_cold against 25 ns), and the project's own row integ_settle_margin now asks for 22.5 ns at ss_hot and ss_cold. Every figure in this section comes from ``signoff sim signoff/modulator.toml BENCH --corner C --samples 0`` on the extracted core, integ_step at ss_cold and ss_hot, ota_ac at tt and ss_hot and ota_loop at tt and ff_cold, and the offset sigma from ``signoff sim signoff/modulator.toml ota_ac --corner tt --samples 20``. A dash marks a bench that was not run for that change.
+
+Settling
+~~~~~~~~
+
+In integ_step at ss_cold the differential output first moves 0.23 V the wrong way as ph2 connects the sampling capacitors, then slews at about 60 V/us for 17 ns, passes its final value by 3% and comes back with a time constant near 3 ns (the waveform that the bench writes). Most of the 24.93 ns is slewing, and the slew is set by the output currents: the pull-up of the driven side carries the tail current less the shunt current, and the pull-down of the other side half of that through the cross mirror. The bias cell gives its lowest current at ss_cold. Five changes were run.
+
+================================== ======== ======== ======== ======== ======== ========
+Change                             Settling Settling Gain     Gain at  Margin   Margin
+                                   ss_cold  ss_hot   ss_hot   1.1 V,   tt       ff_cold
+                                   (ns)     (ns)     (dB)     ss_hot   (deg)    (deg)
+                                                              (dB)
+================================== ======== ======== ======== ======== ======== ========
+Before                             24.93    15.61    50.79    41.43    67.91    68.86
+Clamp diodes M26, M27 at 8/1 um    25.13    -        50.51    41.07    68.46    -
+Every branch 1.5 times             18.12    14.81    51.00    41.24    62.80    64.07
+Every branch 1.2 times             21.93    16.71    51.01    41.28    65.66    66.84
+1.3 times, pair kept at 48/1 um    20.33    -        50.47    40.77    66.24    -
+1.25 times, M13 to M16 at 10/1 um  21.63    16.91    50.84    41.47    64.60    65.83
+================================== ======== ======== ======== ======== ======== ========
+
+"Every branch" scales the tail (10 to 12.5 times ib for 1.25), the pair and every mirror, shunt, replica and clamp device of the cell by the same factor at the same lengths, so that the node voltages and current densities stay where they were. ib and its diode M1 are unchanged, and so are the CMFB switches and capacitors. A wider clamp holds node C lower on the starved side but puts its current at rest beside the diode, and it lost gain and settling. Keeping the pair at 48/1 um raises the crossover less, but the pair's larger overdrive cost 0.66 dB of gain over the swing. Scaling alone lost 0.15 to 0.19 dB of gain over the swing at ss_hot (1.2 and 1.5 times), so at 1.25 times M13 to M16 are a third wider than scaling asks (10/1 um against 7.5/1 um), which costs some margin at the class-AB mirror nodes.
+
+The last change is the circuit now. It meets integ_settle_margin by 0.87 ns at ss_cold and reads 51.45 dB of gain and 46.65 dB over the swing at tt, and 83.33 and 84.11 deg of CMFB margin at tt and ff_cold. The price is phase margin. The crossover rises with the pair's gm (integ2 in ph2, the lowest configuration, from 62.6 to 73.5 MHz at tt), while node C and the class-AB mirror nodes keep their wiring, so ota_pm falls from 67.91 to 64.60 deg at tt, 9.6 deg above its limit. The ota draws 245.6 uA at tt in ota_ac against 200.6 uA before, and ``signoff sim signoff/modulator.toml mod_dc --corner tt --at xin=0.5 --samples 0`` reads 1.094 mW (0.93 mW in the last whole run), a weighted mean error of 0.35%, a model agreement of 0.06% and cm_dev_mv = 34.90 mV. comp at ff_cold, the corner of its thinnest window, reads a window of 0.70 ns and a change of y2 of 0.70 mV (0.69 ns and 0.65 mV before).
+
+Offset sigma
+~~~~~~~~~~~~
+
+Before the settling change the offset sigma read 2.10 mV over 20 samples, the figure of the last whole sign-off run. Three changes were read with ``signoff sim signoff/modulator.toml ota_ac --corner tt --samples 20``, each with the settling and margin benches of the table above. The draws follow the extracted netlist, so each change has its own.
+
+=========================================== ======= ======== ======== ======== ======== ==========
+Change                                      Offset  Gain     Gain at  Margin   Settling CMFB gate
+                                            sigma   ss_hot   1.1 V,   tt       ss_cold  off cmref
+                                            (mV)    (dB)     ss_hot   (deg)    (ns)     at ss_hot
+                                                             (dB)                       (mV)
+=========================================== ======= ======== ======== ======== ======== ==========
+Before                                      2.10    50.79    41.43    67.91    24.93    11.3
+1. Every branch 1.25 times (the circuit)    1.40    50.84    41.47    64.60    21.63    13.7
+2. 1, with shunts M7, M8 at 15/2 um         1.33    53.07    45.34    63.46    24.13    17.8
+3. 1, pMOS mirror 1.5 times longer          1.10    52.61    41.77    56.12    22.43    34.1
+=========================================== ======= ======== ======== ======== ======== ==========
+
+In the second change M17 and M18 were narrowed to 2/2 um with the output current. The sum of the kit's mismatch terms (offset sigma, analysis above) predicts about 1.56 mV for the first change, in which every area grows 1.25 times, and 1.19 mV for the third, which lengthens the node-C diodes and the cross mirrors from 0.5 to 0.75 um and the pull-ups from 0.6 to 0.9 um, each 1.5 times wider, and so cuts their share of sigma^2 to 0.44 at the same current density. Only the third change meets 1.3 mV, and it puts 2.25 times the gate area of those devices on node C, so ota_pm falls to 56.12 deg at tt, 1.1 deg above its limit, and settling comes within 0.07 ns of integ_settle_margin. The circuit keeps the first change, and ota_offset stays pending at 1.40 mV. A design that meets it with its margins needs a smaller node-C capacitance per diode area, such as fingers that share their drains, before the diodes are lengthened.
+
+Stretch gain
+~~~~~~~~~~~~
+
+ota_gain_stretch asks for 55 dB and gates nothing. Three changes were made on the circuit above (51.45 dB at tt and 50.84 dB at ss_hot), with the same benches.
+
+====================================== ======== ======== ======== ======== ========
+Change                                 Gain     Gain     Gain at  Margin   Settling
+                                       tt       ss_hot   1.1 V,   tt       ss_cold
+                                       (dB)     (dB)     ss_hot   (deg)    (ns)
+                                                         (dB)
+====================================== ======== ======== ======== ======== ========
+1. Shunts M7, M8 at 15/2 um (k = 0.63) 53.06    53.07    45.34    63.46    24.13
+2. Pull-ups M9, M10 at 22/1 um         54.37    53.82    45.40    56.40    21.42
+3. Both                                55.98    56.03    49.29    no value 28.53
+====================================== ======== ======== ======== ======== ========
+
+A larger k lowers the output current at rest, which raises the output resistance and the gain over the swing, but it also lowers the slewing current, and settling misses integ_settle_margin. The longer pull-ups add output resistance (at 16/1 um the CMFB gate sat 200 mV below cmref at tt, because the longer device carries less current at the same W/L, so they are 22/1 um), but their gate area on node C grows from 6 to 22 um^2, which costs 8.2 deg of margin. Both together meet 55 dB at tt and ss_hot, but settling then misses integ_settle itself, and ota_loop at tt found no operating point ("Transient op failed, timestep too small"), so no margin was read. The row stays missed at 50.84 dB (ss_hot). Reaching it within the margin rows needs output resistance that adds no gate area on node C and costs no slewing current.
