@@ -6,23 +6,23 @@ Both integrators use the same ota cell. An nMOS pair (M3, M4) drives two pMOS mi
 Sizing
 ------
 
-The table gives the operating point of the schematic at tt with the bias cell's current and vcmi at 0.9 V (operating point of a copy of the ota_ac deck with a device listing added).
+The table gives the operating point of the schematic at tt with the bias cell's current and vcmi at 0.9 V, in the kit's hsa compatibility mode of ngspice as the sign-off runs it (a copy of the deck of ``signoff sim signoff/modulator.toml ota_ac --corner tt --schematic --samples 0`` with a device listing added). Every branch carries 1.25 times the current of the first drawn core, for settling at ss_cold (doc/failures.rst, settling margin).
 
-======== ==================== ========= ======== ========
-Device   Role                 Current   gm       Cgg
-======== ==================== ========= ======== ========
-M2       tail, 10 x ib        96.0 uA   1.22 mS  224 fF
-M3, M4   pair, 48/1 um        48.0 uA   831 uS   239 fF
-M5, M6   diode, 8/0.5 um      28.7 uA   239 uS   22 fF
-M7, M8   shunt, 8.6/2 um      19.8 uA   105 uS   95 fF
-M9, M10  pull-up, 8/0.6 um    20.9 uA   185 uS   26 fF
-M11, M12 cross mirror, 4/0.5  14.6 uA   119 uS   11 fF
-M13-M16  class-AB, 6/1 um     14.6 uA   190 uS   32 fF
-M17, M18 cmfb, 2.4/2 um       6.2 uA    58 uS    27 fF
-M26, M27 clamp diode, 4/1 um  0.5 uA    12 uS    17 fF
-======== ==================== ========= ======== ========
+======== ===================== ========= ======== ========
+Device   Role                  Current   gm       Cgg
+======== ===================== ========= ======== ========
+M2       tail, 12.5 x ib       105.8 uA  1.39 mS  278 fF
+M3, M4   pair, 60/1 um         52.9 uA   944 uS   296 fF
+M5, M6   diode, 10/0.5 um      30.4 uA   270 uS   27 fF
+M7, M8   shunt, 10.75/2 um     23.4 uA   127 uS   119 fF
+M9, M10  pull-up, 10/0.6 um    22.1 uA   209 uS   31 fF
+M11, M12 cross mirror, 5/0.5   15.1 uA   135 uS   13 fF
+M13-M16  class-AB, 10/1 um     15.2 uA   234 uS   51 fF
+M17, M18 cmfb, 3/2 um          6.8 uA    68 uS    33 fF
+M26, M27 clamp diode, 5/1 um   0.9 uA    20 uS    23 fF
+======== ===================== ========= ======== ========
 
-So k = 19.8 / 48.0 = 0.41, and the shunt raises the gain by 1/(1-k) = 1.7 (4.6 dB) over a plain mirror with the same output current. The clamp diode at rest adds its 0.5 uA to the diode's current.
+So k = 23.4 / 52.9 = 0.44, and the shunt raises the gain by 1/(1-k) = 1.8 (5.0 dB) over a plain mirror with the same output current. The clamp diode at rest adds its 0.9 uA to the diode's current.
 
 The limit on k
 --------------
@@ -77,15 +77,15 @@ The CMFB loop closes inside the ota cell, from the outputs through C1 and C2 to 
 k, hold load and clamp on the return ratio
 ------------------------------------------
 
-Read as a return ratio, the lowest differential margin of the extracted core is 67.9 deg at tt, 69.1 deg at ss_hot, 70.0 deg at ss_cold and 68.9 deg at ff_cold, and 67.5 deg over 10 mismatch samples at tt (``signoff sim`` of ota_loop at each corner). The 55 deg limit therefore leaves about 12 deg, where the driving-point reading left about 1 deg. The three choices that were judged on the old figure change as follows.
+Read as a return ratio, the lowest differential margin of the extracted core is 67.9 deg at tt, 69.1 deg at ss_hot, 70.0 deg at ss_cold and 68.9 deg at ff_cold, and 67.5 deg over 10 mismatch samples at tt (``signoff sim`` of ota_loop at each corner). The 55 deg limit therefore leaves about 12 deg, where the driving-point reading left about 1 deg. With every branch at 1.25 times its current for settling, the same runs read 64.60 deg at tt, 66.02 deg at ss_hot, 66.98 deg at ss_cold and 65.83 deg at ff_cold, and 64.02 deg at the lowest of 10 mismatch samples at tt (``--samples 10``), so about 9 deg are left. The three choices that were judged on the old figure change as follows.
 
-k stays at the size of the shunt (8.6/2 um). The derivation of the limit on k above holds with the return ratio's crossover, which is 10 to 20% higher than the driving-point crossover, and with 12 deg in hand the node-C pole could take a larger k. A larger k is the first means of reaching the 55 dB stretch gain and is left for the work on margin, where it is weighed against the gain over the swing (gain_swing_db falls with k, 41.4 dB at ss_hot now against its 40 dB).
+k stays at the ratio of the first drawn core (shunt 8.6/2 um then, 10.75/2 um at the raised current). The derivation of the limit on k above holds with the return ratio's crossover, which is 10 to 20% higher than the driving-point crossover. A larger k was tried for the 55 dB stretch gain: with the shunt at 15/2 um (k = 0.63) ota_ac reads 53.07 dB and 45.34 dB over the swing at ss_hot, so the gain over the swing rises with k, but the slewing current falls, and integ_step reads 24.13 ns at ss_cold against the 22.5 ns of integ_settle_margin (doc/failures.rst, stretch gain).
 
 The hold loads stay. Without the second integrator's hold load its hold would read 59.6 deg at tt and 56.6 deg at ss_cold as a return ratio, which the limit allows with little to spare over mismatch. The load no longer disturbs the decision, because the comparator now decides at the end of ph2, before ph1 connects it (doc/failures.rst, R19).
 
 The node-C clamp (R15) is not changed by the new figure. Its two active attempts failed in the clamp's own loop (too slow, or oscillating at about 170 MHz), not on the OTA's margin, and the passive attempt failed on gain. It stays listed in signoff/pending.
 
-The currents of the schematic's comments come from an operating point at tt with the kit's hsa compatibility mode of ngspice, as the sign-off runs it: 42 uA in each side of the pair and 18.7 uA in each shunt, so k = 0.45 by current. The figure k = 0.41 above is the ratio of the schematic's currents without that mode (19.8 of 48 uA).
+The sections above that derive the limit on k and choose the shunt used the first drawn core's currents without the hsa mode, 19.8 uA of 48 uA (k = 0.41). With that mode the same sizes gave 18.7 of 42 uA (k = 0.45), and the table above is in that mode.
 
 Phase margin before the hold fix
 --------------------------------

@@ -21,7 +21,7 @@ C {lab_pin.sym} 740 70 0 1 {name=l9 lab=ca}
 C {lab_pin.sym} 740 130 0 1 {name=l10 lab=tail}
 C {lab_pin.sym} 700 100 0 0 {name=l11 lab=inp}
 C {lab_pin.sym} 740 100 0 1 {name=l12 lab=vss}
-T {pair, 52 uA each, widened with its current so that gm/Id and the offset per area hold} 660 145 0 0 0.2 0.2 {}
+T {pair, 53 uA each, widened with its current so that gm/Id and the offset per area hold} 660 145 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 980 100 0 0 {name=M4 L=1 W=60 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1000 70 0 1 {name=l13 lab=cb}
 C {lab_pin.sym} 1000 130 0 1 {name=l14 lab=tail}
@@ -43,7 +43,7 @@ C {lab_pin.sym} 220 270 0 1 {name=l25 lab=vdd}
 C {lab_pin.sym} 220 330 0 1 {name=l26 lab=ca}
 C {lab_pin.sym} 180 300 0 0 {name=l27 lab=pbias}
 C {lab_pin.sym} 220 300 0 1 {name=l28 lab=vdd}
-T {shunt kI = 23 uA (k = 0.45, 5.1 dB of gain, lowered for the extracted node C), long for matching} 140 345 0 0 0.2 0.2 {}
+T {shunt kI = 23 uA (k = 0.44, 5.0 dB of gain, lowered for the extracted node C), long for matching} 140 345 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 460 300 0 0 {name=M8 L=2 W=10.75 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 480 270 0 1 {name=l29 lab=vdd}
 C {lab_pin.sym} 480 330 0 1 {name=l30 lab=cb}
@@ -147,7 +147,7 @@ C {lab_pin.sym} 480 870 0 1 {name=l101 lab=ca}
 C {lab_pin.sym} 480 930 0 1 {name=l102 lab=clampsrc}
 C {lab_pin.sym} 440 900 0 0 {name=l103 lab=ca}
 C {lab_pin.sym} 480 900 0 1 {name=l104 lab=vss}
-T {clamp at 1/4 of the replica density, 1.2 uA at rest, wide enough to stop node C near 1 V at ss_cold} 400 945 0 0 0.2 0.2 {}
+T {clamp at 1/4 of the replica density, 0.9 uA at rest, wide enough to stop node C near 1 V at ss_cold} 400 945 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 720 900 0 0 {name=M27 L=1 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 740 870 0 1 {name=l105 lab=cb}
 C {lab_pin.sym} 740 930 0 1 {name=l106 lab=clampsrc}
