@@ -330,7 +330,36 @@ Every branch 1.2 times             21.93    16.71    51.01    41.28    65.66    
 
 "Every branch" scales the tail (10 to 12.5 times ib for 1.25), the pair and every mirror, shunt, replica and clamp device of the cell by the same factor at the same lengths, so that the node voltages and current densities stay where they were. ib and its diode M1 are unchanged, and so are the CMFB switches and capacitors. A wider clamp holds node C lower on the starved side but puts its current at rest beside the diode, and it lost gain and settling. Keeping the pair at 48/1 um raises the crossover less, but the pair's larger overdrive cost 0.66 dB of gain over the swing. Scaling alone lost 0.15 to 0.19 dB of gain over the swing at ss_hot (1.2 and 1.5 times), so at 1.25 times M13 to M16 are a third wider than scaling asks (10/1 um against 7.5/1 um), which costs some margin at the class-AB mirror nodes.
 
-The last change is the circuit now. It meets integ_settle_margin by 0.87 ns at ss_cold and reads 51.45 dB of gain and 46.65 dB over the swing at tt, and 83.33 and 84.11 deg of CMFB margin at tt and ff_cold. The price is phase margin. The crossover rises with the pair's gm (integ2 in ph2, the lowest configuration, from 62.6 to 73.5 MHz at tt), while node C and the class-AB mirror nodes keep their wiring, so ota_pm falls from 67.91 to 64.60 deg at tt, 9.6 deg above its limit. The ota draws 245.6 uA at tt in ota_ac against 200.6 uA before, and ``signoff sim signoff/modulator.toml mod_dc --corner tt --at xin=0.5 --samples 0`` reads 1.094 mW (0.93 mW in the last whole run), a weighted mean error of 0.35%, a model agreement of 0.06% and cm_dev_mv = 34.90 mV. comp at ff_cold, the corner of its thinnest window, reads a window of 0.70 ns and a change of y2 of 0.70 mV (0.69 ns and 0.65 mV before).
+The last change is kept, with one more: at the raised current the CMFB gate sat 11.3 mV above cmref at tt and ff_cold and 13.7 mV at ss_hot in ota_ac (9.1, 9.3 and 11.3 mV before), and ``signoff sim signoff/modulator.toml mod_dc --corner ff_cold --at xin=0.5 --samples 0`` read cm_dev_mv = 41.99 mV against 38.4 mV in the last whole run. M17 and M18 are therefore 3.15/2 um instead of 3/2 um, which puts that gate 5.5, 7.1 and 6.3 mV above cmref at tt, ss_hot and ff_cold. The table gives the rows on the circuit now, each from the command above at the corner named, and before the change from the same command where it was run here, otherwise from the whole runs that README.md reports (marked w). comp and integ_coef were run with M17 and M18 at 3/2 um.
+
+=================== ================================= ============ ============
+Row                 Run                               Before       Now
+=================== ================================= ============ ============
+integ_settle_margin integ_step, ss_cold               24.93 ns     21.62 ns
+integ_settle_margin integ_step, ss_hot                15.61 ns     16.90 ns
+ota_gain            ota_ac, ss_hot                    50.79 dB     50.83 dB
+ota_gain            ota_ac, tt                        51.36 dB     51.43 dB
+ota_gain_mismatch   ota_ac, tt, lowest of 20 samples  51.14 dB     51.18 dB
+gain_swing          ota_ac, ss_hot                    41.43 dB     41.53 dB
+ota_pm              ota_loop, tt                      67.91 deg    64.61 deg
+ota_pm              ota_loop, ff_cold                 68.86 deg    65.83 deg
+ota_pm_mismatch     ota_loop, tt, lowest of 10        67.5 deg w   64.02 deg
+cmfb_pm             ota_loop, tt                      82.52 deg    83.34 deg
+cmfb_pm             ota_loop, ff_cold                 83.52 deg    84.05 deg
+ota_offset          ota_ac, tt, sigma of 20 samples   2.10 mV      1.87 mV
+power               mod_dc, tt, x = +0.5              0.93 mW w    1.094 mW
+cm_dev              mod_dc, ff_cold, x = +0.5         38.4 mV w    34.68 mV
+cm_dev_mismatch     mod_dc, tt, x = +0.5, 5 samples   47.3 mV w    50.78 mV
+dc_mean             mod_dc, ff_cold, x = +0.5         0.58% w      0.61%
+comp_decide         comp, ss_cold                     0.73 ns w    0.72 ns
+comp_window         comp, ff_cold                     0.69 ns w    0.70 ns
+comp_input_settled  comp, ff_cold                     0.65 mV w    0.70 mV
+resonator_g         integ_coef, ff_cold               0.0032 w     0.0035
+=================== ================================= ============ ============
+
+cm_dev_mismatch misses on this circuit. ``signoff sim signoff/modulator.toml mod_dc --corner tt --at xin=0.5 --samples 5 -j 1`` reads 28.16 mV nominal and 12.46, 50.78, 45.65, 36.58 and 42.38 mV in samples 1 to 5, with the output common mode averaging 8.4 to 37.5 mV above vcmo at the ends of ph2 (18.3 mV nominal). The draws follow the extracted netlist, so they are not the samples of the whole run, whose five read at most 47.3 mV. The spread over the samples (15 mV sigma) holds the worst draw near 50 mV whatever the nominal figure, and centring the output common mode on vcmo, which would take M17 and M18 wider, was not run in full.
+
+The price is phase margin. The crossover rises with the pair's gm (integ2 in ph2, the lowest configuration, from 62.6 to 73.5 MHz at tt), while node C and the class-AB mirror nodes keep their wiring, so ota_pm keeps 9.6 deg of its 12.9 deg. The ota and its bias cell draw 245.6 uA at tt in ota_ac against 200.6 uA before. With M17 and M18 at 3/2 um, mod_dc at tt read 1.094 and 1.095 mW at x = +0.5 and -0.5 and cm_dev_mv 34.90 and 23.80 mV, ota_loop read 66.02 and 66.98 deg at ss_hot and ss_cold, and comp at ss_cold a window of 0.89 ns, and ``signoff run signoff/ota.toml`` ended SIGNOFF PASS on the circuit now, with 50.73 dB at ss_hot for the ota alone (50.9 dB before). The 0.58% of dc_mean before is the worst corner of the whole run, at ff_cold and x = -0.5, and the 0.61% now was read at x = +0.5, so the two are not the same point.
 
 Offset sigma
 ~~~~~~~~~~~~
@@ -349,7 +378,7 @@ Before                                      2.10    50.79    41.43    67.91    2
 3. 1, pMOS mirror 1.5 times longer          1.10    52.61    41.77    56.12    22.43    34.1
 =========================================== ======= ======== ======== ======== ======== ==========
 
-In the second change M17 and M18 were narrowed to 2/2 um with the output current. The sum of the kit's mismatch terms (offset sigma, analysis above) predicts about 1.56 mV for the first change, in which every area grows 1.25 times, and 1.19 mV for the third, which lengthens the node-C diodes and the cross mirrors from 0.5 to 0.75 um and the pull-ups from 0.6 to 0.9 um, each 1.5 times wider, and so cuts their share of sigma^2 to 0.44 at the same current density. Only the third change meets 1.3 mV, and it puts 2.25 times the gate area of those devices on node C, so ota_pm falls to 56.12 deg at tt, 1.1 deg above its limit, and settling comes within 0.07 ns of integ_settle_margin. The circuit keeps the first change, and ota_offset stays pending at 1.40 mV. A design that meets it with its margins needs a smaller node-C capacitance per diode area, such as fingers that share their drains, before the diodes are lengthened.
+In the second change M17 and M18 were narrowed to 2/2 um with the output current. The sum of the kit's mismatch terms (offset sigma, analysis above) predicts about 1.56 mV for the first change, in which every area grows 1.25 times, and 1.19 mV for the third, which lengthens the node-C diodes and the cross mirrors from 0.5 to 0.75 um and the pull-ups from 0.6 to 0.9 um, each 1.5 times wider, and so cuts their share of sigma^2 to 0.44 at the same current density. Only the third change meets 1.3 mV, and it puts 2.25 times the gate area of those devices on node C, so ota_pm falls to 56.12 deg at tt, 1.1 deg above its limit, and settling comes within 0.07 ns of integ_settle_margin. The circuit keeps the first change. With M17 and M18 at 3.15/2 um its extraction draws other samples and reads 1.87 mV, so the 20-sample figure of nearly the same circuit moves by a third between draws (1.40 and 1.87 mV) about the kit's estimate of 1.56 mV, and ota_offset stays pending. A design that meets it with its margins needs a smaller node-C capacitance per diode area, such as fingers that share their drains, before the diodes are lengthened.
 
 Stretch gain
 ~~~~~~~~~~~~
