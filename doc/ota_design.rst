@@ -18,7 +18,7 @@ M7, M8   shunt, 10.75/2 um     23.4 uA   127 uS   119 fF
 M9, M10  pull-up, 10/0.6 um    22.1 uA   209 uS   31 fF
 M11, M12 cross mirror, 5/0.5   15.1 uA   135 uS   13 fF
 M13-M16  class-AB, 10/1 um     15.2 uA   234 uS   51 fF
-M17, M18 cmfb, 3.15/2 um       6.8 uA    70 uS    35 fF
+M17, M18 cmfb, 3.4/2 um        6.8 uA    73 uS    38 fF
 M26, M27 clamp diode, 5/1 um   0.9 uA    20 uS    23 fF
 ======== ===================== ========= ======== ========
 

@@ -156,17 +156,17 @@ foreach k {1 2 3 4 5} { lappend tailrow $T }
 lappend tailrow [list $n 6.25 1 clampsrc ib vss] [list $n 5 1 vss vss vss]
 
 # class-AB mirrors M13 to M16 (10/1), the common-mode pull-downs M17, M18
-# (3.15/2), the replica M22 (5/2) and the clamp follower M24 (4 x 5/1)
+# (3.4/2), the replica M22 (5/2) and the clamp follower M24 (4 x 5/1)
 set abrow [list [list $n 10 1 vss vss vss] \
     [list $n 10 1 outp dp vss] [list $n 10 1 dp dp vss] \
     [list $n 10 1 dn dn vss] [list $n 10 1 outn dn vss] \
     [list $n 10 1 vss vss vss]]
-set cmrow [list [list $n 3.15 2 vss vss vss] \
-    [list $n 3.15 2 outp cmfb vss] [list $n 3.15 2 outn cmfb vss] \
+set cmrow [list [list $n 3.4 2 vss vss vss] \
+    [list $n 3.4 2 outp cmfb vss] [list $n 3.4 2 outn cmfb vss] \
     [list $n 5 2 cmref cmref vss] \
     [list $n 5 1 clampref clampref clampsrc] [list $n 5 1 clampref clampref clampsrc] \
     [list $n 5 1 clampref clampref clampsrc] [list $n 5 1 clampref clampref clampsrc] \
-    [list $n 3.15 2 vss vss vss]]
+    [list $n 3.4 2 vss vss vss]]
 
 # CMFB switches, low threshold: nMOS 1/0.15
 set swn [list \
