@@ -357,7 +357,7 @@ comp_input_settled  comp, ff_cold                     0.65 mV w    0.70 mV
 resonator_g         integ_coef, ff_cold               0.0032 w     0.0035
 =================== ================================= ============ ============
 
-cm_dev_mismatch misses on this circuit. ``signoff sim signoff/modulator.toml mod_dc --corner tt --at xin=0.5 --samples 5 -j 1`` reads 28.16 mV nominal and 12.46, 50.78, 45.65, 36.58 and 42.38 mV in samples 1 to 5, with the output common mode averaging 8.4 to 37.5 mV above vcmo at the ends of ph2 (18.3 mV nominal). The draws follow the extracted netlist, so they are not the samples of the whole run, whose five read at most 47.3 mV. The spread over the samples (15 mV sigma) holds the worst draw near 50 mV whatever the nominal figure, M17 and M18 are therefore 3.4/2 um, which puts the CMFB gate 3.3, 2.8 and 1.2 mV below cmref at tt, ss_hot and ff_cold (ota_ac), so that the charge injection leaves the output common mode nearer vcmo. ota_ac then reads 50.81 dB of gain and 41.62 dB over the swing at ss_hot and 51.40 and 46.75 dB at tt, and ``signoff sim signoff/modulator.toml mod_dc --corner tt --at xin=0.5 --samples 5 -j 2`` reads cm_dev_mv = 17.53 mV nominal (common mode 7.7 mV above vcmo) and 27.52, 22.14, 37.03, 22.33 and 27.69 mV in samples 1 to 5, with 1.095 mW, a weighted mean error of 0.36% and a model agreement of 0.06% in the nominal run. ``signoff run signoff/ota.toml`` ends SIGNOFF PASS with 50.71 dB at ss_hot for the ota alone. integ_step, ota_loop, the offset sigma, comp, integ_coef and mod_dc at ff_cold were not run again at 3.4 um, so the table above stands for 3.15 um.
+cm_dev_mismatch misses on this circuit. ``signoff sim signoff/modulator.toml mod_dc --corner tt --at xin=0.5 --samples 5 -j 1`` reads 28.16 mV nominal and 12.46, 50.78, 45.65, 36.58 and 42.38 mV in samples 1 to 5, with the output common mode averaging 8.4 to 37.5 mV above vcmo at the ends of ph2 (18.3 mV nominal). The draws follow the extracted netlist, so they are not the samples of the whole run, whose five read at most 47.3 mV. The spread over the samples (15 mV sigma) holds the worst draw near 50 mV whatever the nominal figure, M17 and M18 are therefore 3.4/2 um, which puts the CMFB gate 3.3, 2.8 and 1.2 mV below cmref at tt, ss_hot and ff_cold (ota_ac), so that the charge injection leaves the output common mode nearer vcmo. ota_ac then reads 50.81 dB of gain and 41.62 dB over the swing at ss_hot and 51.40 and 46.75 dB at tt, and ``signoff sim signoff/modulator.toml mod_dc --corner tt --at xin=0.5 --samples 5 -j 2`` reads cm_dev_mv = 17.53 mV nominal (common mode 7.7 mV above vcmo) and 27.52, 22.14, 37.03, 22.33 and 27.69 mV in samples 1 to 5, with 1.095 mW, a weighted mean error of 0.36% and a model agreement of 0.06% in the nominal run. ``signoff run signoff/ota.toml`` ends SIGNOFF PASS with 50.71 dB at ss_hot for the ota alone. At 3.4 um integ_step reads 21.62 ns at ss_cold and ota_loop 64.62 deg and a CMFB margin of 83.44 deg at tt. integ_step at ss_hot, ota_loop at ff_cold, the offset sigma, comp, integ_coef and mod_dc at ff_cold were not run again at 3.4 um, so the table above stands for 3.15 um there.
 
 The price is phase margin. The crossover rises with the pair's gm (integ2 in ph2, the lowest configuration, from 62.6 to 73.5 MHz at tt), while node C and the class-AB mirror nodes keep their wiring, so ota_pm keeps 9.6 deg of its 12.9 deg. The ota and its bias cell draw 245.6 uA at tt in ota_ac against 200.6 uA before. With M17 and M18 at 3/2 um, mod_dc at tt read 1.094 and 1.095 mW at x = +0.5 and -0.5 and cm_dev_mv 34.90 and 23.80 mV, ota_loop read 66.02 and 66.98 deg at ss_hot and ss_cold, and comp at ss_cold a window of 0.89 ns, and ``signoff run signoff/ota.toml`` ended SIGNOFF PASS on the circuit now, with 50.73 dB at ss_hot for the ota alone (50.9 dB before). The 0.58% of dc_mean before is the worst corner of the whole run, at ff_cold and x = -0.5, and the 0.61% now was read at x = +0.5, so the two are not the same point.
 
