@@ -327,3 +327,97 @@ The budget of 150 core-minutes for CI is not met by solver options. mod_dc now r
 3. KLU in the clock and comp_offset decks of the derivation made them slower at tt (25.8 against 21.6 s and 42.4 against 30.8 s), and comp_offset took 52,928 Newton iterations against 37,366. Those two decks keep the default solver.
 
 About 430,000 of the 816,000 Newton iterations of a 288-cycle run at ff_cold (scaled from the 48-cycle count) are spent at those failing points, and they can only be removed at their source, the clockgen nMOS at L = 0.15 um (Run time of the whole modulator at ff_cold, three attempts). The rest of the gap is the number and length of the whole-modulator runs, which are unchanged.
+
+Settling margin, offset and stretch gain
+----------------------------------------
+
+The drawn core met integ_settle with 0.07 ns to spare (24.93 ns at ss_cold against 25 ns), and the project's own row integ_settle_margin now asks for 22.5 ns at ss_hot and ss_cold. Every figure in this section comes from ``signoff sim signoff/modulator.toml BENCH --corner C --samples 0`` on the extracted core, integ_step at ss_cold and ss_hot, ota_ac at tt and ss_hot and ota_loop at tt and ff_cold, and the offset sigma from ``signoff sim signoff/modulator.toml ota_ac --corner tt --samples 20``. A dash marks a bench that was not run for that change.
+
+Settling
+~~~~~~~~
+
+In integ_step at ss_cold the differential output first moves 0.23 V the wrong way as ph2 connects the sampling capacitors, then slews at about 60 V/us for 17 ns, passes its final value by 3% and comes back with a time constant near 3 ns (the waveform that the bench writes). Most of the 24.93 ns is slewing, and the slew is set by the output currents: the pull-up of the driven side carries the tail current less the shunt current, and the pull-down of the other side half of that through the cross mirror. The bias cell gives its lowest current at ss_cold. Five changes were run.
+
+================================== ======== ======== ======== ======== ======== ========
+Change                             Settling Settling Gain     Gain at  Margin   Margin
+                                   ss_cold  ss_hot   ss_hot   1.1 V,   tt       ff_cold
+                                   (ns)     (ns)     (dB)     ss_hot   (deg)    (deg)
+                                                              (dB)
+================================== ======== ======== ======== ======== ======== ========
+Before                             24.93    15.61    50.79    41.43    67.91    68.86
+Clamp diodes M26, M27 at 8/1 um    25.13    -        50.51    41.07    68.46    -
+Every branch 1.5 times             18.12    14.81    51.00    41.24    62.80    64.07
+Every branch 1.2 times             21.93    16.71    51.01    41.28    65.66    66.84
+1.3 times, pair kept at 48/1 um    20.33    -        50.47    40.77    66.24    -
+1.25 times, M13 to M16 at 10/1 um  21.63    16.91    50.84    41.47    64.60    65.83
+================================== ======== ======== ======== ======== ======== ========
+
+"Every branch" scales the tail (10 to 12.5 times ib for 1.25), the pair and every mirror, shunt, replica and clamp device of the cell by the same factor at the same lengths, so that the node voltages and current densities stay where they were. ib and its diode M1 are unchanged, and so are the CMFB switches and capacitors. A wider clamp holds node C lower on the starved side but puts its current at rest beside the diode, and it lost gain and settling. Keeping the pair at 48/1 um raises the crossover less, but the pair's larger overdrive cost 0.66 dB of gain over the swing. Scaling alone lost 0.15 to 0.19 dB of gain over the swing at ss_hot (1.2 and 1.5 times), so at 1.25 times M13 to M16 are a third wider than scaling asks (10/1 um against 7.5/1 um), which costs some margin at the class-AB mirror nodes.
+
+The last change is kept, with one more: at the raised current the CMFB gate sat 11.3 mV above cmref at tt and ff_cold and 13.7 mV at ss_hot in ota_ac (9.1, 9.3 and 11.3 mV before), and ``signoff sim signoff/modulator.toml mod_dc --corner ff_cold --at xin=0.5 --samples 0`` read cm_dev_mv = 41.99 mV against 38.4 mV in the last whole run. M17 and M18 are therefore 3.15/2 um instead of 3/2 um, which puts that gate 5.5, 7.1 and 6.3 mV above cmref at tt, ss_hot and ff_cold. The table gives the rows on the circuit now, each from the command above at the corner named, and before the change from the same command where it was run here, otherwise from the whole runs that README.md reports (marked w). comp and integ_coef were run with M17 and M18 at 3/2 um.
+
+=================== ================================= ============ ============
+Row                 Run                               Before       Now
+=================== ================================= ============ ============
+integ_settle_margin integ_step, ss_cold               24.93 ns     21.62 ns
+integ_settle_margin integ_step, ss_hot                15.61 ns     16.90 ns
+ota_gain            ota_ac, ss_hot                    50.79 dB     50.83 dB
+ota_gain            ota_ac, tt                        51.36 dB     51.43 dB
+ota_gain_mismatch   ota_ac, tt, lowest of 20 samples  51.14 dB     51.18 dB
+gain_swing          ota_ac, ss_hot                    41.43 dB     41.53 dB
+ota_pm              ota_loop, tt                      67.91 deg    64.61 deg
+ota_pm              ota_loop, ff_cold                 68.86 deg    65.83 deg
+ota_pm_mismatch     ota_loop, tt, lowest of 10        67.5 deg w   64.02 deg
+cmfb_pm             ota_loop, tt                      82.52 deg    83.34 deg
+cmfb_pm             ota_loop, ff_cold                 83.52 deg    84.05 deg
+ota_offset          ota_ac, tt, sigma of 20 samples   2.10 mV      1.87 mV
+power               mod_dc, tt, x = +0.5              0.93 mW w    1.094 mW
+cm_dev              mod_dc, ff_cold, x = +0.5         38.4 mV w    34.68 mV
+cm_dev_mismatch     mod_dc, tt, x = +0.5, 5 samples   47.3 mV w    50.78 mV
+dc_mean             mod_dc, ff_cold, x = +0.5         0.58% w      0.61%
+comp_decide         comp, ss_cold                     0.73 ns w    0.72 ns
+comp_window         comp, ff_cold                     0.69 ns w    0.70 ns
+comp_input_settled  comp, ff_cold                     0.65 mV w    0.70 mV
+resonator_g         integ_coef, ff_cold               0.0032 w     0.0035
+=================== ================================= ============ ============
+
+cm_dev_mismatch misses on this circuit. ``signoff sim signoff/modulator.toml mod_dc --corner tt --at xin=0.5 --samples 5 -j 1`` reads 28.16 mV nominal and 12.46, 50.78, 45.65, 36.58 and 42.38 mV in samples 1 to 5, with the output common mode averaging 8.4 to 37.5 mV above vcmo at the ends of ph2 (18.3 mV nominal). The draws follow the extracted netlist, so they are not the samples of the whole run, whose five read at most 47.3 mV. The spread over the samples (15 mV sigma) holds the worst draw near 50 mV whatever the nominal figure, M17 and M18 are therefore 3.4/2 um, which puts the CMFB gate 3.3, 2.8 and 1.2 mV below cmref at tt, ss_hot and ff_cold (ota_ac), so that the charge injection leaves the output common mode nearer vcmo. ota_ac then reads 50.81 dB of gain and 41.62 dB over the swing at ss_hot and 51.40 and 46.75 dB at tt, and ``signoff sim signoff/modulator.toml mod_dc --corner tt --at xin=0.5 --samples 5 -j 2`` reads cm_dev_mv = 17.53 mV nominal (common mode 7.7 mV above vcmo) and 27.52, 22.14, 37.03, 22.33 and 27.69 mV in samples 1 to 5, with 1.095 mW, a weighted mean error of 0.36% and a model agreement of 0.06% in the nominal run. ``signoff run signoff/ota.toml`` ends SIGNOFF PASS with 50.71 dB at ss_hot for the ota alone. At 3.4 um integ_step reads 21.62 ns at ss_cold and ota_loop 64.62 deg and a CMFB margin of 83.44 deg at tt. integ_step at ss_hot, ota_loop at ff_cold, the offset sigma, comp, integ_coef and mod_dc at ff_cold were not run again at 3.4 um, so the table above stands for 3.15 um there.
+
+The price is phase margin. The crossover rises with the pair's gm (integ2 in ph2, the lowest configuration, from 62.6 to 73.5 MHz at tt), while node C and the class-AB mirror nodes keep their wiring, so ota_pm keeps 9.6 deg of its 12.9 deg. The ota and its bias cell draw 245.6 uA at tt in ota_ac against 200.6 uA before. With M17 and M18 at 3/2 um, mod_dc at tt read 1.094 and 1.095 mW at x = +0.5 and -0.5 and cm_dev_mv 34.90 and 23.80 mV, ota_loop read 66.02 and 66.98 deg at ss_hot and ss_cold, and comp at ss_cold a window of 0.89 ns, and ``signoff run signoff/ota.toml`` ended SIGNOFF PASS on the circuit now, with 50.73 dB at ss_hot for the ota alone (50.9 dB before). The 0.58% of dc_mean before is the worst corner of the whole run, at ff_cold and x = -0.5, and the 0.61% now was read at x = +0.5, so the two are not the same point.
+
+Offset sigma
+~~~~~~~~~~~~
+
+Before the settling change the offset sigma read 2.10 mV over 20 samples, the figure of the last whole sign-off run. Three changes were read with ``signoff sim signoff/modulator.toml ota_ac --corner tt --samples 20``, each with the settling and margin benches of the table above. The draws follow the extracted netlist, so each change has its own.
+
+=========================================== ======= ======== ======== ======== ======== ==========
+Change                                      Offset  Gain     Gain at  Margin   Settling CMFB gate
+                                            sigma   ss_hot   1.1 V,   tt       ss_cold  off cmref
+                                            (mV)    (dB)     ss_hot   (deg)    (ns)     at ss_hot
+                                                             (dB)                       (mV)
+=========================================== ======= ======== ======== ======== ======== ==========
+Before                                      2.10    50.79    41.43    67.91    24.93    11.3
+1. Every branch 1.25 times (the circuit)    1.40    50.84    41.47    64.60    21.63    13.7
+2. 1, with shunts M7, M8 at 15/2 um         1.33    53.07    45.34    63.46    24.13    17.8
+3. 1, pMOS mirror 1.5 times longer          1.10    52.61    41.77    56.12    22.43    34.1
+=========================================== ======= ======== ======== ======== ======== ==========
+
+In the second change M17 and M18 were narrowed to 2/2 um with the output current. The sum of the kit's mismatch terms (offset sigma, analysis above) predicts about 1.56 mV for the first change, in which every area grows 1.25 times, and 1.19 mV for the third, which lengthens the node-C diodes and the cross mirrors from 0.5 to 0.75 um and the pull-ups from 0.6 to 0.9 um, each 1.5 times wider, and so cuts their share of sigma^2 to 0.44 at the same current density. Only the third change meets 1.3 mV, and it puts 2.25 times the gate area of those devices on node C, so ota_pm falls to 56.12 deg at tt, 1.1 deg above its limit, and settling comes within 0.07 ns of integ_settle_margin. The circuit keeps the first change. With M17 and M18 at 3.15/2 um its extraction draws other samples and reads 1.87 mV, so the 20-sample figure of nearly the same circuit moves by a third between draws (1.40 and 1.87 mV) about the kit's estimate of 1.56 mV, and ota_offset stays pending. A design that meets it with its margins needs a smaller node-C capacitance per diode area, such as fingers that share their drains, before the diodes are lengthened.
+
+Stretch gain
+~~~~~~~~~~~~
+
+ota_gain_stretch asks for 55 dB and gates nothing. Three changes were made on the circuit above (51.45 dB at tt and 50.84 dB at ss_hot), with the same benches.
+
+====================================== ======== ======== ======== ======== ========
+Change                                 Gain     Gain     Gain at  Margin   Settling
+                                       tt       ss_hot   1.1 V,   tt       ss_cold
+                                       (dB)     (dB)     ss_hot   (deg)    (ns)
+                                                         (dB)
+====================================== ======== ======== ======== ======== ========
+1. Shunts M7, M8 at 15/2 um (k = 0.63) 53.06    53.07    45.34    63.46    24.13
+2. Pull-ups M9, M10 at 22/1 um         54.37    53.82    45.40    56.40    21.42
+3. Both                                55.98    56.03    49.29    no value 28.53
+====================================== ======== ======== ======== ======== ========
+
+A larger k lowers the output current at rest, which raises the output resistance and the gain over the swing, but it also lowers the slewing current, and settling misses integ_settle_margin. The longer pull-ups add output resistance (at 16/1 um the CMFB gate sat 200 mV below cmref at tt, because the longer device carries less current at the same W/L, so they are 22/1 um), but their gate area on node C grows from 6 to 22 um^2, which costs 8.2 deg of margin. Both together meet 55 dB at tt and ss_hot, but settling then misses integ_settle itself, and ota_loop at tt found no operating point ("Transient op failed, timestep too small"), so no margin was read. The row stays missed at 50.84 dB (ss_hot). Reaching it within the margin rows needs output resistance that adds no gate area on node C and costs no slewing current.

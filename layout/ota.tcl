@@ -12,32 +12,32 @@ load ota -force
 # sizes, as xschem/ota.sch: model, total W, L and finger count
 set sizes {
     M1  nfet_01v8      4    1    1
-    M2  nfet_01v8      40   1    10
-    M3  nfet_01v8      48   1    8
-    M4  nfet_01v8      48   1    8
-    M5  pfet_01v8      8    0.5  2
-    M6  pfet_01v8      8    0.5  2
-    M7  pfet_01v8      8.6  2    2
-    M8  pfet_01v8      8.6  2    2
-    M9  pfet_01v8      8    0.6  2
-    M10 pfet_01v8      8    0.6  2
-    M11 pfet_01v8      4    0.5  2
-    M12 pfet_01v8      4    0.5  2
-    M13 nfet_01v8      6    1    2
-    M14 nfet_01v8      6    1    2
-    M15 nfet_01v8      6    1    2
-    M16 nfet_01v8      6    1    2
-    M17 nfet_01v8      2.4  2    2
-    M18 nfet_01v8      2.4  2    2
-    M19 nfet_01v8      4    1    1
-    M20 pfet_01v8      4    2    1
-    M21 pfet_01v8      4    2    1
-    M22 nfet_01v8      4    2    1
-    M23 pfet_01v8      8    0.5  1
-    M24 nfet_01v8      16   1    4
-    M25 nfet_01v8      10   1    2
-    M26 nfet_01v8      4    1    1
-    M27 nfet_01v8      4    1    1
+    M2  nfet_01v8      50   1    10
+    M3  nfet_01v8      60   1    8
+    M4  nfet_01v8      60   1    8
+    M5  pfet_01v8      10   0.5  2
+    M6  pfet_01v8      10   0.5  2
+    M7  pfet_01v8      10.75 2    2
+    M8  pfet_01v8      10.75 2    2
+    M9  pfet_01v8      10   0.6  2
+    M10 pfet_01v8      10   0.6  2
+    M11 pfet_01v8      5    0.5  2
+    M12 pfet_01v8      5    0.5  2
+    M13 nfet_01v8      10   1    2
+    M14 nfet_01v8      10   1    2
+    M15 nfet_01v8      10   1    2
+    M16 nfet_01v8      10   1    2
+    M17 nfet_01v8      3.4  2    2
+    M18 nfet_01v8      3.4  2    2
+    M19 nfet_01v8      5    1    1
+    M20 pfet_01v8      5    2    1
+    M21 pfet_01v8      5    2    1
+    M22 nfet_01v8      5    2    1
+    M23 pfet_01v8      10   0.5  1
+    M24 nfet_01v8      20   1    4
+    M25 nfet_01v8      12.5 1    2
+    M26 nfet_01v8      5    1    1
+    M27 nfet_01v8      5    1    1
     M28 nfet_01v8_lvt  1    0.15 1
     M29 pfet_01v8_lvt  2    0.35 1
     M30 nfet_01v8_lvt  1    0.15 1
@@ -542,6 +542,7 @@ foreach key [dict keys $channels] {
         rect metal2 [expr {$xmin - $tw / 2}] [expr {$ty - $ww / 2}] \
             [expr {$spine($net) + $sw / 2}] [expr {$ty + $ww / 2}]
         cut via2 $spine($net) $ty $sw
+        lappend pads($net) $ty
         set track($key/$net) [expr {$spine($net) - $xmin + $tw / 2 + $sw / 2}]
     }
 }
@@ -589,10 +590,12 @@ foreach c {C1 C2 C3 C4} {
     set stt [expr {$cy + $w / 2.0 + 0.14}]
     rect metal4 [expr {[strapstart $tnet] - $sw / 2}] [expr {$cy - 0.3}] [expr {$tl + 1.0}] [expr {$cy + 0.3}]
     cut via3 $spine($tnet) $cy $sw
+    lappend pads($tnet) $cy
     set yb [expr {$cy + $w / 2.0 + 1.2}]
     rect metal4 $st0 [expr {$stt - 0.5}] $st1 [expr {$yb + 0.3}]
     rect metal4 [expr {[strapstart $bnet] - $sw / 2}] [expr {$yb - 0.3}] $st1 [expr {$yb + 0.3}]
     cut via3 $spine($bnet) $yb $sw
+    lappend pads($bnet) $yb
 }
 
 # spines, shields over the whole core
@@ -601,6 +604,16 @@ foreach net [array names spine] {
     lassign $span($net) a b
     set x $spine($net)
     rect metal3 [expr {$x - $sww / 2}] [expr {$a - 0.3}] [expr {$x + $sww / 2}] [expr {$b + 0.3}]
+
+    # two via pads closer than the metal3 spacing leave a notch beside the
+    # spine, so the spine takes the pads' width between them
+    set ys [lsort -real [expr {[info exists pads($net)] ? $pads($net) : {}}]]
+    set pad [expr {$sw / 2 + 0.06}]
+    foreach y0 [lrange $ys 0 end-1] y1 [lrange $ys 1 end] {
+        if {$y1 - $y0 < 2 * $pad + 0.3} {
+            rect metal3 [expr {$x - $pad}] $y0 [expr {$x + $pad}] $y1
+        }
+    }
 }
 foreach x $shields {
     rect metal3 [expr {$x - $sww / 2}] [expr {$ybottom - 0.3}] [expr {$x + $sww / 2}] 0.3
