@@ -50,9 +50,11 @@ vincm incm 0 dc 0 ac 0
 * The loop is broken between the virtual grounds and the ota's gates, so the ota's
 * input capacitance is on the gate side. The cmfb loop closes inside the extracted
 * cell, where no node can be split, so no return ratio of it can be read here. It is
-* read as before, as a driving-point ratio at cmfb driven through 1 F, with the
+* read as before, as a driving-point ratio at cmfb driven through 1 mF, with the
 * virtual grounds shorted differentially and free in common mode (ccm and cvg are
-* raised to 1 F for that sweep alone).
+* raised to 1 mF for that sweep alone). With 1 F here and on the grounded outputs
+* the low end of the sweep lost its precision against the tera-ohm shunts, and
+* single points of the cmfb ratio fell below one.
 .subckt stage1 inv ini incm op on vdd vrefp vrefn vcmo vcmi ib
 + ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db selp selpb seln selnb
 xota gp gn op on vcmo ib ph1 ph1b ph2 ph2b vdd 0 ota
@@ -111,14 +113,14 @@ xc inv ini incm opc onc vdd vrefp vrefn vcmo vcmi ibc t1 t1b t1d t1db t2 t2b t2d
 xgc inv ini incm opgc ongc vdd vrefp vrefn vcmo vcmi ibgc t1 t1b t1d t1db t2 t2b t2d t2db tsp tspb tsn tsnb stage2
 xd inv ini incm opd ond vdd vrefp vrefn vcmo vcmi ibd h1 h1b h1d h1db h2 h2b h2d h2db hsp hspb hsn hsnb stage2
 xgd inv ini incm opgd ongd vdd vrefp vrefn vcmo vcmi ibgd h1 h1b h1d h1db h2 h2b h2d h2db hsp hspb hsn hsnb stage2
-cgpa opga 0 1
-cgna onga 0 1
-cgpb opgb 0 1
-cgnb ongb 0 1
-cgpc opgc 0 1
-cgnc ongc 0 1
-cgpd opgd 0 1
-cgnd ongd 0 1
+cgpa opga 0 1m
+cgna onga 0 1m
+cgpb opgb 0 1m
+cgnb ongb 0 1m
+cgpc opgc 0 1m
+cgnc ongc 0 1m
+cgpd opgd 0 1m
+cgnd ongd 0 1m
 
 .include $ROOT/spice/integ1.spice
 .include $ROOT/spice/integ2.spice
@@ -178,8 +180,8 @@ wrdata loop_i.txt iret_a ifwd_a closed_a grounded_a iret_b ifwd_b closed_b groun
 alter @vini[acmag]=0
 alter @vincm[acmag]=1
 foreach inst a b c d ga gb gc gd
-  alter @c.x{$inst}.ccm[capacitance]=1
-  alter @c.x{$inst}.cvg[capacitance]=1
+  alter @c.x{$inst}.ccm[capacitance]=1m
+  alter @c.x{$inst}.cvg[capacitance]=1m
 end
 ac dec 40 10k 5g
 foreach cfg a b c d

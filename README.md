@@ -88,4 +88,4 @@ The budget is 150 core-minutes, within 30 minutes on 8 cores and within 90 minut
 | ota_loop at four corners and 10 samples | 5% |
 | the rest | 1% |
 
-One whole-modulator run on transistors takes about 263 s of CPU at tt and 663 to 725 s at ff_cold (2.5 to 2.7 times), and one derivation of the model's parameters about 211 s at tt (model_sndr at tt, doc/derivation.rst). The 22 whole-modulator runs alone take about 140 core-minutes, so the budget cannot be met while the DC rows, the common-mode rows and the model's agreement are read on 288-cycle runs of the whole modulator at every corner and sample. The derivation was to take at most 30 s. integ_coef and integ_step keep the steps and lengths that their figures need, and clock, comp_offset, ota_ac and ota_noise alone take about 45 s, so it does not (doc/derivation.rst). The cost at ff_cold comes from Newton iterations in clockgen's nMOS at L = 0.15 um at -40 C. About 735 time points of a 48-cycle run each burn the 100-iteration limit there. A tolerance change that brings ff_cold within 1.3 times tt moves the weighted means by up to 0.12% of full scale, beyond the 0.05% allowed, so the deck is unchanged, and the three attempts are in doc/failures.rst. Moving those devices to L = 0.18 um would remove the failing points but changes clockgen. The long benches' allowances are mod_dc 120, model_sndr 40 and comp 40 minutes, more than twice their slowest runs in both runs of 2026-12-24.
+mod_dc, integ_coef and integ_step run on ngspice's KLU solver, which leaves the time points and Newton iterations as they are and takes 36 to 57% off factor and solve and 12 to 26% off the load. Run side by side with the sparse solver on two cores, a 48-cycle run is 18 to 30% shorter at tt and about 20% shorter at the other corners, and the weighted means move by at most 0.049% of full scale (doc/derivation.rst, Solver of the whole-modulator run). A 288-cycle run at tt with KLU took 204 to 219 s of CPU and one at ff_cold 480 to 590 s, so ff_cold still takes about 2.2 times tt. Before KLU one whole-modulator run on transistors took about 263 s of CPU at tt and 663 to 725 s at ff_cold (2.5 to 2.7 times), and one derivation of the model's parameters about 211 s at tt (model_sndr at tt, doc/derivation.rst). The 22 whole-modulator runs alone take about 140 core-minutes, so the budget cannot be met while the DC rows, the common-mode rows and the model's agreement are read on 288-cycle runs of the whole modulator at every corner and sample. The derivation was to take at most 30 s. integ_coef and integ_step keep the steps and lengths that their figures need, and clock, comp_offset, ota_ac and ota_noise alone take about 45 s, so it does not (doc/derivation.rst). The cost at ff_cold comes from Newton iterations in clockgen's nMOS at L = 0.15 um at -40 C. About 735 time points of a 48-cycle run each burn the 100-iteration limit there. A tolerance change that brings ff_cold within 1.3 times tt moves the weighted means by up to 0.12% of full scale, beyond the 0.05% allowed, so the deck is unchanged, and the three attempts are in doc/failures.rst. Moving those devices to L = 0.18 um would remove the failing points but changes clockgen. The long benches' allowances are mod_dc 120, model_sndr 40 and comp 40 minutes, more than twice their slowest runs in both runs of 2026-12-24.
