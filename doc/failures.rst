@@ -421,3 +421,8 @@ Change                                 Gain     Gain     Gain at  Margin   Settl
 ====================================== ======== ======== ======== ======== ========
 
 A larger k lowers the output current at rest, which raises the output resistance and the gain over the swing, but it also lowers the slewing current, and settling misses integ_settle_margin. The longer pull-ups add output resistance (at 16/1 um the CMFB gate sat 200 mV below cmref at tt, because the longer device carries less current at the same W/L, so they are 22/1 um), but their gate area on node C grows from 6 to 22 um^2, which costs 8.2 deg of margin. Both together meet 55 dB at tt and ss_hot, but settling then misses integ_settle itself, and ota_loop at tt found no operating point ("Transient op failed, timestep too small"), so no margin was read. The row stays missed at 50.84 dB (ss_hot). Reaching it within the margin rows needs output resistance that adds no gate area on node C and costs no slewing current.
+
+The cmfb ratio lost at the low end of its sweep
+-----------------------------------------------
+
+With the sizes of the raised current on the balanced layout, ota_loop read cmfb_pm -988.2 deg at tt (``signoff sim signoff/modulator.toml ota_loop --corner tt --samples 0``), while ff_cold read 85.6 deg and the same sizes on the previous layout read 83.4 deg at tt. The return ratios of the differential loops were plausible (65.9 deg at the lowest). The cmfb sweep drove cmfb through 1 F and grounded the outputs of the reference copies through 1 F, beside the tera-ohm shunts that hold the switched-capacitor nodes of the held phases. At 10 kHz that spans about seventeen decades of admittance, and the currents of the sweep lost their precision: in the integ2 configurations the driving-point ratio jumped between 22 and 3 million from one frequency to the next, and in integ1's ph2 a single point at 27 kHz fell to 0.82, which the margin reading took as the crossover. With the three capacitors at 1 mF, and the run otherwise unchanged, the ratio is smooth over the whole sweep and reads 83.6 to 86.3 deg with crossovers of 4.9 to 11.0 MHz (ngspice on a copy of the run folder). ``.option pivrel=0.1`` gave the same figures, but the smaller capacitors remove the cause, so the bench now uses 1 mF. A short of 1 mF is 16 milliohm at 10 kHz. After the change the same command reads cmfb_pm 84.31, 83.09, 83.66 and 85.62 deg at tt, ss_hot, ss_cold and ff_cold, and ota_pm 65.88, 67.57, 68.33 and 66.76 deg, the differential figures as before.

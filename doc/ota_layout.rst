@@ -1,7 +1,7 @@
 Layout of the ota
 =================
 
-The drawn core is the ota with its CMFB (xschem/ota.sch). layout/ota.tcl draws it in Magic from the kit's device generator, one finger at a time, and `make build/ota.gds` writes the GDS. The ota's rows in signoff/modulator.toml, and the gain row of signoff/ota.toml, run on the netlist that the sign-off extracts from it. The cell is 22757 um^2 (`signoff run signoff/ota.toml`, SIGNOFF PASS).
+The drawn core is the ota with its CMFB (xschem/ota.sch). layout/ota.tcl draws it in Magic from the kit's device generator, one finger at a time, and `make build/ota.gds` writes the GDS. The ota's rows in signoff/modulator.toml, and the gain row of signoff/ota.toml, run on the netlist that the sign-off extracts from it. The cell is 24286 um^2 at the sizes of the present schematic (`signoff run signoff/ota.toml`, SIGNOFF PASS).
 
 .. image:: ota_layout.png
 
@@ -84,3 +84,21 @@ integ_step  ss_cold  settle_ns        24.93    23.72
 =========== ======== ================ ======== ========
 
 ota_loop also reads 70.52 and 82.42 deg at ss_hot and 71.25 and 82.85 deg at ss_cold on this layout (pm_deg and cm_pm_deg, same command). Settling at ss_cold gains 1.2 ns, because node C carries less drain area, and every row above stays met. The gain falls by 0.7 dB at tt, and by 0.7 dB over the swing at ss_hot (gain_swing_db 40.71 dB against its 40 dB, `signoff sim signoff/modulator.toml ota_ac --corner ss_hot --samples 0`). Nearly all of that loss comes from the class-AB mirrors M13 to M16 at two fingers of 3 um, which fall in another bin of the kit's model than one finger of 6 um (doc/failures.rst).
+
+At the raised current
+---------------------
+
+The figures above are those of the balanced layout at the sizes it was first drawn with. The ota was then widened with its current, every branch 1.25 times (doc/ota_design.rst), by changing the size table alone, and the cell grew from 22757 to 24286 um^2. One spine then came out shorter than two via pads, which left a notch below the metal3 spacing that both DRC decks flagged, so a spine takes the pads' width between two vias closer than that spacing. At these sizes `make build/ota.gds` prints equal stubs and tracks for both halves of every pair (node C 28.28 and 128.19 um, the outputs 20.42 and 269.77 um, the inputs 16.48 and 59.10 um), and `make caps` after `signoff run signoff/ota.toml` reads:
+
+============ ======= ======= ============
+Pair         p, fF   n, fF   Difference
+============ ======= ======= ============
+ca, cb       48.53   48.39   0.28%
+outp, outn   67.63   67.13   0.74%
+inp, inn     19.65   19.59   0.33%
+dp, dn       22.24   22.20   0.18%
+topp, topn   28.45   28.92   1.63%
+botp, botn   18.15   18.15   0.00%
+============ ======= ======= ============
+
+On that netlist `signoff sim signoff/modulator.toml BENCH --corner C --samples 0` reads settle_ns 20.83 ns at ss_cold and 16.09 ns at ss_hot (integ_step), pm_deg 65.88, 67.57, 68.33 and 66.76 deg at tt, ss_hot, ss_cold and ff_cold (ota_loop), and gain_db 50.49 dB with gain_swing_db 41.78 dB at ss_hot (ota_ac). With the class-AB mirrors at two fingers of 5 um the gain over the swing at ss_hot is back above the 41.43 dB of the first drawn core.
