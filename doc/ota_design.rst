@@ -77,7 +77,7 @@ The CMFB loop closes inside the ota cell, from the outputs through C1 and C2 to 
 k, hold load and clamp on the return ratio
 ------------------------------------------
 
-Read as a return ratio, the lowest differential margin of the extracted core was 67.9 deg at tt, 69.1 deg at ss_hot, 70.0 deg at ss_cold and 68.9 deg at ff_cold, and 67.5 deg over 10 mismatch samples at tt (``signoff sim`` of ota_loop at each corner). On the balanced layout of doc/ota_layout.rst it reads 69.1 deg at tt, 70.5 deg at ss_hot, 71.2 deg at ss_cold and 69.8 deg at ff_cold (``signoff sim signoff/modulator.toml ota_loop --corner C --samples 0``); the mismatch samples were not run on it. The 55 deg limit therefore leaves about 12 deg, where the driving-point reading left about 1 deg. With every branch at 1.25 times its current for settling, on the layout before the balanced one, the same runs read 64.60 deg at tt, 66.02 deg at ss_hot, 66.98 deg at ss_cold and 65.83 deg at ff_cold, and 64.02 deg at the lowest of 10 mismatch samples at tt (``--samples 10``). The three choices that were judged on the old figure change as follows.
+Read as a return ratio, the lowest differential margin of the extracted core was 67.9 deg at tt, 69.1 deg at ss_hot, 70.0 deg at ss_cold and 68.9 deg at ff_cold, and 67.5 deg over 10 mismatch samples at tt (``signoff sim`` of ota_loop at each corner). On the balanced layout of doc/ota_layout.rst it reads 69.1 deg at tt, 70.5 deg at ss_hot, 71.2 deg at ss_cold and 69.8 deg at ff_cold (``signoff sim signoff/modulator.toml ota_loop --corner C --samples 0``); the mismatch samples were not run on it. The 55 deg limit therefore leaves about 12 deg, where the driving-point reading left about 1 deg. With every branch at 1.25 times its current for settling, on the layout before the balanced one, the same runs read 64.60 deg at tt, 66.02 deg at ss_hot, 66.98 deg at ss_cold and 65.83 deg at ff_cold, and 64.02 deg at the lowest of 10 mismatch samples at tt (``--samples 10``). On the balanced layout at the raised current they read 65.88 deg at tt, 67.57 deg at ss_hot, 68.33 deg at ss_cold and 66.76 deg at ff_cold, and 65.51 deg at the lowest of 10 mismatch samples at tt, about 2 deg less than the first drawn core at its lower current. The three choices that were judged on the old figure change as follows.
 
 k stays at the ratio of the first drawn core (shunt 8.6/2 um then, 10.75/2 um at the raised current). The derivation of the limit on k above holds with the return ratio's crossover, which is 10 to 20% higher than the driving-point crossover. A larger k was tried for the 55 dB stretch gain: with the shunt at 15/2 um (k = 0.63) ota_ac reads 53.07 dB and 45.34 dB over the swing at ss_hot, so the gain over the swing rises with k, but the slewing current falls, and integ_step reads 24.13 ns at ss_cold against the 22.5 ns of integ_settle_margin (doc/failures.rst, stretch gain).
 
