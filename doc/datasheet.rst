@@ -122,7 +122,7 @@ The first integrator's response to a 0.5 V differential step at tt (integ_step).
 Layout
 ------
 
-The drawn core is the ota with its CMFB, 15400 um^2 (signoff/ota.toml, SIGNOFF PASS with zero DRC errors and an LVS match). layout/ota.tcl places each finger as one of the kit's devices in rows inside guard rings, the pair and the node-C, shunt and output mirrors common-centroid with dummies at the row ends, and the CMFB's MIM capacitors beside the rows (`make layout`).
+The drawn core is the ota with its CMFB, 24286 um^2 (signoff/ota.toml, SIGNOFF PASS with zero DRC errors and an LVS match). layout/ota.tcl places the kit's devices in rows inside guard rings, with neighbouring fingers sharing their diffusion. Every row that carries a p net has a twin row below it with the other half's devices in the same columns, so both halves get the same stubs and tracks, and the metal3 spines stand in columns of vss, p net, vss, n net, vss, with cmref and the clocks away from node C, the outputs and the inputs. The pair and the mirrors are common-centroid with dummies at the row ends, and the CMFB's MIM capacitors stand beside the rows (`make layout`, doc/ota_layout.rst). `make caps` reads the extracted netlist and fails when node C, the outputs or the inputs differ by more than 2% between the halves. On this layout they differ by 0.28, 0.74 and 0.33% (48.5, 67.6 and 19.7 fF of wiring on the p half).
 
 .. image:: ota_layout.png
 
