@@ -52,7 +52,7 @@ A whole CI run of 2026-12-24 was made on this circuit with one more change, the 
 
 `make sine` runs sdm on transistors at tt for 32 + 4096 cycles with a -6 dBFS sine on bin 10 (39.06 kHz), and doc/records.rst gives its in-band SNDR beside the model's and the ideal loop's in the same measurement. On the circuit in this tree (run of 2026-12-24) the transistors read 63.96 dB, the model with its parameters derived at tt 63.23 dB on the same tone, length and warm-up, and the ideal difference equations at the derived g (0.0039) 66.74 dB, all read by benches/spectrum.tcl. The transistor figure is 3.96 dB above the 60 dB of the model's row and 0.73 dB from the model's. One record of 4096 decisions has only 51 bins in the band, so its SNDR moves by a dB or more with nothing that matters, as the ideal loop's figure above its transistor and model figures shows. The run took 5556 s (1.5 hours) of ngspice time on one core, with other runs sharing the machine. A second run on the circuit with the CMFB's bottom-plate switches narrowed read 63.92 dB, and that change was taken back (see Results).
 
-The drawn ota has its own configuration, `signoff run signoff/ota.toml`, which ended SIGNOFF PASS in the same session: DRC clean in the kit's KLayout deck and in Magic, LVS matched, and the gain of the ota alone from ideal sources 50.9 dB at ss_hot (at least 45 dB), with its planted layout slip caught by LVS.
+The drawn ota has its own configuration, `signoff run signoff/ota.toml`, which ended SIGNOFF PASS: DRC clean in the kit's KLayout deck and in Magic, LVS matched, and the gain of the ota alone from ideal sources at least 50.40 dB, at ss_hot (at least 45 dB), with its planted layout slip caught by LVS (CI run of 2026-12-24 on the balanced layout at the raised current). `make caps` then read node C, the outputs and the inputs within 0.28, 0.74 and 0.33% between the halves.
 
 Three planted faults of signoff/modulator.toml are caught in the same run: the bias cell's start-up device disconnected (bias_start reads the whole 20 us window), the resonator wired straight (resonator_g reads -0.0044), and the same straight wiring seen by the model (model_sndr falls below 60 dB). The open items, each with its reason, are listed in signoff/pending, and CI prints them. doc/crossings.rst gives the shortest benches at the crossings of the ranges and doc/records.rst the model's long records beside one transistor record of the whole modulator (`make crossings`, `make sine`, `make records`, all outside CI). `make sine` takes about 1.5 to 2 hours of one core and runs again only once build/sine is removed.
 
