@@ -27,8 +27,8 @@ set sizes {
     M14 nfet_01v8      10   1    2
     M15 nfet_01v8      10   1    2
     M16 nfet_01v8      10   1    2
-    M17 nfet_01v8      3.4  2    2
-    M18 nfet_01v8      3.4  2    2
+    M17 nfet_01v8      2.8  2    2
+    M18 nfet_01v8      2.8  2    2
     M19 nfet_01v8      5    1    1
     M20 pfet_01v8      5    2    1
     M21 pfet_01v8      5    2    1

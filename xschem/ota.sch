@@ -92,13 +92,13 @@ C {lab_pin.sym} 1000 470 0 1 {name=l61 lab=outn}
 C {lab_pin.sym} 1000 530 0 1 {name=l62 lab=vss}
 C {lab_pin.sym} 960 500 0 0 {name=l63 lab=dn}
 C {lab_pin.sym} 1000 500 0 1 {name=l64 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1240 500 0 0 {name=M17 L=2 W=3.4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1240 500 0 0 {name=M17 L=2 W=2.8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1260 470 0 1 {name=l65 lab=outp}
 C {lab_pin.sym} 1260 530 0 1 {name=l66 lab=vss}
 C {lab_pin.sym} 1220 500 0 0 {name=l67 lab=cmfb}
 C {lab_pin.sym} 1260 500 0 1 {name=l68 lab=vss}
-T {common-mode pull-down, 7 uA, 3.4 um puts its gate 1 to 3 mV below the cmfb reference, so that the charge injection leaves the output common mode near vcmo, long for gain} 1180 545 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 500 0 0 {name=M18 L=2 W=3.4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {common-mode pull-down, 7 uA, 2.8 um in two fingers puts its gate 7 mV below the cmfb reference at tt, so that the charge injection leaves the output common mode near vcmo, long for gain} 1180 545 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 500 0 0 {name=M18 L=2 W=2.8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 470 0 1 {name=l69 lab=outn}
 C {lab_pin.sym} 1520 530 0 1 {name=l70 lab=vss}
 C {lab_pin.sym} 1480 500 0 0 {name=l71 lab=cmfb}
