@@ -426,3 +426,8 @@ The cmfb ratio lost at the low end of its sweep
 -----------------------------------------------
 
 With the sizes of the raised current on the balanced layout, ota_loop read cmfb_pm -988.2 deg at tt (``signoff sim signoff/modulator.toml ota_loop --corner tt --samples 0``), while ff_cold read 85.6 deg and the same sizes on the previous layout read 83.4 deg at tt. The return ratios of the differential loops were plausible (65.9 deg at the lowest). The cmfb sweep drove cmfb through 1 F and grounded the outputs of the reference copies through 1 F, beside the tera-ohm shunts that hold the switched-capacitor nodes of the held phases. At 10 kHz that spans about seventeen decades of admittance, and the currents of the sweep lost their precision: in the integ2 configurations the driving-point ratio jumped between 22 and 3 million from one frequency to the next, and in integ1's ph2 a single point at 27 kHz fell to 0.82, which the margin reading took as the crossover. With the three capacitors at 1 mF, and the run otherwise unchanged, the ratio is smooth over the whole sweep and reads 83.6 to 86.3 deg with crossovers of 4.9 to 11.0 MHz (ngspice on a copy of the run folder). ``.option pivrel=0.1`` gave the same figures, but the smaller capacitors remove the cause, so the bench now uses 1 mF. A short of 1 mF is 16 milliohm at 10 kHz. After the change the same command reads cmfb_pm 84.31, 83.09, 83.66 and 85.62 deg at tt, ss_hot, ss_cold and ff_cold, and ota_pm 65.88, 67.57, 68.33 and 66.76 deg, the differential figures as before.
+
+Output common mode over mismatch on the balanced layout
+-------------------------------------------------------
+
+The first whole CI run of the balanced layout at the raised current (``bash .ci/run`` on a clean clone, 2026-12-24) failed cm_dev_mismatch: 57.6 mV at tt, x = +0.5, sample 4, and 56.0 mV at x = -0.5 in the same sample, against 50 mV. Nominal runs read 31.7 and 30.1 mV, of which 27.6 and 26.8 mV were the mean, so the output common mode sat well above vcmo before mismatch was added. The CMFB gate sat 25 mV below cmref at tt (ota_ac, cmfb_v against cmref_v), where the same sizes on the previous layout had put it 3 mV below. M17 and M18 at 3.4/2 um are drawn as two fingers of 1.7 um, which fall in another bin of the kit's model than one finger of 3.4 um, so the pull-downs carry more current at the same gate voltage. With the same layout and the pull-downs narrowed, ota_ac at tt read the gate 12.4 mV below cmref at 3.2 um, 13.8 mV at 3.0 um and 6.8 mV at 2.8 um (``signoff sim signoff/modulator.toml ota_ac --corner tt --samples 0``, gain 51.08 to 51.10 dB). ``signoff sim signoff/modulator.toml mod_dc --corner tt --at xin=0.5 --samples 5`` then read cm_dev_mv 9.7 mV nominal and 24.5, 25.6, 10.4, 27.8 and 23.0 mV in samples 1 to 5 at 2.8 um, and 11.5 mV nominal and at most 33.2 mV over the samples at 2.7 um. M17 and M18 are now 2.8/2 um. The nominal runs of that command, with their derivation and model, and the other corners were not finished before the next whole CI run was started, which reads them.
