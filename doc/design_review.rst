@@ -112,6 +112,6 @@ vcmi         Tail margin Pair margin Gain
 Third round
 -----------
 
-The landed design was read again with its benches, its model and its layout script, and R19 to R30 are the result. The loop on transistors did not match the loop that the model and the benches described. The comparator decided while the second integrator's hold load reconnected (R19), and the phase margin was read from a driving-point ratio (R20), so both were repaired before any layout work. R24 to R28 concern the drawn core, which layout/ota.tcl now draws as twin rows with shared diffusion, each row giving the near tracks of its channel to one half and its twin to the other, with the spines in columns of vss, p net, vss, n net, vss (doc/ota_layout.rst). ``make caps`` reads the extracted netlist of the last ``signoff run signoff/ota.toml`` and fails when node C, the outputs or the inputs differ by more than 2% between the halves; on this layout they differ by 0.31, 0.83 and 0.35%. R30, the run time of CI, is still open.
+The landed design was read again with its benches, its model and its layout script, and R19 to R30 are the result. The loop on transistors did not match the loop that the model and the benches described. The comparator decided while the second integrator's hold load reconnected (R19), and the phase margin was read from a driving-point ratio (R20), so both were repaired before any layout work. R24 to R28 concern the drawn core, which layout/ota.tcl now draws as twin rows with shared diffusion, each row giving the near tracks of its channel to one half and its twin to the other, with the spines in columns of vss, p net, vss, n net, vss (doc/ota_layout.rst). ``make caps`` reads the extracted netlist of the last ``signoff run signoff/ota.toml`` and fails when node C, the outputs or the inputs differ by more than 2% between the halves; on this layout they differ by 0.31, 0.83 and 0.35%. R30, the run time of CI, is still open. With KLU in mod_dc, integ_coef and integ_step a whole CI run on a clean clone took 47.6 min and 277.8 core-minutes on 8 cores (2026-12-24), against 30 min and 150 core-minutes, and a run at ff_cold still takes about 2.2 times one at tt (README, Run time).
 
 The review also bounds the stretch SNDR row. The ideal difference equations of this second-order single-bit loop at an oversampling ratio of 40, with every scaling tried (a1 of 0.25 or 0.5, a2 of 0.5 or 1, b2 from a2 to 2 a2, g from 0 to 0.004), give at most 63.3 dB at -6 dBFS, and 63.2 dB with this design's coefficients. The 66 dB stretch row is therefore out of reach for this loop whatever the circuit, and it is printed as unmet.
