@@ -75,6 +75,7 @@ CI's wall time and CPU, each for `bash .ci/run` on a clean clone with an empty H
 | 2026-12-24 | hold gate, comp_offset from integ2, integ_coef 33 cycles, narrowed CMFB switches | 8, two transistor sine runs and a records run sharing | 66.7 min | 384.7 core-min | SIGNOFF FAIL, comp at ff_cold (see Results) |
 | CI of the landing of 2026-12-24 | hold gate, 1 um CMFB switches | 8 | 64.6 min | not recorded | passed |
 | 2026-12-24, balanced layout | balanced layout, every ota branch at 1.25 times its current, KLU in mod_dc, integ_coef and integ_step, M17 and M18 at 3.4/2 um | 8, nothing else running | 47.6 min | 277.8 core-min | SIGNOFF FAIL, cm_dev_mismatch 57.6 mV (doc/failures.rst) |
+| 2026-12-24, M17 and M18 at 2.8/2 um | the same, with the common mode re-centred | 8, two mod_dc runs sharing for its first minute | 58.7 min | 374.2 core-min | SIGNOFF OPEN, ota_offset 1.304 mV pending |
 
 The budget is 150 core-minutes, within 30 minutes on 8 cores and within 90 minutes on 2, and this tree misses it by about a factor of two. The run pinned to two cores took 161 minutes, above CI's limit of 120 minutes, so CI on a machine of 2 cores would time out. make test now starts one and a half jobs a core (three on two cores), so that no bench shares its core with five others against its allowance; in the pinned run the slowest mod_dc run (ff_cold, x = +0.5, with its derivation) took 38 min of its 120, and comp at tt 11 min of its 40.
 
