@@ -32,7 +32,7 @@ R14  OTA benches fed from an ideal 10 uA source        major    every OTA and in
                                                                 bias cell
 R15  node-C clamp never acts                           major    not repaired after three attempts (Failures, R15)    integ_step                       open
 R16  pair short of saturation margin at ss_cold        major    vcmi moved to the ladder's 0.9 V tap                 ota_ac at vcmi +- 50 mV, ss_cold fixed
-R17  offset sigma above 1.3 mV                         major    pair at 48/1 um with the diode at 26 uA, offset      ota_offset (20 samples)          open, ota_offset pending at 2.10 mV
+R17  offset sigma above 1.3 mV                         major    pair at 48/1 um with the diode at 26 uA, offset      ota_offset (20 samples)          open, ota_offset pending at 1.304 mV
                                                                 printed as in_diff_mv, a row of the project's
 R18  ota_ac common-mode check cannot fail              minor    deck checks the cmfb gate voltage against cmref,     ota_ac                           fixed
                                                                 low-threshold cmfb switches
@@ -83,6 +83,8 @@ R40  lesser: datasheet, comp_offset's drive,           minor    ota_loop clocks 
      integ2's tau, ota_loop's comparator clock                  own step checked against its scaled tau (the model   (records), comp_offset in the
                                                                 is pessimistic); comp_offset drives the comparator   derivation
                                                                 from integ2, clocked by ph2db from clockgen
+R41  README and datasheet give figures of the circuit  minor    figures from a run of this circuit, each naming it;  README, datasheet                fixed
+     before the ota's current was raised                        earlier records marked as such
 ==== ================================================= ======== ==================================================== ================================ ==========
 
 Findings that held
