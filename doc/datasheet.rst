@@ -66,7 +66,7 @@ The phase margins are return ratios of the four configurations (both integrators
 Timing
 ------
 
-The comparator is clocked by ph2db. It decides once ph2d has fallen, so every switch of ph2 is open, and it must resolve before ph1d switches the resonator's Cg onto y2. The second integrator's hold load is switched on hold, the AND of ph1 and ph1d, which a gate inside integ2 makes, so it closes a gate delay after ph1d and opens a gate delay after ph1 falls. At 0.1 mV the later output crosses 0.85 ns before ph1d at tt, 0.94 ns at ss_hot, 0.83 ns at ss_cold and 0.69 ns at ff_cold, and y2 moves by at most 0.76 mV up to then (comp in the CI run of 2026-12-25). Its SR latch holds the decision through ph1 until the feedback capacitors take their reference in the next ph2, so dout changes about 1 to 1.5 ns after ph2 falls and is stable through the next ph2.
+The comparator is clocked by ph2db. It decides once ph2d has fallen, so every switch of ph2 is open, and it must resolve before ph1d switches the resonator's Cg onto y2. The second integrator's hold load is switched on hold, the AND of ph1 and ph1d, which a gate inside integ2 makes, so it closes a gate delay after ph1d and opens a gate delay after ph1 falls. At 0.1 mV the later output crosses 0.85 ns before ph1d at tt, 0.94 ns at ss_hot, 0.83 ns at ss_cold and 0.69 ns at ff_cold, and y2 moves by at most 0.76 mV up to then (comp in the CI run of 2026-12-25). Its SR latch holds the decision through ph1 until the feedback capacitors take their reference in the next ph2, so dout changes shortly after ph2 falls, once the comparator has decided, and is stable through the next ph2.
 
 Noise
 -----
