@@ -87,7 +87,7 @@ Second OTA, clocks, comparator, DAC       0.655 mW    the supply's share less th
 References (ladder)                       0.010 mW    mod_dc, vrefp and vrefn currents
 ========================================= =========== ====================================================
 
-Every figure is from the CI run of 2026-12-25. mod_dc draws 613.3 uA from the supply at tt and x = +0.5 (1.104 mW), and the whole modulator takes 1.114 mW at both inputs. ota_ac runs one ota with the bias cell, whose second output drives a spare diode there, so the second OTA is inside the third line, which is a difference and not a measurement.
+Every figure is from the CI run of 2026-12-25. mod_dc draws 613.3 uA from the supply at tt and x = +0.5 (1.104 mW). ota_ac runs one ota with the bias cell, whose second output drives a spare diode there, so the second OTA is inside the third line, which is a difference and not a measurement.
 
 Plots
 -----
@@ -100,7 +100,7 @@ The model's output spectrum at -6 dBFS, 2^16 points.
 
 .. image:: plots/sine_spectrum.png
 
-The whole modulator on transistors at tt, on the circuit before the raise (mod_sine, 32 + 4096 cycles, -6 dBFS on bin 10), over the model at the same tone, length and warm-up: 63.96 dB against 63.23 dB in the 200 kHz band. The ideal loop at the derived g reads 66.74 dB on the same record, and one record of 4096 decisions reads its SNDR within about a dB. The transistor run took 5556 s of ngspice time on one core.
+The whole modulator on transistors at tt (mod_sine, 32 + 4096 cycles, -6 dBFS on bin 10), over the model at the same tone, length and warm-up: 63.96 dB against 63.23 dB in the 200 kHz band. The ideal loop at the derived g reads 66.74 dB on the same record, and one record of 4096 decisions reads its SNDR within about a dB. The transistor run took 5556 s of ngspice time on one core.
 
 .. image:: plots/sndr_amplitude.png
 

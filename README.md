@@ -49,7 +49,7 @@ The comparator is clocked by ph2db and must resolve before ph1d switches the res
 
 ### The modulator's SNDR on transistors
 
-`make sine` runs sdm on transistors at tt for 32 + 4096 cycles with a -6 dBFS sine on bin 10 (39.06 kHz), and doc/records.rst gives its in-band SNDR beside the model's and the ideal loop's in the same measurement. Its only run so far (2026-12-24) was on the circuit before every ota branch was raised to 1.25 times its current and the balanced layout was drawn, and no run of the circuit in this tree has been made. There the transistors read 63.96 dB, the model with its parameters derived at tt 63.23 dB on the same tone, length and warm-up, and the ideal difference equations at the derived g (0.0039) 66.74 dB, all read by benches/spectrum.tcl. The transistor figure is 3.96 dB above the 60 dB of the model's row and 0.73 dB from the model's. One record of 4096 decisions has only 51 bins in the band, so its SNDR moves by a dB or more with nothing that matters, as the ideal loop's figure above its transistor and model figures shows. The run took 5556 s (1.5 hours) of ngspice time on one core, with other runs sharing the machine. A second run on that circuit with the CMFB's bottom-plate switches narrowed read 63.92 dB, and that change was taken back.
+`make sine` runs sdm on transistors at tt for 32 + 4096 cycles with a -6 dBFS sine on bin 10 (39.06 kHz), and doc/records.rst gives its in-band SNDR beside the model's and the ideal loop's in the same measurement. Its only run (2026-12-24) was on the circuit before every ota branch was raised to 1.25 times its current and the balanced layout was drawn. There the transistors read 63.96 dB, the model with its parameters derived at tt 63.23 dB on the same tone, length and warm-up, and the ideal difference equations at the derived g (0.0039) 66.74 dB, all read by benches/spectrum.tcl. The transistor figure is 3.96 dB above the 60 dB of the model's row and 0.73 dB from the model's. One record of 4096 decisions has only 51 bins in the band, so its SNDR moves by a dB or more with nothing that matters, as the ideal loop's figure above its transistor and model figures shows. The run took 5556 s (1.5 hours) of ngspice time on one core, with other runs sharing the machine. A second run on that circuit with the CMFB's bottom-plate switches narrowed read 63.92 dB, and that change was taken back.
 
 The drawn ota has its own configuration, `signoff run signoff/ota.toml`, which ended SIGNOFF PASS in the same CI run: DRC clean in the kit's KLayout deck and in Magic, LVS matched, and the gain of the ota alone from ideal sources at least 50.42 dB, at ss_hot (at least 45 dB), with its planted layout slip caught by LVS. `make caps` then read node C, the outputs and the inputs within 0.28, 0.79 and 0.33% between the halves.
 
